@@ -4,7 +4,8 @@
 
 SPEC    ?= specs/receiver.toml
 VENV    := .venv
-PYTHON  := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+PYTHON  := $(VENV)/bin/python
+PIP     := $(VENV)/bin/pip --quiet --disable-pip-version-check
 VIREO   := PYTHONPATH=src $(PYTHON) -m vireo_sizer
 SIGNOFF := signoff run signoff/integrator.toml
 
@@ -20,29 +21,37 @@ endef
 all: venv
 	$(VIREO) run $(SPEC)
 
+# The package is installed editable for the vireo-sizer command, while the
+# targets below run it from src/, so a copy of the project uses its own code.
 venv: $(VENV)/installed
 
 $(VENV)/installed: requirements.txt pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PIP) install -r requirements.txt
+	$(PIP) install --no-deps -e .
 	touch $@
+
+# Builds need only the interpreter and not the stamp, so a copy of the
+# project whose files carry new times is not reinstalled.
+$(PYTHON):
+	$(MAKE) --no-print-directory venv
 
 # ------------------------------------------------------------------------------
 # Builds
 # ------------------------------------------------------------------------------
 
-netlist:
+netlist: | $(PYTHON)
 	$(VIREO) render
 
-layout:
+layout: | $(PYTHON)
 	$(VIREO) layout
 
-benches:
+benches: | $(PYTHON)
 	$(VIREO) benches $(SPEC)
 
 build: netlist layout benches
 
-fault-patches:
+fault-patches: | $(PYTHON)
 	$(PYTHON) tests/faults/make_patches.py
 
 sndr-16k: venv
