@@ -1,35 +1,7 @@
 # ------------------------------------------------------------------------------
 # ctloop.py : CIFF loop filter, ELD fit and pulse-response check
 # ------------------------------------------------------------------------------
-"""Continuous-time CIFF loop with an NRZ DAC delayed by one clock.
-
-Time is normalised to the clock (tau = t / Ts). The states x1..xN are the
-integrator outputs. The input u and the DAC output d feed the first integrator
-only, and each later integrator takes the one before it. Resonator g_k feeds
-x(j+1) back into integrator j for the pairs (1, 2), (3, 4) of an even order,
-or (2, 3), (4, 5) of an odd order, whose first integrator stands alone on the
-zero at DC. For order 4:
-
-    x1' = b1 u - c1 d - g1 x2
-    x2' = c2 x1
-    x3' = c3 x2 - g2 x4
-    x4' = c4 x3
-    y   = a1 x1 + a2 x2 + a3 x3 + a4 x4 - a0 d
-
-The quantizer samples y at tau = n and gives v[n]. The DAC holds v[n] over
-[n + 1, n + 2), so d = v[n - 1] during [n, n + 1), and the direct path a0 adds
-a0 v[n - 1] at sample n. Every coefficient of a working loop is positive.
-
-The fit keeps b1 = c1 = ... = cN = 1 and sets g_k from the NTF zeros, since
-the loop filter's poles at +-j w_k map to exp(+-j w_k) on sampling. The
-feedforward weights a0..aN are then the unique solution that makes the
-sampled pulse response of the CT loop equal the impulse response of the DT
-loop filter L1(z) = 1 - 1/NTF(z), found by exact discretisation.
-
-Coefficients may be held for states and signals in volts. `volts_per_unit`
-is then the voltage of one quantizer unit (levels are odd integers), u and d
-are in volts and y is in volts at the quantizer.
-"""
+"""Time is in clocks (tau = t / Ts); a loop in volts holds volts_per_unit."""
 
 from dataclasses import dataclass, field, replace
 

@@ -1,14 +1,7 @@
 # ------------------------------------------------------------------------------
 # sndr.py : the project's one SNDR measurement
 # ------------------------------------------------------------------------------
-"""SNDR of a coherent single-tone record.
-
-The record is Hann-windowed (periodic window), so a coherent tone occupies
-exactly the three bins k-1, k and k+1. The signal is the sum of those bins. The
-noise is the sum of the in-band bins from bin 2 up to the band edge N/(2 OSR),
-leaving out DC with its main lobe (bins 0 and 1) and the signal bins. Harmonics
-that fall in band count as noise, so the figure is an SNDR.
-"""
+"""SNDR of a coherent single-tone record, Hann-windowed."""
 
 import math
 
