@@ -21,9 +21,9 @@ def netlist_devices(text):
     return found
 
 
-def test_schematic_holds_every_device(tmp_path):
+def test_schematic_holds_every_device():
     opamp = design.load(DESCRIPTION)
-    text = render.render_schematic(opamp, DESCRIPTION, tmp_path / "opamp.spice").read_text()
+    text = render.schematic(opamp, DESCRIPTION)
     devices = netlist_devices(text)
     assert set(devices) == {device.name for device in opamp.devices}
     for device in opamp.devices:
@@ -33,9 +33,9 @@ def test_schematic_holds_every_device(tmp_path):
         assert float(devices[device.name]["l"]) == device.l
 
 
-def test_schematic_ports_in_order(tmp_path):
+def test_schematic_ports_in_order():
     opamp = design.load(DESCRIPTION)
-    text = render.render_schematic(opamp, DESCRIPTION, tmp_path / "opamp.spice").read_text()
+    text = render.schematic(opamp, DESCRIPTION)
     assert ".subckt opamp inp inn outp outn vcm ibias pd vdd vss" in text
 
 

@@ -3,10 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import os
+import tempfile
+from pathlib import Path
 
 import pytest
 
 from vireo_sizer import cli, design, layout, render
+from vireo_sizer.outputs import Outputs
 
 DESCRIPTION = "design/opamp.toml"
 SMALL = "tests/cases/layout_small_design.toml"
@@ -21,9 +25,8 @@ def resized(described, name, **sizes):
     return dataclasses.replace(described, devices=devices)
 
 
-def schematic(described, folder):
-    path = render.render_schematic(described, DESCRIPTION, folder / f"{described.cell}.spice")
-    return layout.netlist_devices(path.read_text())
+def schematic(described):
+    return layout.netlist_devices(render.schematic(described, DESCRIPTION))
 
 
 # ------------------------------------------------------------------------------
@@ -31,22 +34,22 @@ def schematic(described, folder):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("path", [DESCRIPTION, SMALL])
-def test_script_holds_the_schematic_devices(path, tmp_path):
+def test_script_holds_the_schematic_devices(path):
     described = design.load(path)
     drawn = layout.drawn_devices(layout.script(described))
-    assert layout.compare_devices(schematic(described, tmp_path), drawn) == []
+    assert layout.compare_devices(schematic(described), drawn) == []
 
 
-def test_device_missing_from_the_layout_fails(tmp_path):
+def test_device_missing_from_the_layout_fails():
     small = design.load(SMALL)
     drawn = layout.drawn_devices(layout.script(without(small, "mb")))
-    assert layout.compare_devices(schematic(small, tmp_path), drawn) == ["mb: in the schematic, not in the layout"]
+    assert layout.compare_devices(schematic(small), drawn) == ["mb: in the schematic, not in the layout"]
 
 
-def test_device_missing_from_the_schematic_fails(tmp_path):
+def test_device_missing_from_the_schematic_fails():
     small = design.load(SMALL)
     drawn = layout.drawn_devices(layout.script(small))
-    assert layout.compare_devices(schematic(without(small, "cc"), tmp_path), drawn) == [
+    assert layout.compare_devices(schematic(without(small, "cc")), drawn) == [
         "cc: in the layout, not in the schematic"]
 
 
@@ -56,10 +59,10 @@ def test_device_missing_from_the_schematic_fails(tmp_path):
     ("rb", {"w": 1.41}, "model"),
     ("cc", {"w": 6.0}, "w"),
 ])
-def test_size_differences_fail(name, sizes, key, tmp_path):
+def test_size_differences_fail(name, sizes, key):
     small = design.load(SMALL)
     drawn = layout.drawn_devices(layout.script(resized(small, name, **sizes)))
-    differences = layout.compare_devices(schematic(small, tmp_path), drawn)
+    differences = layout.compare_devices(schematic(small), drawn)
     assert differences and all(line.startswith(f"{name}: ") for line in differences)
     assert any(f": {key} " in line for line in differences)
 
@@ -133,15 +136,20 @@ def test_bulk_other_than_the_ring_net_fails():
 # ------------------------------------------------------------------------------
 
 def test_build_writes_a_clean_gds(tmp_path):
-    gds = layout.build(design.load(SMALL), tmp_path)
+    with Outputs(tmp_path) as outputs:
+        gds = layout.build(design.load(SMALL), outputs)
+        assert not gds.exists()
     assert gds == tmp_path / "gds" / "small.gds" and gds.stat().st_size > 0
+    assert (tmp_path / "layout" / "small.mag").is_file()
     assert "vireo drc 0" in (tmp_path / "layout" / "magic.log").read_text()
+    assert [path.name for path in tmp_path.iterdir() if path.name.startswith(".")] == []
 
 
 def test_port_that_reaches_no_device_keeps_its_pin(tmp_path):
     small = design.load(SMALL)
     floating = dataclasses.replace(small, ports=small.ports + ["spare"])
-    gds = layout.build(floating, tmp_path)
+    with Outputs(tmp_path) as outputs:
+        gds = layout.build(floating, outputs)
     assert gds.stat().st_size > 0
     assert "spare" in (tmp_path / "layout" / "small.tcl").read_text()
 
@@ -167,3 +175,45 @@ def test_magic_script_error_fails(tmp_path):
 def test_missing_output_fails(tmp_path):
     with pytest.raises(layout.LayoutError, match="wrote no"):
         layout.run_magic(magic_script(""), tmp_path, "probe", [tmp_path / "probe.gds"])
+
+
+# ------------------------------------------------------------------------------
+# A failed layout keeps the last good one
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def last_good(build):
+    files = {build / "gds" / "opamp.gds": b"last good gds\n", build / "layout" / "opamp.mag": b"last good mag\n"}
+    for path, data in files.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_bytes(data)
+    return files
+
+
+def kept(build, files):
+    return all(path.read_bytes() == data for path, data in files.items()) and not any(
+        path.name.startswith(".staging") for path in build.iterdir())
+
+
+@pytest.mark.parametrize("command", [["layout"], ["run", "specs/receiver.toml"]])
+def test_magic_missing_from_path_keeps_the_last_layout(monkeypatch, tmp_path, capsys, build, last_good,
+                                                       command):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    assert cli.main(command) == 2
+    err = capsys.readouterr().err
+    assert err == "vireo-sizer: design/opamp.toml: magic is not on PATH; the layout stage needs Magic 8.3\n"
+    assert kept(build, last_good)
+
+
+def test_magic_that_fails_keeps_the_last_layout(monkeypatch, tmp_path, capsys, build, last_good):
+    failing = Path("tests/cases/failing_magic").resolve()
+    monkeypatch.setenv("PATH", f"{failing}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
+    assert cli.main(["layout"]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("vireo-sizer: design/opamp.toml: magic exited with 3, see ")
+    assert err.count("\n") == 1
+    assert kept(build, last_good)
+
+    log = Path(err.split(", see ")[1].strip())
+    assert log.is_relative_to(tmp_path) and "failing on purpose" in log.read_text()

@@ -4,15 +4,16 @@
 
 import json
 from dataclasses import replace
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from vireo_sizer import cli
 from vireo_sizer.modulator import ctloop, dtloop, scaling, sndr, stages
 from vireo_sizer.modulator.ntf import synthesize
+from vireo_sizer.outputs import Outputs
 
-PAPER = Path("specs/paper.toml")
+PAPER = "specs/paper.toml"
 
 
 @pytest.fixture(scope="module")
@@ -23,12 +24,6 @@ def paper_ntf():
 @pytest.fixture(scope="module")
 def paper_loop(paper_ntf):
     return ctloop.fit(paper_ntf)
-
-
-@pytest.fixture
-def build(tmp_path, monkeypatch):
-    monkeypatch.setattr(stages, "BUILD", tmp_path / "build")
-    return tmp_path / "build"
 
 
 def check_pulse(loop, ntf):
@@ -122,7 +117,7 @@ def test_first_integrator_by_hand():
 # ------------------------------------------------------------------------------
 
 def test_loop_and_snr_stages_on_the_paper_case(build, capsys):
-    assert stages.loop(PAPER) == 0
+    assert cli.main(["loop", PAPER]) == 0
     out = capsys.readouterr().out
     assert "Table 1" in out
     error = float(out.split("pulse_error = ")[1].split()[0])
@@ -131,11 +126,28 @@ def test_loop_and_snr_stages_on_the_paper_case(build, capsys):
     assert set(record["scaled"]["coefficients"]) == {
         "a0", "a1", "a2", "a3", "a4", "b1", "c1", "c2", "c3", "c4", "g1", "g2"}
 
-    assert stages.snr(PAPER) == 0
+    assert cli.main(["snr", PAPER]) == 0
     out = capsys.readouterr().out
-    peak = float(out.split("peak_sndr_db = ")[1].split()[0])
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line
+                   and not line.startswith(" "))
+    peak = float(figures["peak_sndr_db"])
+    stable_peak = float(figures["stable_peak_sndr_db"])
     assert 67.0 <= peak <= 73.0
-    assert (build / "snr.json").exists()
+    assert stable_peak >= peak
+    assert float(figures["peak_dbfs"]) <= float(figures["msa_dbfs"]) < float(figures["stable_peak_dbfs"])
+    assert "reference: peak_sndr_db, the peak within the quantizer's range" in out
+    record = json.loads((build / "snr.json").read_text())
+    assert record["peak_sndr_db"] == pytest.approx(peak, abs=0.005)
+    assert record["stable_peak_sndr_db"] == pytest.approx(stable_peak, abs=0.005)
+
+
+def test_loop_stage_reads_the_ntf_staged_by_the_same_command(build):
+    with Outputs() as outputs:
+        stages.ntf(PAPER, outputs)
+        assert not (build / "ntf.json").exists()
+        stages.loop(PAPER, outputs)
+        assert outputs.read("ntf") is not None
+    assert (build / "ntf.json").is_file() and (build / "loop.json").is_file()
 
 
 def test_loop_record_round_trips(paper_loop):
@@ -145,12 +157,19 @@ def test_loop_record_round_trips(paper_loop):
         ctloop.CiffLoop.from_dict({"coefficients": {"a0": 1.0}})
 
 
-def test_snr_stage_refuses_a_bad_length(build):
-    with pytest.raises(sndr.SndrError, match="power of two"):
-        stages.snr(PAPER, points=5000)
+def test_snr_stage_refuses_a_bad_length(capsys):
+    assert cli.main(["snr", PAPER, "--points", "5000"]) == 2
+    assert capsys.readouterr().err.startswith(f"vireo-sizer: {PAPER}: record length 5000 is not a power of two")
 
 
-def test_missing_reference_table_fails(build, monkeypatch, tmp_path):
+def test_missing_reference_table_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(stages, "REFERENCE_TABLE", tmp_path / "absent.toml")
-    with pytest.raises(stages.StageError, match="Table 1"):
-        stages.loop(PAPER)
+    with pytest.raises(stages.StageError, match="Table 1"), Outputs() as outputs:
+        stages.loop(PAPER, outputs)
+
+
+def test_garbled_stage_record_fails(build, capsys):
+    build.mkdir()
+    (build / "ntf.json").write_text("{ not json")
+    assert cli.main(["loop", PAPER]) == 2
+    assert "ntf.json: unreadable stage record" in capsys.readouterr().err

@@ -2,29 +2,15 @@
 # test_ntf.py : NTF synthesis and the ntf stage
 # ------------------------------------------------------------------------------
 
-from pathlib import Path
+import json
 
 import numpy as np
 import pytest
 
-from vireo_sizer import spec
-from vireo_sizer.modulator import ntf, stages
+from vireo_sizer import cli
+from vireo_sizer.modulator import ntf
 
-PAPER = Path("specs/paper.toml")
-
-
-def spec_with(tmp_path, old, new):
-    text = PAPER.read_text()
-    assert old in text
-    path = tmp_path / "variant.toml"
-    path.write_text(text.replace(old, new))
-    return path
-
-
-@pytest.fixture
-def build(tmp_path, monkeypatch):
-    monkeypatch.setattr(stages, "BUILD", tmp_path / "build")
-    return tmp_path / "build"
+PAPER = "specs/paper.toml"
 
 
 # ------------------------------------------------------------------------------
@@ -82,45 +68,15 @@ def test_order_that_is_not_an_integer_is_refused():
 # ------------------------------------------------------------------------------
 
 def test_ntf_stage_writes_its_record(build, capsys):
-    assert stages.ntf(PAPER) == 0
-    assert "max_gain = 2.000000000" in capsys.readouterr().out
-    assert (build / "ntf.json").exists()
+    assert cli.main(["ntf", PAPER]) == 0
+    out = capsys.readouterr().out
+    assert "max_gain = 2.000000000" in out
+    assert f"wrote {build / 'ntf.json'}" in out
+    record = json.loads((build / "ntf.json").read_text())
+    assert record["spec"] == PAPER and record["modulator"]["h_inf"] == 2.0
 
 
-def test_garbled_spec_file_fails(tmp_path, build):
-    path = tmp_path / "garbled.toml"
-    path.write_text('kit = "sky130A"\n[modulator\norder = \n')
-    with pytest.raises(spec.SpecError, match="not a valid TOML"):
-        stages.ntf(path)
-
-
-def test_missing_spec_file_fails(tmp_path, build):
-    with pytest.raises(spec.SpecError, match="cannot read"):
-        stages.ntf(tmp_path / "absent.toml")
-
-
-def test_spec_of_unknown_kit_fails(tmp_path, build):
-    with pytest.raises(spec.SpecError, match="nokit"):
-        stages.ntf(spec_with(tmp_path, 'kit = "sky130A"', 'kit = "nokit"'))
-
-
-def test_spec_order_outside_range_fails(tmp_path, build):
-    with pytest.raises(ntf.NtfError, match="order 9 is not supported"):
-        stages.ntf(spec_with(tmp_path, "order       = 4", "order       = 9"))
-
-
-def test_spec_h_inf_of_one_fails(tmp_path, build):
-    with pytest.raises(ntf.NtfError, match="must exceed 1"):
-        stages.ntf(spec_with(tmp_path, "h_inf       = 2.0", "h_inf       = 1.0"))
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("order       = 4", 'order       = "four"', "integer"),
-    ("eld_clocks  = 1", "eld_clocks  = 2", "not supported"),
-    ('dac         = "nrz"', 'dac         = "rz"', "only NRZ"),
-    ("band_hz     = 20e6", "band_hz     = 21e6", "differs from osr"),
-    ("levels      = 4\n", ""  , "lacks 'levels'"),
-])
-def test_spec_with_bad_modulator_entry_fails(tmp_path, build, old, new, message):
-    with pytest.raises(stages.StageError, match=message):
-        stages.ntf(spec_with(tmp_path, old, new))
+def test_out_of_reach_h_inf_names_the_spec(capsys):
+    case = "tests/cases/specs/h_inf_out_of_reach.toml"
+    assert cli.main(["ntf", case]) == 2
+    assert capsys.readouterr().err.startswith(f"vireo-sizer: {case}: h_inf 4.5 is out of reach")

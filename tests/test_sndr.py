@@ -103,6 +103,18 @@ def test_max_stable_stops_at_the_first_failure_in_both_orders():
         sndr.max_stable([-7.0, -6.0], [False, True])
 
 
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_sweep_keeps_both_peaks_in_both_orders(order):
+    dbfs = np.array([-6.0, -5.0, -3.0, -2.0])[order]
+    values = np.array([69.0, 68.5, 72.0, np.nan])[order]
+    stable = np.array([True, True, True, False])[order]
+    in_range = np.array([True, True, False, False])[order]
+    sweep = dtloop.Sweep(dbfs, values, stable, in_range, 4096, 37)
+    assert sweep.msa_dbfs == -5.0
+    assert sweep.peak == (69.0, -6.0)
+    assert sweep.stable_peak == (72.0, -3.0)
+
+
 def test_combine_averages_noise_power():
     assert sndr.combine([70.0, 70.0]) == pytest.approx(70.0)
     assert sndr.combine([60.0, 70.0]) == pytest.approx(-10 * np.log10((1e-6 + 1e-7) / 2))
@@ -127,8 +139,10 @@ def test_loop_output_is_the_quantized_loop_input(paper_ntf):
 
 def test_peak_sndr_of_reference_loop(paper_ntf):
     sweep = dtloop.sweep(paper_ntf, 4, 4096)
-    peak, _ = sweep.peak
+    peak, at = sweep.peak
+    stable_peak, stable_at = sweep.stable_peak
     assert 67.0 <= peak <= 73.0, f"peak_sndr_db = {peak:.2f}, MSA {sweep.msa_dbfs} dBFS"
+    assert at <= sweep.msa_dbfs < stable_at and stable_peak > peak
 
 
 def test_linear_model_agrees_at_minus_6_dbfs(paper_ntf):

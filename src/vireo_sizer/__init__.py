@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# __init__.py : vireo-sizer package
+# __init__.py : vireo-sizer package and project folders
 # ------------------------------------------------------------------------------
 
 import os
@@ -7,8 +7,21 @@ from pathlib import Path
 
 __version__ = "0.1.0"
 
-# The project root is where the command runs, so a copy of the project (a
-# planted fault, say) builds into its own folders and not into the source's.
-ROOT = Path(os.environ.get("VIREO_ROOT", Path.cwd())).resolve()
-BUILD = ROOT / "build"
-TEMPLATES = ROOT / "templates"
+# The root follows the package, not the current folder, so the command runs
+# from anywhere and a copy of the project run with PYTHONPATH=src builds into
+# its own build/.
+PACKAGE_ROOT = Path(__file__).resolve().parents[2]
+
+
+def root():
+    return Path(os.environ.get("VIREO_ROOT") or PACKAGE_ROOT).resolve()
+
+
+def build_folder():
+    return Path(os.environ.get("VIREO_BUILD") or root() / "build").resolve()
+
+
+def shown(path):
+    """A path as printed: relative to the project root when it lies inside it."""
+    path = Path(path).resolve()
+    return path.relative_to(root()) if path.is_relative_to(root()) else path

@@ -6,79 +6,68 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import BUILD, ROOT, design, render, spec
+from . import design, layout, render, root, shown, spec
+from .modulator import stages
+from .outputs import Outputs
 
 DESCRIPTION = Path("design/opamp.toml")
+EXPECTED = (spec.SpecError, design.DesignError, stages.StageError, layout.LayoutError,
+            render.RenderError, OSError)
 
 
-def stage_render(args):
-    opamp = design.load(ROOT / args.design)
-    out = render.render_schematic(opamp, args.design, BUILD / "netlist" / f"{opamp.cell}.spice")
-    print(f"wrote {out.relative_to(ROOT)}")
+# ------------------------------------------------------------------------------
+# Stages
+# ------------------------------------------------------------------------------
+
+def stage_render(args, outputs):
+    path = root() / args.design
+    opamp = design.load(path)
+    outputs.write("netlist", render.schematic(opamp, str(shown(path))), cell=opamp.cell)
 
 
-def stage_layout(args):
-    from . import layout
-
-    opamp = design.load(ROOT / args.design)
-    out = layout.build(opamp, BUILD)
-    print(f"wrote {Path(out).resolve().relative_to(ROOT)}")
-
-
-def stage_benches(args):
-    written = render.render_benches(spec.load(args.spec), BUILD / "bench")
-    for path in written:
-        print(f"wrote {path.relative_to(ROOT)}")
+def stage_layout(args, outputs):
+    path = root() / args.design
+    opamp = design.load(path)
+    try:
+        layout.build(opamp, outputs)
+    except layout.LayoutError as error:
+        raise layout.LayoutError(f"{shown(path)}: {error}") from error
 
 
-def stage_run(args):
-    spec.load(args.spec)
-    for stage in (stage_ntf, stage_loop):
-        status = stage(args)
-        if status:
-            return status
-    args.points = None
-    status = stage_snr(args)
-    if status:
-        return status
-    stage_render(args)
-    stage_layout(args)
-    stage_benches(args)
-    return 0
+def stage_benches(args, outputs):
+    data = spec.load(args.spec, need=("network",))
+    for bench, text in render.benches(data, str(shown(args.spec))).items():
+        outputs.write("bench", text, bench=bench)
 
 
-def stage_ntf(args):
-    from .modulator import stages
-    return stages.ntf(args.spec)
+def stage_ntf(args, outputs):
+    stages.ntf(args.spec, outputs)
 
 
-def stage_loop(args):
-    from .modulator import stages
-    return stages.loop(args.spec)
+def stage_loop(args, outputs):
+    stages.loop(args.spec, outputs)
 
 
-def stage_snr(args):
-    from .modulator import stages
-    return stages.snr(args.spec, points=args.points)
+def stage_snr(args, outputs):
+    stages.snr(args.spec, outputs, points=args.points)
 
 
-def parser():
-    top = argparse.ArgumentParser(prog="vireo-sizer")
-    top.add_argument("--design", type=Path, default=DESCRIPTION,
-                     help="device description, relative to the project root")
-    stages = top.add_subparsers(dest="stage", required=True)
+def stage_run(args, outputs):
+    # Checks first, so a bad spec or a missing tool fails before minutes of work
+    spec.load(args.spec, need=("network",))
+    path = root() / args.design
+    design.load(path)
+    try:
+        layout.check_tools()
+    except layout.LayoutError as error:
+        raise layout.LayoutError(f"{shown(path)}: {error}") from error
 
-    stages.add_parser("render", help="schematic netlist from the device description")
-    stages.add_parser("layout", help="Magic layout from the device description")
-    for name, text in (("benches", "testbenches for a spec"),
-                       ("run", "every built stage on a spec"),
-                       ("ntf", "NTF synthesis"),
-                       ("loop", "DT-to-CT loop with ELD, pulse check and scaling")):
-        stages.add_parser(name, help=text).add_argument("spec")
-    snr = stages.add_parser("snr", help="DT simulation, peak SNDR and MSA")
-    snr.add_argument("spec")
-    snr.add_argument("--points", type=int, default=None, help="record length (default 4096)")
-    return top
+    stages.ntf(args.spec, outputs)
+    stages.loop(args.spec, outputs)
+    stages.snr(args.spec, outputs)
+    stage_render(args, outputs)
+    stage_layout(args, outputs)
+    stage_benches(args, outputs)
 
 
 HANDLERS = {
@@ -92,14 +81,41 @@ HANDLERS = {
 }
 
 
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def parser():
+    top = argparse.ArgumentParser(prog="vireo-sizer")
+    top.add_argument("--design", type=Path, default=DESCRIPTION,
+                     help="device description, relative to the project root")
+    commands = top.add_subparsers(dest="stage", required=True)
+
+    commands.add_parser("render", help="schematic netlist from the device description")
+    commands.add_parser("layout", help="Magic layout from the device description")
+    for name, text in (("benches", "testbenches for a spec"),
+                       ("run", "every built stage on a spec"),
+                       ("ntf", "NTF synthesis"),
+                       ("loop", "DT-to-CT loop with ELD, pulse check and scaling")):
+        commands.add_parser(name, help=text).add_argument("spec")
+    snr = commands.add_parser("snr", help="DT simulation, peak SNDR and MSA")
+    snr.add_argument("spec")
+    snr.add_argument("--points", type=int, default=None, help="record length (default 4096)")
+    return top
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        status = HANDLERS[args.stage](args)
-    except (ValueError, RuntimeError, OSError) as error:
-        print(f"vireo-sizer: {error}", file=sys.stderr)
+        with Outputs() as outputs:
+            HANDLERS[args.stage](args, outputs)
+    except EXPECTED as error:
+        lines = [line.strip() for line in str(error).splitlines() if line.strip()]
+        print(f"vireo-sizer: {'; '.join(lines)}", file=sys.stderr)
         return 2
-    return status or 0
+    for path in outputs.written:
+        print(f"wrote {shown(path)}")
+    return 0
 
 
 if __name__ == "__main__":

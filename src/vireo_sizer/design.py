@@ -72,15 +72,19 @@ def load(path):
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise DesignError(f"{path}: cannot read device description: {error}") from error
 
     for key in ("cell", "ports", "device"):
         if key not in data:
             raise DesignError(f"{path}: missing '{key}'")
+    if not isinstance(data["device"], dict) or not isinstance(data["ports"], list):
+        raise DesignError(f"{path}: 'device' must hold tables and 'ports' must be a list")
 
     devices = []
     for name, entry in data["device"].items():
+        if not isinstance(entry, dict):
+            raise DesignError(f"{path}: device {name} is not a table")
         devices.append(_device(path, name, entry))
 
     design = Design(cell=data["cell"], ports=list(data["ports"]), devices=devices,

@@ -4,7 +4,9 @@
 
 import os
 import re
+import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -706,7 +708,7 @@ def script(design):
         "",
         "# write, then check",
         f"save {design.cell}",
-        f"gds write ../gds/{design.cell}.gds",
+        f"gds write {design.cell}.gds",
         "select top cell",
         "drc style drc(full)",
         "drc check",
@@ -847,6 +849,12 @@ def magicrc():
     return path
 
 
+def check_tools():
+    if shutil.which("magic") is None:
+        raise LayoutError("magic is not on PATH; the layout stage needs Magic 8.3")
+    magicrc()
+
+
 def run_magic(text, folder, cell, outputs):
     """Run a Magic script in folder; raise on a crash, a DRC error or a missing output."""
     folder = Path(folder)
@@ -877,18 +885,21 @@ def run_magic(text, folder, cell, outputs):
     return log
 
 
-def build(design, build_dir):
-    build_dir = Path(build_dir)
-    folder = build_dir / "layout"
-    gds = build_dir / "gds" / f"{design.cell}.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
+def build(design, outputs):
+    """Lay out a design through Magic and stage its GDS, .mag, script and log."""
+    check_tools()
+    cell = design.cell
     text = script(design)
     differences = compare_devices(design_devices(design), drawn_devices(text))
     if differences:
         raise LayoutError("the layout script does not hold the described devices:\n" + "\n".join(differences))
-    try:
-        run_magic(text, folder, design.cell, [gds, folder / f"{design.cell}.mag"])
-    except LayoutError:
-        gds.unlink(missing_ok=True)
-        raise
-    return gds
+
+    # Magic runs in a folder of its own, so a failed run keeps the last good
+    # GDS and .mag in place. The folder of a failed run is left for its log.
+    folder = Path(tempfile.mkdtemp(prefix=f"vireo-layout-{cell}-"))
+    run_magic(text, folder, cell, [folder / f"{cell}.gds", folder / f"{cell}.mag"])
+    for name, file in (("script", f"{cell}.tcl"), ("log", "magic.log"),
+                       ("mag", f"{cell}.mag"), ("gds", f"{cell}.gds")):
+        outputs.adopt(name, folder / file, cell=cell)
+    shutil.rmtree(folder, ignore_errors=True)
+    return outputs.path("gds", cell=cell)

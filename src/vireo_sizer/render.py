@@ -2,21 +2,46 @@
 # render.py : Jinja2 schematics and testbenches
 # ------------------------------------------------------------------------------
 
+from contextlib import contextmanager
 from pathlib import Path
 
 import jinja2
 
-from . import TEMPLATES
+from . import root
+from .network import bench_network
+
+
+class RenderError(ValueError):
+    pass
+
+
+def templates():
+    folder = root() / "templates"
+    if not folder.is_dir():
+        raise RenderError(f"{folder}: no template folder; set VIREO_ROOT to the project root")
+    return folder
 
 
 def environment():
     return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        loader=jinja2.FileSystemLoader(str(templates())),
         undefined=jinja2.StrictUndefined,
         trim_blocks=True,
         lstrip_blocks=True,
         keep_trailing_newline=True,
     )
+
+
+@contextmanager
+def template_errors(name):
+    """Jinja2 errors raised again naming the template file."""
+    try:
+        yield
+    except jinja2.TemplateSyntaxError as error:
+        where = Path(error.filename or templates() / name)
+        raise RenderError(f"{where}:{error.lineno}: {error.message}") from error
+    except jinja2.TemplateError as error:
+        raise RenderError(f"{templates() / name}: {error}") from error
 
 
 def number(value):
@@ -31,18 +56,14 @@ def params(device):
     return f"w={number(device.w)} l={number(device.l)}"
 
 
-def render_schematic(design, source, out_path):
-    template = environment().get_template("opamp.spice.j2")
-    text = template.render(design=design, source=source, params=params)
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(text)
-    return out_path
+def schematic(design, source):
+    with template_errors("opamp.spice.j2"):
+        return environment().get_template("opamp.spice.j2").render(
+            design=design, source=source, params=params)
 
 
-def render_benches(spec, out_dir):
-    from .network import bench_network
-
+def benches(spec, spec_name):
+    """Deck text of every bench template, by bench name."""
     env = environment()
     context = {
         "network": bench_network(spec),
@@ -51,17 +72,15 @@ def render_benches(spec, out_dir):
         "cm_step_a": 20e-6,
         "probe_at": 1.35e-6,
         "probe_v": 10e-3,
-        "spec_name": spec["path"],
+        "spec_name": spec_name,
     }
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    written = []
+    decks = {}
     for name in sorted(env.list_templates()):
         if not (name.startswith("benches/") and name.endswith(".sp.j2")):
             continue
         bench = Path(name).name.removesuffix(".sp.j2")
-        text = env.get_template(name).render(bench=bench, **context)
-        path = out_dir / f"{bench}.sp"
-        path.write_text(text)
-        written.append(path)
-    return written
+        with template_errors(name):
+            decks[bench] = env.get_template(name).render(bench=bench, **context)
+    if not decks:
+        raise RenderError(f"{templates() / 'benches'}: no bench templates (*.sp.j2)")
+    return decks

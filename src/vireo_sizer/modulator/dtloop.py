@@ -145,6 +145,11 @@ class Sweep:
         allowed = self.dbfs <= self.msa_dbfs
         return sndr.peak(self.dbfs[allowed], self.sndr_db[allowed])
 
+    @property
+    def stable_peak(self):
+        """Peak SNDR and its amplitude over every stable run, in range or not."""
+        return sndr.peak(self.dbfs[self.stable], self.sndr_db[self.stable])
+
     def to_dict(self):
         return {
             "points": self.points,

@@ -1,7 +1,0 @@
-kit = "nokit"
-
-[modulator]
-order = 4
-
-[supply]
-vdd_v = 1.8

@@ -1,0 +1,26 @@
+# ------------------------------------------------------------------------------
+# nokit.toml : receiver spec naming a kit that does not exist
+# ------------------------------------------------------------------------------
+
+kit = "nokit"
+
+[modulator]
+order       = 4
+osr         = 16
+h_inf       = 2.0
+levels      = 4
+fs_hz       = 80e6
+band_hz     = 2.5e6
+eld_clocks  = 1
+dac         = "nrz"
+
+[supply]
+vdd_v       = 1.8
+vdd_min_v   = 1.62
+vcm_v       = 0.9
+
+[network]
+r1_ohm      = 60e3
+c1_f        = 2.5e-12
+r2_ohm      = 120e3
+cff_f       = 0.2e-12

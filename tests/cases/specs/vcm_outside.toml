@@ -1,0 +1,26 @@
+# ------------------------------------------------------------------------------
+# vcm_outside.toml : common mode above the lowest supply
+# ------------------------------------------------------------------------------
+
+kit = "sky130A"
+
+[modulator]
+order       = 4
+osr         = 16
+h_inf       = 2.0
+levels      = 4
+fs_hz       = 80e6
+band_hz     = 2.5e6
+eld_clocks  = 1
+dac         = "nrz"
+
+[supply]
+vdd_v       = 1.8
+vdd_min_v   = 1.62
+vcm_v       = 1.7
+
+[network]
+r1_ohm      = 60e3
+c1_f        = 2.5e-12
+r2_ohm      = 120e3
+cff_f       = 0.2e-12

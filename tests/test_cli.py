@@ -1,0 +1,120 @@
+# ------------------------------------------------------------------------------
+# test_cli.py : project folders, staged outputs and command errors
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from vireo_sizer import PACKAGE_ROOT, build_folder, cli, root
+from vireo_sizer.outputs import Outputs
+
+RECEIVER = (PACKAGE_ROOT / "specs" / "receiver.toml").resolve()
+BROKEN = Path("tests/cases/broken_templates").resolve()
+
+
+# ------------------------------------------------------------------------------
+# Project folders
+# ------------------------------------------------------------------------------
+
+def test_root_and_build_follow_the_package_not_the_current_folder(monkeypatch, tmp_path):
+    monkeypatch.delenv("VIREO_BUILD")
+    monkeypatch.chdir(tmp_path)
+    assert root() == PACKAGE_ROOT
+    assert build_folder() == PACKAGE_ROOT / "build"
+    assert (root() / "templates" / "opamp.spice.j2").is_file()
+    assert (root() / "design" / "opamp.toml").is_file()
+
+
+def test_commands_run_from_another_folder(tmp_path, build):
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    env = {key: value for key, value in os.environ.items() if key != "VIREO_ROOT"}
+    env["PYTHONPATH"] = str(PACKAGE_ROOT / "src")
+    for command in (["render"], ["benches", str(RECEIVER)]):
+        result = subprocess.run([sys.executable, "-m", "vireo_sizer", *command], cwd=elsewhere,
+                                env=env, capture_output=True, text=True, timeout=120)
+        assert result.returncode == 0, result.stderr
+    assert (build / "netlist" / "opamp.spice").is_file()
+    decks = sorted(path.name for path in (build / "bench").iterdir())
+    assert decks == sorted(f"{path.name.removesuffix('.j2')}"
+                           for path in (PACKAGE_ROOT / "templates" / "benches").glob("*.sp.j2"))
+    assert "for specs/receiver.toml." in (build / "bench" / "loop.sp").read_text()
+    assert list(elsewhere.iterdir()) == []
+
+
+# ------------------------------------------------------------------------------
+# Staged outputs
+# ------------------------------------------------------------------------------
+
+def test_outputs_are_renamed_into_place_on_commit(tmp_path):
+    (tmp_path / "ntf.json").write_text("old\n")
+    with Outputs(tmp_path) as outputs:
+        outputs.write("ntf", "new\n")
+        outputs.write("bench", "deck\n", bench="loop")
+        assert (tmp_path / "ntf.json").read_text() == "old\n"
+        assert outputs.read("ntf") == "new\n"
+    assert (tmp_path / "ntf.json").read_text() == "new\n"
+    assert outputs.written == [tmp_path / "ntf.json", tmp_path / "bench" / "loop.sp"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bench", "ntf.json"]
+
+
+def test_outputs_are_discarded_on_an_error(tmp_path):
+    (tmp_path / "ntf.json").write_text("old\n")
+    with pytest.raises(RuntimeError), Outputs(tmp_path) as outputs:
+        outputs.write("ntf", "new\n")
+        raise RuntimeError("stage failed")
+    assert (tmp_path / "ntf.json").read_text() == "old\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["ntf.json"]
+
+
+def test_a_build_folder_made_for_a_failed_command_is_removed(tmp_path):
+    folder = tmp_path / "build"
+    with pytest.raises(RuntimeError), Outputs(folder) as outputs:
+        outputs.write("ntf", "new\n")
+        raise RuntimeError("stage failed")
+    assert not folder.exists()
+
+
+def test_outputs_read_the_last_build_until_a_stage_writes(tmp_path):
+    (tmp_path / "loop.json").write_text("last\n")
+    outputs = Outputs(tmp_path)
+    assert outputs.read("loop") == "last\n" and outputs.read("snr") is None
+    outputs.discard()
+
+
+# ------------------------------------------------------------------------------
+# Command errors
+# ------------------------------------------------------------------------------
+
+def test_broken_template_is_named(monkeypatch, capsys):
+    monkeypatch.setenv("VIREO_ROOT", str(BROKEN))
+    assert cli.main(["--design", str(PACKAGE_ROOT / "design" / "opamp.toml"), "render"]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith(f"vireo-sizer: {BROKEN / 'templates' / 'opamp.spice.j2'}:")
+    assert err.count("\n") == 1
+
+
+def test_no_bench_templates_fails(monkeypatch, capsys, build):
+    monkeypatch.setenv("VIREO_ROOT", str(BROKEN))
+    assert cli.main(["benches", str(RECEIVER)]) == 2
+    assert "no bench templates" in capsys.readouterr().err
+    assert not build.exists()
+
+
+def test_root_without_templates_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("VIREO_ROOT", str(tmp_path))
+    assert cli.main(["benches", str(RECEIVER)]) == 2
+    assert f"{tmp_path / 'templates'}: no template folder" in capsys.readouterr().err
+
+
+def test_build_folder_that_cannot_be_made_fails(monkeypatch, tmp_path, capsys):
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    monkeypatch.setenv("VIREO_BUILD", str(blocker / "build"))
+    assert cli.main(["ntf", str(RECEIVER)]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("vireo-sizer: ") and str(blocker) in err and err.count("\n") == 1
