@@ -14,10 +14,17 @@ On a fresh machine, from the project root:
     make
     make test
 
-`make` builds the virtual environment and runs every built stage on the
+`make` builds the virtual environment in .venv, installs vireo-sizer into it
+(editable, so it runs the code under src/) and runs every built stage on the
 default spec, the receiver case (specs/receiver.toml). `make test` runs the
 unit tests, builds every netlist and layout from source, runs the sign-off and
 prints the pending list.
+
+The `vireo-sizer` command of Section 3 is .venv/bin/vireo-sizer, which
+`. .venv/bin/activate` puts on PATH. It can be run from any folder. The
+project root is found from the package's own location (VIREO_ROOT overrides
+it), and the outputs are written under build/ in the project root (VIREO_BUILD
+names another folder, which the tests use).
 
 ## 2. Tools
 
@@ -37,7 +44,7 @@ Only a run of `signoff run signoff/integrator.toml` whose last line reads
 stands in signoff/pending, which lists what is unmet or not built yet.
 
 The Python packages are numpy, scipy, jinja2 and pytest, pinned in
-requirements.txt. The plan names them all, and each is served by PyPI.
+requirements.txt and installed from PyPI.
 
 `make test` also runs tests/misses, whose tests fail on this machine for a
 reason the project cannot mend (tests/misses/README.md lists them). Their
@@ -46,6 +53,13 @@ result is printed and does not fail the run.
 ## 3. Stages
 
 Each stage reads the previous stage's output and writes its own under build/.
+A command checks the whole spec before any stage runs, and it writes its
+outputs under temporary names that are renamed into place only when the
+command succeeds. A failed command prints one line naming the file at fault,
+exits with status 2 and leaves build/ as it was. `run` renames nothing until
+every stage has succeeded.
+
+The commands and their outputs are listed below.
 
 | command | writes |
 | --- | --- |
@@ -54,20 +68,47 @@ Each stage reads the previous stage's output and writes its own under build/.
 | `vireo-sizer benches SPEC` | build/bench/*.sp, the testbenches for a spec |
 | `vireo-sizer ntf SPEC` | build/ntf.json, NTF poles and zeros |
 | `vireo-sizer loop SPEC` | build/loop.json, CT coefficients, pulse-response check, scaling |
-| `vireo-sizer snr SPEC` | build/snr.json, peak SNDR and MSA (`make sndr-16k` for 16384 points) |
+| `vireo-sizer snr SPEC` | build/snr.json, peak SNDR in range and over the stable sweep, MSA (`make sndr-16k` for 16384 points) |
 | `vireo-sizer run SPEC` | every stage above, the modulator stages first |
 
-The console script `vireo-sizer` exists once the package is installed
-(`.venv/bin/pip install -e .`). The Makefile runs the same commands as
+The Makefile runs the same commands as
 `PYTHONPATH=src .venv/bin/python -m vireo_sizer`, so that a copy of the
-project builds from its own sources.
+project builds from its own sources into its own build/.
 
 The opamp's devices, sizes and connections live in one description,
 design/opamp.toml, which both the schematic renderer and the layout generator
 read. Its first cut comes from the hand calculation in
 doc/opamp_hand_calculation.rst.
 
-## 4. Documents
+## 4. Spec
+
+A spec is a TOML file that names the kit and holds the sections below. Every
+key of a section is required, and an unknown key or section is refused by
+name. A number may be an integer or a finite float, but not a boolean or a
+string.
+
+| key | section | rule |
+| --- | --- | --- |
+| `kit` | top level | sky130A, installed under `$PDK_ROOT` |
+| `order` | [modulator] | integer, 1 to 8 |
+| `osr` | [modulator] | above 1, equal to fs_hz / (2 band_hz), and 2048 / osr a whole number |
+| `h_inf` | [modulator] | above 1, and the loop stage must find a stable amplitude |
+| `levels` | [modulator] | integer, at least 2 |
+| `fs_hz`, `band_hz` | [modulator] | positive, with band_hz below fs_hz / 2 |
+| `eld_clocks` | [modulator] | 1 |
+| `dac` | [modulator] | "nrz" |
+| `vdd_v`, `vdd_min_v`, `vcm_v` | [supply] | positive, vdd_min_v at most vdd_v, vcm_v below vdd_min_v |
+| `r1_ohm`, `c1_f`, `r2_ohm`, `cff_f` | [network] | positive |
+
+The [network] section stands in for the network stage, which is not built
+yet. `benches` and `run` refuse a spec without it, while `ntf`, `loop` and
+`snr` do not read it. specs/paper.toml has none, so it runs those three
+stages only.
+
+## 5. Documents
+
+The method, the design and its verification are described in the documents
+below.
 
 | file | contents |
 | --- | --- |
