@@ -21,7 +21,13 @@ def build_folder():
     return Path(os.environ.get("VIREO_BUILD") or root() / "build").resolve()
 
 
-def shown(path):
-    """A path as printed: relative to the project root when it lies inside it."""
+def project_path(path):
+    """A path as written into built files: relative to the project root when inside it."""
     path = Path(path).resolve()
     return path.relative_to(root()) if path.is_relative_to(root()) else path
+
+
+def printed_path(path):
+    """A path as printed: relative to the current folder when inside it."""
+    path = Path(path).resolve()
+    return path.relative_to(Path.cwd()) if path.is_relative_to(Path.cwd()) else path

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, layout, render, root, shown, spec
+from . import design, layout, printed_path, project_path, render, root, spec
 from .modulator import stages
 from .outputs import Outputs
 
@@ -22,7 +22,7 @@ EXPECTED = (spec.SpecError, design.DesignError, stages.StageError, layout.Layout
 def stage_render(args, outputs):
     path = root() / args.design
     opamp = design.load(path)
-    outputs.write("netlist", render.schematic(opamp, str(shown(path))), cell=opamp.cell)
+    outputs.write("netlist", render.schematic(opamp, str(project_path(path))), cell=opamp.cell)
 
 
 def stage_layout(args, outputs):
@@ -31,12 +31,12 @@ def stage_layout(args, outputs):
     try:
         layout.build(opamp, outputs)
     except layout.LayoutError as error:
-        raise layout.LayoutError(f"{shown(path)}: {error}") from error
+        raise layout.LayoutError(f"{printed_path(path)}: {error}") from error
 
 
 def stage_benches(args, outputs):
     data = spec.load(args.spec, need=("network",))
-    for bench, text in render.benches(data, str(shown(args.spec))).items():
+    for bench, text in render.benches(data, str(project_path(args.spec))).items():
         outputs.write("bench", text, bench=bench)
 
 
@@ -60,7 +60,7 @@ def stage_run(args, outputs):
     try:
         layout.check_tools()
     except layout.LayoutError as error:
-        raise layout.LayoutError(f"{shown(path)}: {error}") from error
+        raise layout.LayoutError(f"{printed_path(path)}: {error}") from error
 
     stages.ntf(args.spec, outputs)
     stages.loop(args.spec, outputs)
@@ -114,7 +114,7 @@ def main(argv=None):
         print(f"vireo-sizer: {'; '.join(lines)}", file=sys.stderr)
         return 2
     for path in outputs.written:
-        print(f"wrote {shown(path)}")
+        print(f"wrote {printed_path(path)}")
     return 0
 
 
