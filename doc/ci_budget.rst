@@ -46,7 +46,14 @@ A later run (commit "Review table: ratio range", eight cores) with five
 faults, the listed-miss step and the common-mode step bench took 3 min 5 s:
 pytest 22 s, signoff 108 s (spec 32 s, faults 74 s), cmstep 22 s.
 
-The whole run stays far inside the 60-minute limit on two cores. The plan's
-estimate also counted the gm/ID tables, the offset bench, the modulator bench
+`.ci/run` now runs the README's set-up as written, a bare `make` and then
+`make test`, and has no virtual-environment step of its own. The first `make`
+builds the environment, installs the package and runs every stage on the
+default spec. In a fresh clone at commit 2864772 on this machine (eight cores,
+shared with other workers) it took 47 s. A whole CI run with this step has not
+been timed yet.
+
+The whole run stays far inside the 60-minute limit on two cores. The
+estimates also counted the gm/ID tables, the offset bench, the modulator bench
 and four layout faults, none of which is built yet. The step named misses, the
 listed-miss suite, came after runs A and B and adds about 5 s.

@@ -57,10 +57,14 @@ input exceeds ten times the no-overload range. A run is in range when the
 quantizer input never leaves +-4, the no-overload range of the quantizer.
 
 The MSA is the largest swept amplitude whose runs, and the runs of every
-smaller amplitude, are in range. The peak SNDR is the largest SNDR at or below
-the MSA. Stable runs above the MSA are kept in the sweep. They reach about
-72 dB at -3 dBFS, but near the edge of stability the figure depends on the
-record length, so they do not set the peak.
+smaller amplitude, are in range. The snr stage reports two peaks. The
+in-range peak (peak_sndr_db) is the largest SNDR at or below the MSA. The
+stable peak (stable_peak_sndr_db) is the largest SNDR of every stable run, in
+range or not. The ideal figure of about 70 dB in Systematic design of a
+low-power, wideband, multi-bit continuous-time delta-sigma modulator, Section
+2.2.4, is compared with the in-range peak. Past the MSA the loop is at the
+edge of stability and the figure depends on the record length. The run at
+-2.5 dBFS, for example, is stable with 4096 points and unstable with 16384.
 
 3. SNDR function
 ================
@@ -98,22 +102,26 @@ caught.
 5. SNDR results
 ===============
 
-The figures below come from the snr stage with its default record and with
-``--points 16384``. The CT column is the scaled CT loop of
-Section 6, simulated at the MSA with the same SNDR function.
+The figures below come from ``vireo-sizer snr specs/paper.toml`` with its
+default record and with ``--points 16384``, run at commit 7202aea. The CT row
+is the scaled CT loop of Section 6, simulated at the MSA with the same SNDR
+function.
 
-========================  ============  =============
-figure                    4096 points   16384 points
-========================  ============  =============
-peak SNDR                 69.34 dB      70.37 dB
-at                        -6.0 dBFS     -5.0 dBFS
-MSA                       -5.0 dBFS     -5.0 dBFS
-SNDR at -6 dBFS           69.34 dB      69.13 dB
-linear model at -6 dBFS   68.87 dB      68.87 dB
-CT loop at the MSA        70.09 dB      70.45 dB
-========================  ============  =============
+==========================  ============  =============
+figure                      4096 points   16384 points
+==========================  ============  =============
+in-range peak SNDR          69.34 dB      70.37 dB
+at                          -6.0 dBFS     -5.0 dBFS
+stable peak SNDR            72.97 dB      72.37 dB
+at                          -2.5 dBFS     -3.0 dBFS
+MSA                         -5.0 dBFS     -5.0 dBFS
+SNDR at -6 dBFS             69.34 dB      69.13 dB
+linear model at -6 dBFS     68.87 dB      68.87 dB
+CT loop at the MSA          70.09 dB      70.45 dB
+==========================  ============  =============
 
-The reference gives about 70 dB for the ideal loop.
+The reference gives about 70 dB for the ideal loop, which the in-range peak
+meets within 0.7 dB at both lengths.
 
 6. CT loop with ELD
 ===================
