@@ -53,6 +53,8 @@ def test_topology_as_planned():
     ("garbled_design.toml", "cannot read"),
     ("bad_width_design.toml", "not one of"),
     ("bad_pins_design.toml", "pins"),
+    ("pins_not_a_table_design.toml", "pins 3 but nfet_01v8"),
+    ("device_not_a_table_design.toml", "'device' must hold tables"),
     ("no_such_design.toml", "cannot read"),
 ])
 def test_bad_description_fails(case, message):

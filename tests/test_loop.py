@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import json
+import shutil
 from dataclasses import replace
 
 import numpy as np
@@ -168,8 +169,12 @@ def test_missing_reference_table_fails(monkeypatch, tmp_path):
         stages.loop(PAPER, outputs)
 
 
-def test_garbled_stage_record_fails(build, capsys):
+@pytest.mark.parametrize("record, message", [
+    ("ntf_cut_short.json", "unreadable stage record"),
+    ("ntf_without_zeros.json", "NTF record is incomplete or garbled"),
+])
+def test_garbled_stage_record_fails(build, capsys, record, message):
     build.mkdir()
-    (build / "ntf.json").write_text("{ not json")
+    shutil.copy(f"tests/cases/records/{record}", build / "ntf.json")
     assert cli.main(["loop", PAPER]) == 2
-    assert "ntf.json: unreadable stage record" in capsys.readouterr().err
+    assert capsys.readouterr().err.startswith(f"vireo-sizer: {build / 'ntf.json'}: {message}")

@@ -102,8 +102,9 @@ def _device(path, name, entry):
         raise DesignError(f"{path}: device {name}: unknown kind {kind!r}")
 
     pins = entry.get("pins", {})
-    if set(pins) != set(PINS[kind]):
-        raise DesignError(f"{path}: device {name}: pins {sorted(pins)} but {kind} has {list(PINS[kind])}")
+    if not isinstance(pins, dict) or set(pins) != set(PINS[kind]):
+        given = sorted(pins) if isinstance(pins, dict) else pins
+        raise DesignError(f"{path}: device {name}: pins {given!r} but {kind} has {list(PINS[kind])}")
 
     try:
         w = float(entry["w"])

@@ -91,6 +91,14 @@ def upstream(outputs, name, spec_path, values):
     return record
 
 
+def parsed(outputs, name, parse, data):
+    """A record's contents through their own parser, errors naming the record."""
+    try:
+        return parse(data)
+    except (NtfError, ctloop.CtLoopError) as error:
+        raise StageError(f"{outputs.path(name)}: {error}") from error
+
+
 def reference_table():
     path = root() / REFERENCE_TABLE
     try:
@@ -148,7 +156,8 @@ def loop(spec_path, outputs):
     values = load_spec(spec_path)
     reference = reference_table()
     with about(spec_path):
-        result = Ntf.from_dict(upstream(outputs, "ntf", spec_path, values)["ntf"])
+        result = parsed(outputs, "ntf", Ntf.from_dict,
+                        upstream(outputs, "ntf", spec_path, values).get("ntf"))
 
         # Fit and the independent pulse check, before anything relies on the fit
         fitted = ctloop.fit(result)
@@ -220,8 +229,7 @@ def loop(spec_path, outputs):
 # snr
 # ------------------------------------------------------------------------------
 
-def ct_sndr(loop_record, levels, osr, points, dbfs, spec_path):
-    scaled = ctloop.CiffLoop.from_dict(loop_record["scaled"])
+def ct_sndr(scaled, levels, osr, points, dbfs, spec_path):
     tone = sndr.tone_bin(points, osr)
     amplitude = float(dtloop.dbfs_to_amplitude(dbfs, levels))
     values = []
@@ -239,8 +247,10 @@ def snr(spec_path, outputs, points=None):
     points = DEFAULT_POINTS if points is None else points
     with about(spec_path):
         sndr.band_edge(points, values["osr"])
-        result = Ntf.from_dict(upstream(outputs, "ntf", spec_path, values)["ntf"])
-        loop_record = upstream(outputs, "loop", spec_path, values)
+        result = parsed(outputs, "ntf", Ntf.from_dict,
+                        upstream(outputs, "ntf", spec_path, values).get("ntf"))
+        scaled = parsed(outputs, "loop", ctloop.CiffLoop.from_dict,
+                        upstream(outputs, "loop", spec_path, values).get("scaled"))
 
         sweep, msa = swept(result, values, points, spec_path)
         peak, at = sweep.peak
@@ -249,7 +259,7 @@ def snr(spec_path, outputs, points=None):
         check, *_ = dtloop.measure_tone(result, values["levels"], points, LINEAR_CHECK_DBFS)
         amplitude = float(dtloop.dbfs_to_amplitude(LINEAR_CHECK_DBFS, values["levels"]))
         predicted = sndr.predicted_sndr_db(amplitude, 2.0, result.inband_power_gain())
-        ct_value = ct_sndr(loop_record, values["levels"], values["osr"], points, msa, spec_path)
+        ct_value = ct_sndr(scaled, values["levels"], values["osr"], points, msa, spec_path)
 
     print(f"snr: {points} points, tone bin {sweep.tone}, Hann, {dtloop.PHASES} phases per amplitude")
     print(f"  {'dBFS':>7}{'SNDR dB':>10}  {'stable':<8}{'in range':<8}")

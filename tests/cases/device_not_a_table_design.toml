@@ -1,0 +1,3 @@
+cell   = "opamp"
+ports  = ["vdd", "vss"]
+device = 3
