@@ -53,7 +53,7 @@ def stage_snr(args, outputs):
 
 
 def stage_run(args, outputs):
-    # Checks first, so a bad spec or a missing tool fails before minutes of work
+    # Checks first, so a bad spec or a missing tool fails before any stage runs
     spec.load(args.spec, need=("network",))
     path = root() / args.design
     design.load(path)
