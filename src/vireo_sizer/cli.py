@@ -6,13 +6,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, layout, printed_path, project_path, render, root, spec
+from . import design, layout, network, printed_path, project_path, render, root, spec
 from .modulator import stages
 from .outputs import Outputs
 
 DESCRIPTION = Path("design/opamp.toml")
 EXPECTED = (spec.SpecError, design.DesignError, stages.StageError, layout.LayoutError,
-            render.RenderError, OSError)
+            render.RenderError, network.NetworkError, OSError)
 
 
 # ------------------------------------------------------------------------------
@@ -52,9 +52,13 @@ def stage_snr(args, outputs):
     stages.snr(args.spec, outputs, points=args.points)
 
 
+def stage_network(args, outputs):
+    network.stage(args.spec, outputs)
+
+
 def stage_run(args, outputs):
     # Checks first, so a bad spec or a missing tool fails before any stage runs
-    spec.load(args.spec, need=("network",))
+    spec.load(args.spec, need=("network", "noise", "loop_filter"))
     path = root() / args.design
     design.load(path)
     try:
@@ -65,6 +69,7 @@ def stage_run(args, outputs):
     stages.ntf(args.spec, outputs)
     stages.loop(args.spec, outputs)
     stages.snr(args.spec, outputs)
+    network.stage(args.spec, outputs)
     stage_render(args, outputs)
     stage_layout(args, outputs)
     stage_benches(args, outputs)
@@ -78,6 +83,7 @@ HANDLERS = {
     "ntf": stage_ntf,
     "loop": stage_loop,
     "snr": stage_snr,
+    "network": stage_network,
 }
 
 
@@ -96,7 +102,8 @@ def parser():
     for name, text in (("benches", "testbenches for a spec"),
                        ("run", "every built stage on a spec"),
                        ("ntf", "NTF synthesis"),
-                       ("loop", "DT-to-CT loop with ELD, pulse check and scaling")):
+                       ("loop", "DT-to-CT loop with ELD, pulse check and scaling"),
+                       ("network", "R and C of the loop, noise budget, k, trim table")):
         commands.add_parser(name, help=text).add_argument("spec")
     snr = commands.add_parser("snr", help="DT simulation, peak SNDR and MSA")
     snr.add_argument("spec")

@@ -1,11 +1,579 @@
 # ------------------------------------------------------------------------------
-# network.py : integrator network as kit devices for the benches
+# network.py : scaled CT loop mapped to R and C on sky130A
 # ------------------------------------------------------------------------------
-# A stand-in for the network stage: R and C of the spec's [network] table,
-# drawn as res_xhigh_po strips and square cap_mim_m3_1 plates at nominal
-# sheet resistance and area capacitance.
 
+import json
 import math
+import tomllib
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from . import kit, printed_path, root, spec, switches
+from .modulator import ctloop
+from .modulator.ntf import Ntf, NtfError
+
+BOLTZMANN   = 1.380649e-23
+BETA1_MIN   = 0.6
+BETA1_AIM   = 0.61           # above the limit by the plates' rounding and the nominal code's step
+DESIGN_TEMP = 27.0
+TEMPERATURES = (-40.0, 27.0, 125.0)
+RES_CORNERS = ("low", "nom", "high")
+CAP_CORNERS = ("low", "nom", "high")
+BITS        = 4
+CODES       = 2 ** BITS
+SWITCH_RC   = 1 / 20         # Ron times the MSB capacitance, as a share of Ts
+GAMMA       = 2.0 / 3.0      # channel noise factor of the DAC's unit devices
+CAP_SIDE_MAX = 30.0          # um, largest MIM plate drawn as one piece
+CAP_SIDE_MIN = 2.0
+WIDTH_R1    = 1.41
+WIDTH_LATER = 0.69
+WIDTH_LONG  = 0.35           # strips above 1 MOhm
+OPAMP_FIGURES = "cells/opamp/figures.toml"
+REFERENCE_TABLE = "tests/fixtures/reference_table1.toml"
+
+
+class NetworkError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def opamp_figures(path=None):
+    path = root() / (path or OPAMP_FIGURES)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise NetworkError(f"{path}: cannot read the opamp's figures: {error.strerror or error}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise NetworkError(f"{path}: garbled: {error}") from error
+    try:
+        figures = {"input_noise_v": float(data["input_noise_nv"]) * 1e-9,
+                   "input_cap_f": float(data["input_cap_ff"]) * 1e-15}
+    except (KeyError, TypeError, ValueError) as error:
+        raise NetworkError(f"{path}: missing or garbled figure: {error}") from error
+    if min(figures.values()) <= 0:
+        raise NetworkError(f"{path}: figures must be positive")
+    return figures
+
+
+def loop_inputs(record, ntf_record, where):
+    """Scaled loop, volts per unit, the MSA input peak and the NTF from the earlier stages."""
+    try:
+        scaled = ctloop.CiffLoop.from_dict(record["scaled"])
+        input_peak = float(record["first_integrator_estimate"]["input_peak_v"])
+        ntf = Ntf.from_dict(ntf_record["ntf"])
+    except (KeyError, TypeError, ValueError, AttributeError, ctloop.CtLoopError, NtfError) as error:
+        raise NetworkError(f"{where}: loop record is incomplete or garbled: {error}") from error
+    if scaled.order != 4:
+        raise NetworkError(f"{where}: the network maps a 4th-order loop, the record holds order {scaled.order}")
+    if not input_peak > 0 or not scaled.volts_per_unit > 0:
+        raise NetworkError(f"{where}: input peak and volts per unit must be positive")
+    if np.any(scaled.c <= 0) or np.any(scaled.g <= 0) or np.any(scaled.a <= 0) or scaled.b1 <= 0:
+        raise NetworkError(f"{where}: every coefficient of a working loop is positive")
+    return scaled, input_peak, ntf
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Budget:
+    total: float                 # V^2 in band, input-referred, differential
+    shares: dict
+    temperature_k: float
+    signal: float
+
+    def allowed(self, name):
+        return self.shares[name] * self.total
+
+
+def budget(noise, input_peak):
+    signal = input_peak ** 2 / 2.0
+    total = signal / 10.0 ** ((noise["sndr_db"] + noise["margin_db"]) / 10.0)
+    shares = {name: noise[f"{name}_share"] for name in ("r1", "dac", "opamp", "second")}
+    return Budget(total=total, shares=shares, temperature_k=noise["temperature_c"] + 273.15,
+                  signal=signal)
+
+
+def r1_noise(r1, kt, band):
+    return 8.0 * kt * r1 * band
+
+
+def dac_noise(r1, kt, band, units, gm_id, volts_per_unit):
+    """Complementary DAC: each side carries `units` unit devices of kappa / (2 R1)."""
+    return 4.0 * kt * GAMMA * units * gm_id * volts_per_unit * r1 * band
+
+
+def opamp_noise(density, band, r1, c1, cvg, g_over_b):
+    gain = (1.0 + g_over_b) ** 2 + (2 * math.pi * band * r1 * (c1 + cvg)) ** 2 / 3.0
+    return density ** 2 * band * gain
+
+
+def second_noise(density, kt, band, r2, b1_scaled, fs):
+    """R2 and the second opamp referred through the first integrator, |G1| = b1 fs / w."""
+    lift = (2 * math.pi / (b1_scaled * fs)) ** 2 * band ** 3 / 3.0
+    return (8.0 * kt * r2 + density ** 2) * lift
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+def strip(resistor, ohms, width):
+    return {"model": f"sky130_fd_pr__res_xhigh_po_{str(width).replace('.', 'p')}", "w": width,
+            "l": resistor.length(ohms, width, DESIGN_TEMP), "ohm": ohms}
+
+
+def strip_width(ohms):
+    return WIDTH_LONG if ohms > 1e6 else WIDTH_LATER
+
+
+def plate(mim, farads):
+    """Square cap_mim_m3_1 plates in parallel, each at most CAP_SIDE_MAX on a side."""
+    count = 1
+    while mim.side(farads / count) > CAP_SIDE_MAX:
+        count += 1
+    side = mim.side(farads / count)
+    if side < CAP_SIDE_MIN:
+        raise NetworkError(f"{farads * 1e15:.3g} fF needs a MIM plate of {side} um, below {CAP_SIDE_MIN} um")
+    return {"model": "sky130_fd_pr__cap_mim_m3_1", "w": side, "l": side, "m": count,
+            "farad": count * mim.capacitance(side, side)}
+
+
+@dataclass
+class Bank:
+    """A capacitor of fixed part plus 2^BITS - 1 binary units, one code for every bank."""
+    design: float
+    units: float                     # design value in units
+    fixed: float                     # fixed part in units
+    unit: dict = field(default_factory=dict)
+    fixed_plate: dict = field(default_factory=dict)
+
+    def nominal(self, code):
+        return (self.fixed + code) * self.design / self.units
+
+
+def bank(mim, design, units, fixed):
+    unit = plate(mim, design / units)
+    rest = plate(mim, fixed * design / units)
+    return Bank(design=design, units=units, fixed=fixed, unit=unit, fixed_plate=rest)
+
+
+def bank_capacitance(mim, part, code, corner):
+    unit = mim.capacitance(part.unit["w"], part.unit["l"], corner) * part.unit["m"]
+    rest = mim.capacitance(part.fixed_plate["w"], part.fixed_plate["l"], corner) * part.fixed_plate["m"]
+    return rest + code * unit
+
+
+# ------------------------------------------------------------------------------
+# Trim range
+# ------------------------------------------------------------------------------
+
+def spread(resistor, mim, width, length, cap_side):
+    """Largest and least R C over the corners and temperatures, against res and cap nom at 27 C."""
+    design = resistor.resistance(width, length, "nom", DESIGN_TEMP) * mim.capacitance(cap_side, cap_side)
+    products = [resistor.resistance(width, length, res, temp) * mim.capacitance(cap_side, cap_side, cap)
+                for res in RES_CORNERS for cap in CAP_CORNERS for temp in TEMPERATURES]
+    return min(products) / design, max(products) / design
+
+
+def trim_units(low, high):
+    """Bank in units of the design value: the extremes land on codes 0 and 15."""
+    units = (CODES - 1) / (1.0 / low - 1.0 / high)
+    return units, units / high
+
+
+# ------------------------------------------------------------------------------
+# Mapping
+# ------------------------------------------------------------------------------
+
+def scaled_by(loop, k):
+    """The loop with its first state scaled down by k: b1, c1, g1 over k, c2 and a1 times k."""
+    a = loop.a.copy()
+    c = loop.c.copy()
+    g = loop.g.copy()
+    a[1] *= k
+    c[0] /= k
+    c[1] *= k
+    g[0] /= k
+    return replace(loop, a=a, b1=loop.b1 / k, c=c, g=g)
+
+
+@dataclass
+class Choice:
+    k: float
+    r1: float
+    c1: float
+    cvg: float
+    beta1: float
+    beta_sum: float
+    limits: dict
+    lowered: bool
+
+
+def switch_junctions(capacitor, units, switch, fs):
+    """Capacitance that a bank's switches add at its virtual ground, sized at the slower corner.
+
+    The switch of bit i carries 2^i units and is 2^i times the LSB switch wide, so the bank
+    puts 15 LSB widths on the node.
+    """
+    ohm_um = max(switch["ron_ohm_um"].values())
+    lsb_width = ohm_um * capacitor / units * fs / SWITCH_RC
+    return (CODES - 1) * lsb_width * switch["coff_f_per_um"]
+
+
+def choose(loop, values, figures, switch, network, budget_, r1_bound, units):
+    fs = values["fs_hz"]
+    cin = figures["input_cap_f"]
+    dac_cap = network["dac_output_ff"] * 1e-15
+
+    def cvg(c1):
+        return cin + switch_junctions(c1, units, switch, fs) + dac_cap
+
+    # beta1 = C1 / (C1 + Cvg(C1)) at its aim, Cvg linear in C1
+    slope = switch_junctions(1.0, units, switch, fs)
+    room = 1.0 - BETA1_AIM * (1.0 + slope)
+    if room <= 0:
+        raise NetworkError(f"the trim switches alone hold beta1 under {BETA1_AIM}")
+    c1_min = BETA1_AIM * (cin + dac_cap) / room
+
+    # Summing opamp: beta_sum GBW at least the loop's need
+    c4 = network["later_c_f"]
+    beta_sum_min = network["summing_unity_hz"] / network["summing_gbw_hz"]
+    rest = 1.0 + loop.a[0] + loop.a[2] + loop.a[3] + cvg(c4) / c4
+    k_sum = (1.0 / beta_sum_min - rest) / loop.a[1]
+
+    # Second integrator's referred noise inside its share
+    kt = BOLTZMANN * budget_.temperature_k
+    band = values["band_hz"]
+
+    def second(k):
+        r2 = 1.0 / (k * loop.c[1] * network["later_c_f"] * fs)
+        return second_noise(figures["input_noise_v"], kt, band, r2, loop.b1 / k, fs)
+
+    k_noise = _largest(lambda k: second(k) <= budget_.allowed("second"))
+    k_max = min(k_sum, k_noise)
+    limits = {"k_summing": k_sum, "k_second_noise": k_noise}
+    if k_max < 1.0:
+        raise NetworkError(f"no scale k of at least 1 meets the summing opamp (k <= {k_sum:.3g}) and the "
+                           f"second integrator's noise share (k <= {k_noise:.3g})")
+
+    k_needed = c1_min * loop.b1 * r1_bound * fs
+    lowered = k_needed > k_max
+    if lowered:
+        k = k_max
+        r1 = k / (c1_min * loop.b1 * fs)
+    else:
+        k = max(1.0, k_needed)
+        r1 = r1_bound
+    c1 = k / (loop.b1 * r1 * fs)
+    limits["k_beta1"] = k_needed
+    cvg1 = cvg(c1)
+    beta_sum = 1.0 / (rest + k * loop.a[1])
+    return Choice(k=k, r1=r1, c1=c1, cvg=cvg1, beta1=c1 / (c1 + cvg1), beta_sum=beta_sum,
+                  limits=limits, lowered=lowered)
+
+
+def _largest(holds, low=1e-3, high=1e4, steps=200):
+    """Largest k in [low, high] for which holds(k), for a condition that fails above some k."""
+    if not holds(low):
+        return 0.0
+    if holds(high):
+        return high
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if holds(middle) else (low, middle)
+    return low
+
+
+# ------------------------------------------------------------------------------
+# Components
+# ------------------------------------------------------------------------------
+
+def components(loop, choice, values, network, resistor, mim, units, fixed):
+    """Every R and C of the four integrators, the DAC and the summation, as kit devices."""
+    fs = values["fs_hz"]
+    kappa = loop.volts_per_unit
+    c1 = choice.c1
+    later = network["later_c_f"]
+    b1, c = loop.b1, loop.c
+    g1, g2 = loop.g
+    a0, a1, a2, a3, a4 = loop.a
+
+    def coefficient_resistor(coefficient, capacitor, width=None):
+        ohms = 1.0 / (coefficient * capacitor * fs)
+        return strip(resistor, ohms, width or strip_width(ohms))
+
+    # Resonator g2 from the summed output y = a4 x4 + a1 x1 + a2 x2 + a3 x3 - a0 d: it
+    # carries g2/a4 of y, and the summed terms it brings into integrator 3 are taken off
+    # there, so integrator 3 sees -g2 x4 alone.
+    g2_y = g2 / a4
+    return {
+        "integrator1": {
+            "r_in": strip(resistor, choice.r1, WIDTH_R1),
+            "c": bank(mim, c1, units, fixed),
+            "r_g1": coefficient_resistor(g1, c1),
+        },
+        "integrator2": {
+            "r_in": coefficient_resistor(c[1], later),
+            "c": bank(mim, later, units, fixed),
+        },
+        "integrator3": {
+            "r_in": coefficient_resistor(c[2] + g2_y * a2, later),
+            "c": bank(mim, later, units, fixed),
+            "r_g2": coefficient_resistor(g2_y, later),
+            "r_x1": coefficient_resistor(g2_y * a1, later),
+            "r_x3": coefficient_resistor(g2_y * a3, later),
+            "dac_unit_a": g2_y * a0 * kappa * later * fs / 2.0,
+        },
+        "integrator4": {
+            "r_in": coefficient_resistor(a4 * c[3], later),
+            "c": bank(mim, later, units, fixed),
+        },
+        "summation": {f"a{index}": bank(mim, weight * later, units, fixed)
+                      for index, weight in ((0, a0), (1, a1), (2, a2), (3, a3))},
+        "dac": {
+            "unit_a": kappa / (2.0 * choice.r1),
+            "full_scale_a": (values["levels"] - 1) * kappa / (2.0 * choice.r1),
+            "reference": strip(resistor, choice.r1, WIDTH_R1),
+            "reference_v": kappa / 2.0,
+        },
+    }
+
+
+def realized_rates(parts, resistor, mim, code, fs):
+    """Each path's coefficient from the drawn strips and plates, at nom, 27 C and one code."""
+    def ohms(item):
+        return resistor.resistance(item["w"], item["l"], "nom", DESIGN_TEMP)
+
+    def farads(part):
+        return bank_capacitance(mim, part, code, "nom")
+
+    def rate(item, part):
+        return 1.0 / (ohms(item) * farads(part) * fs)
+
+    one, two, three, four = (parts[f"integrator{i}"] for i in range(1, 5))
+    c4 = farads(four["c"])
+    return {
+        "b1": rate(one["r_in"], one["c"]),
+        "c1": 1.0 / (ohms(parts["dac"]["reference"]) * farads(one["c"]) * fs),
+        "g1": rate(one["r_g1"], one["c"]),
+        "c2": rate(two["r_in"], two["c"]),
+        "c3 + a2 g2/a4": rate(three["r_in"], three["c"]),
+        "g2/a4": rate(three["r_g2"], three["c"]),
+        "a1 g2/a4": rate(three["r_x1"], three["c"]),
+        "a3 g2/a4": rate(three["r_x3"], three["c"]),
+        "a4 c4": rate(four["r_in"], four["c"]),
+        **{name: farads(part) / c4 for name, part in parts["summation"].items()},
+    }
+
+
+def intended_rates(loop):
+    a0, a1, a2, a3, a4 = loop.a
+    g1, g2 = loop.g
+    g2_y = g2 / a4
+    return {"b1": loop.b1, "c1": loop.c[0], "g1": g1, "c2": loop.c[1], "c3 + a2 g2/a4": loop.c[2] + g2_y * a2,
+            "g2/a4": g2_y, "a1 g2/a4": g2_y * a1, "a3 g2/a4": g2_y * a3, "a4 c4": a4 * loop.c[3],
+            "a0": a0, "a1": a1, "a2": a2, "a3": a3}
+
+
+def realized_error(realized, intended):
+    """Largest relative error of a drawn path against its coefficient, and the path's name."""
+    missing = set(intended) ^ set(realized)
+    if missing:
+        raise NetworkError(f"paths {sorted(missing)} are not on both sides of the comparison")
+    errors = {name: realized[name] / intended[name] - 1.0 for name in intended}
+    name = max(errors, key=lambda key: abs(errors[key]))
+    return errors[name], name
+
+
+# ------------------------------------------------------------------------------
+# Trim table
+# ------------------------------------------------------------------------------
+
+def trim_entry(resistor, mim, part, r_in, res, cap, temp, flat=False):
+    """Code that brings 1/(R C fs) nearest its design value, and its error in LSB."""
+    target = r_in["ohm"] * part.design
+    ohms = resistor.resistance(r_in["w"], r_in["l"], res, temp, flat=flat)
+    ohms_design = resistor.resistance(r_in["w"], r_in["l"], "nom", DESIGN_TEMP, flat=flat)
+    # The strip was sized for r_in["ohm"] at nom and tnom; its drift is a ratio.
+    ohms = r_in["ohm"] * ohms / ohms_design
+    unit = bank_capacitance(mim, part, 1, cap) - bank_capacitance(mim, part, 0, cap)
+    exact = (target / ohms - bank_capacitance(mim, part, 0, cap)) / unit
+    code = int(min(max(round(exact), 0), CODES - 1))
+    return {"res": res, "cap": cap, "temp_c": temp, "code": code, "exact": exact,
+            "error_lsb": exact - code}
+
+
+def trim_table(resistor, mim, parts, flat=False):
+    entries = []
+    for res in RES_CORNERS:
+        for cap in CAP_CORNERS:
+            for temp in TEMPERATURES:
+                entry = trim_entry(resistor, mim, parts["integrator1"]["c"], parts["integrator1"]["r_in"],
+                                   res, cap, temp, flat)
+                worst = entry["error_lsb"]
+                for name in ("integrator2", "integrator3", "integrator4"):
+                    part = parts[name]
+                    other = trim_entry(resistor, mim, part["c"], part["r_in"], res, cap, temp, flat)
+                    worst = worst_error(worst, other["exact"] - entry["code"])
+                entry["worst_error_lsb"] = worst
+                entries.append(entry)
+    return entries
+
+
+def check_beta1(c1, cvg, where=""):
+    """beta1 = C1 / (C1 + Cvg), refused under BETA1_MIN."""
+    if not (c1 > 0 and cvg >= 0):
+        raise NetworkError(f"{where}: C1 {c1!r} and Cvg {cvg!r} must be positive")
+    beta = c1 / (c1 + cvg)
+    if beta < BETA1_MIN:
+        raise NetworkError(f"{where}: beta1 = {beta:.4f} with C1 {c1 * 1e12:.4f} pF and Cvg "
+                           f"{cvg * 1e12:.4f} pF is under {BETA1_MIN}")
+    return beta
+
+
+def worst_error(first, second):
+    return first if abs(first) >= abs(second) else second
+
+
+def check_table(entries, limit=0.5):
+    """Every entry within `limit` LSB of its design value, and inside the code range."""
+    problems = []
+    for entry in entries:
+        where = f"res {entry['res']}, cap {entry['cap']}, {entry['temp_c']:g} C"
+        if not -0.5 <= entry["exact"] <= CODES - 0.5:
+            problems.append(f"{where}: needs code {entry['exact']:.2f}, outside 0 to {CODES - 1}")
+        elif abs(entry["error_lsb"]) > limit:
+            problems.append(f"{where}: code {entry['code']} leaves {entry['error_lsb']:+.3f} LSB")
+    return problems
+
+
+# ------------------------------------------------------------------------------
+# Stage
+# ------------------------------------------------------------------------------
+
+def design(spec_data, record, ntf_record, where, figures=None, switch=None):
+    """The whole mapping, as a dict for network.json; raises NetworkError."""
+    values = spec.modulator_values(spec_data)
+    noise = spec_data["noise"]
+    network = spec_data["loop_filter"]
+    loop, input_peak, ntf = loop_inputs(record, ntf_record, where)
+    figures = figures or opamp_figures()
+    switch = switch or switches.load()
+    resistor, mim = kit.resistor(), kit.mim()
+    fs, band = values["fs_hz"], values["band_hz"]
+    kt = BOLTZMANN * (noise["temperature_c"] + 273.15)
+    units_per_cell = values["levels"] - 1
+
+    # Trim range from the kit's spread of a typical R1 strip and C1 plate
+    low, high = spread(resistor, mim, WIDTH_R1, 30.0, 20.0)
+    units, fixed = trim_units(low, high)
+
+    # R1 from the noise budget, then k and R1 against beta1 and the summing opamp
+    split = budget(noise, input_peak)
+    r1_from_r1 = split.allowed("r1") / r1_noise(1.0, kt, band)
+    r1_from_dac = split.allowed("dac") / dac_noise(1.0, kt, band, units_per_cell, noise["dac_gm_id"],
+                                                   loop.volts_per_unit)
+    r1_bound = min(r1_from_r1, r1_from_dac)
+    choice = choose(loop, values, figures, switch, network, split, r1_bound, units)
+    final = scaled_by(loop, choice.k)
+
+    # Noise shares at the final choice
+    r2 = 1.0 / (final.c[1] * network["later_c_f"] * fs)
+    shares = {
+        "r1": r1_noise(choice.r1, kt, band),
+        "dac": dac_noise(choice.r1, kt, band, units_per_cell, noise["dac_gm_id"], loop.volts_per_unit),
+        "opamp": opamp_noise(figures["input_noise_v"], band, choice.r1, choice.c1, choice.cvg,
+                             final.g[0] / final.b1),
+        "second": second_noise(figures["input_noise_v"], kt, band, r2, final.b1, fs),
+    }
+    total = sum(shares.values())
+    if total > split.total * (1 + 1e-9):
+        raise NetworkError(f"{where}: thermal noise {10 * math.log10(split.signal / total):.2f} dB below "
+                           f"the signal misses the budget of "
+                           f"{noise['sndr_db'] + noise['margin_db']:.1f} dB")
+
+    # Components and the pulse check on the final coefficients
+    parts = components(final, choice, values, network, resistor, mim, units, fixed)
+    pulse = ctloop.pulse_error(final, ntf)
+    if pulse >= ctloop.PULSE_LIMIT:
+        raise NetworkError(f"{where}: pulse response of the mapped loop misses L1: pulse_error = "
+                           f"{pulse:.3e}, limit {ctloop.PULSE_LIMIT:.0e}")
+
+    # Trim switches and tables
+    ts = 1.0 / fs
+    msb = 2 ** (BITS - 1) * parts["integrator1"]["c"].design / units
+    width = math.ceil(max(switch["ron_ohm_um"].values()) * msb / (SWITCH_RC * ts) * 10) / 10
+    switch_rc = {corner: value / width * msb / ts for corner, value in switch["ron_ohm_um"].items()}
+    table = trim_table(resistor, mim, parts)
+    simulated = trim_table(resistor, mim, parts, flat=True)
+    problems = check_table(table)
+    if problems:
+        raise NetworkError(f"{where}: trim table misses half an LSB: " + "; ".join(problems))
+
+    # beta1 with the plates as drawn, at the nominal corner's code
+    nominal = next(entry for entry in table
+                   if entry["res"] == "nom" and entry["cap"] == "nom" and entry["temp_c"] == DESIGN_TEMP)
+    c1_drawn = bank_capacitance(mim, parts["integrator1"]["c"], nominal["code"], "nom")
+    beta1_drawn = check_beta1(c1_drawn, choice.cvg, where)
+
+    # Every path as drawn, at the nominal corner's code, within half an LSB of its coefficient
+    drawn_error, drawn_path = realized_error(realized_rates(parts, resistor, mim, nominal["code"], fs),
+                                             intended_rates(final))
+    if abs(drawn_error) > 0.5 / units:
+        raise NetworkError(f"{where}: path {drawn_path} as drawn is {drawn_error:+.2%} off its "
+                           f"coefficient, more than half an LSB ({0.5 / units:.2%})")
+    try:
+        first_swing = float(record["scaling"]["target_v"]) / choice.k
+    except (KeyError, TypeError, ValueError) as error:
+        raise NetworkError(f"{where}: loop record has no scaling target: {error}") from error
+
+    return {
+        "k": choice.k,
+        "lowered": bool(choice.lowered),
+        "limits": choice.limits,
+        "r1_bound_ohm": r1_bound,
+        "r1_ohm": choice.r1,
+        "c1_f": choice.c1,
+        "cvg_f": choice.cvg,
+        "beta1": choice.beta1,
+        "beta1_nominal_code": beta1_drawn,
+        "nominal_code": nominal["code"],
+        "beta_summing": choice.beta_sum,
+        "first_swing_v": first_swing,
+        "noise": {"budget_v2": split.total, "signal_v2": split.signal, "temperature_c": noise["temperature_c"],
+                  "allowed_v2": {name: split.allowed(name) for name in shares}, "shares_v2": shares},
+        "coefficients": final.coefficients(),
+        "volts_per_unit": final.volts_per_unit,
+        "pulse_error": pulse,
+        "drawn_error": drawn_error,
+        "drawn_path": drawn_path,
+        "trim": {"bits": BITS, "units": units, "fixed_units": fixed, "spread": [low, high],
+                 "switch": {"model": switch["model"], "w": width, "l": switch["l"],
+                            "msb_f": msb, "rc_over_ts": switch_rc},
+                 "table": table, "simulated": simulated},
+        "parts": serialise(parts),
+        "input_peak_v": input_peak,
+    }
+
+
+def serialise(value):
+    if isinstance(value, Bank):
+        return {"design_f": value.design, "units": value.units, "fixed_units": value.fixed,
+                "unit": value.unit, "fixed": value.fixed_plate}
+    if isinstance(value, dict):
+        return {key: serialise(item) for key, item in value.items()}
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Hand network of the benches
+# ------------------------------------------------------------------------------
 
 SHEET_OHM = 2000.0
 MIM_F_PER_UM2 = 2.0e-15
@@ -29,3 +597,136 @@ def bench_network(spec):
         "cff": capacitor(table["cff_f"]),
         "values": dict(table),
     }
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def density_nv(power, band):
+    return math.sqrt(power / band) * 1e9
+
+
+def below_signal_db(power, signal):
+    return 10.0 * math.log10(signal / power)
+
+
+def print_report(result, values, reference=None):
+    band = values["band_hz"]
+    noise = result["noise"]
+    limits = result["limits"]
+    first = result["parts"]["integrator1"]
+    print(f"network: fs {values['fs_hz'] / 1e6:g} MS/s, band {band / 1e6:g} MHz, "
+          f"noise at {noise['temperature_c']:g} C")
+    print(f"k = {result['k']:.4f}")
+    print(f"  beta1 needs k >= {limits['k_beta1']:.3f} at the noise bound; the summing opamp allows "
+          f"k <= {limits['k_summing']:.3f}; the second integrator's share allows k <= "
+          f"{limits['k_second_noise']:.3f}")
+    if result["lowered"]:
+        print(f"  R1 is lowered from the noise bound {result['r1_bound_ohm'] / 1e3:.2f} kOhm to "
+              f"{result['r1_ohm'] / 1e3:.2f} kOhm, which costs C1 area and "
+              f"{result['parts']['dac']['full_scale_a'] * 1e6:.2f} uA of DAC full scale per side")
+    print(f"r1_ohm = {result['r1_ohm']:.1f}")
+    print(f"c1_f = {result['c1_f']:.4e}")
+    print(f"cvg_f = {result['cvg_f']:.4e}")
+    print(f"beta1 = {result['beta1']:.4f}")
+    print(f"beta1_nominal_code = {result['beta1_nominal_code']:.4f}")
+    print(f"beta_summing = {result['beta_summing']:.4f}")
+    print(f"first_swing_v = {result['first_swing_v']:.4f}")
+    print("")
+
+    print(f"  {'noise share':<14}{'allowed':>12}{'used':>12}{'below signal':>15}")
+    for name, used in noise["shares_v2"].items():
+        print(f"  {name:<14}{density_nv(noise['allowed_v2'][name], band):>9.2f} nV"
+              f"{density_nv(used, band):>9.2f} nV{below_signal_db(used, noise['signal_v2']):>12.2f} dB")
+    total = sum(noise["shares_v2"].values())
+    print(f"  {'total':<14}{density_nv(noise['budget_v2'], band):>9.2f} nV{density_nv(total, band):>9.2f} nV"
+          f"{below_signal_db(total, noise['signal_v2']):>12.2f} dB")
+    print("")
+
+    print(f"  {'coefficient':<12}{'final':>10}")
+    for name, value in result["coefficients"].items():
+        print(f"  {name:<12}{value:>10.4f}")
+    print("")
+
+    print(f"  {'part':<22}{'value':>12}  kit device")
+    for name, part in device_rows(result["parts"]):
+        print(f"  {name:<22}{part}")
+    print("")
+
+    trim = result["trim"]
+    switch = trim["switch"]
+    print(f"trim: {trim['bits']} bits, fixed part {trim['fixed_units']:.3f} and LSB of "
+          f"1/{trim['units']:.3f} of each capacitor, R C spread {trim['spread'][0]:.3f} to "
+          f"{trim['spread'][1]:.3f}")
+    print(f"  switch {switch['model']} w={switch['w']} l={switch['l']} (MSB), Ron C_MSB / Ts = "
+          + ", ".join(f"{value:.4f} at {corner}" for corner, value in switch["rc_over_ts"].items()))
+    print(f"  {'res':<6}{'cap':<6}{'temp':>6}{'code':>6}{'error LSB':>11}{'worst LSB':>11}{'ngspice code':>14}")
+    for entry, simulated in zip(trim["table"], trim["simulated"]):
+        print(f"  {entry['res']:<6}{entry['cap']:<6}{entry['temp_c']:>6.0f}{entry['code']:>6}"
+              f"{entry['error_lsb']:>+11.3f}{entry['worst_error_lsb']:>+11.3f}{simulated['code']:>14}")
+    print("")
+
+    if reference:
+        print(f"  {'first integrator':<18}{'vireo-sizer':>14}{'reference':>12}")
+        print(f"  {'R1 kOhm':<18}{result['r1_ohm'] / 1e3:>14.2f}{reference['r1_ohm'] / 1e3:>12.2f}")
+        print(f"  {'C1 pF':<18}{result['c1_f'] * 1e12:>14.3f}{reference['c1_f'] * 1e12:>12.2f}")
+        print("")
+    print(f"pulse_error = {result['pulse_error']:.3e}")
+    print(f"drawn_error = {result['drawn_error']:+.4f} ({result['drawn_path']}, nominal code "
+          f"{result['nominal_code']})")
+
+
+def device_rows(parts):
+    def resistor(item):
+        return f"{item['ohm'] / 1e3:>9.2f} kO  {item['model']} w={item['w']} l={item['l']}"
+
+    def capacitor(item):
+        units = item["units"]
+        unit, fixed = item["unit"], item["fixed"]
+        return (f"{item['design_f'] * 1e12:>9.4f} pF  fixed w={fixed['w']} l={fixed['l']} m={fixed['m']}, "
+                f"unit w={unit['w']} l={unit['l']} m={unit['m']} (1/{units:.2f})")
+
+    for name in ("integrator1", "integrator2", "integrator3", "integrator4"):
+        for key, item in parts[name].items():
+            label = f"{name[-1]}: {key}"
+            if isinstance(item, dict) and "ohm" in item:
+                yield label, resistor(item)
+            elif isinstance(item, dict) and "design_f" in item:
+                yield label, capacitor(item)
+            else:
+                yield label, f"{item * 1e6:>9.3f} uA  DAC unit current per side"
+    for key, item in parts["summation"].items():
+        yield f"summation: {key}", capacitor(item)
+    dac = parts["dac"]
+    yield "dac: unit", f"{dac['unit_a'] * 1e6:>9.3f} uA  per side, reference {dac['reference_v']:.4f} V"
+    yield "dac: full scale", f"{dac['full_scale_a'] * 1e6:>9.3f} uA  per side"
+    yield "dac: reference", resistor(dac["reference"])
+
+
+# ------------------------------------------------------------------------------
+# Stage
+# ------------------------------------------------------------------------------
+
+def stage(spec_path, outputs):
+    from .modulator import stages
+
+    data = spec.load(spec_path, need=("noise", "loop_filter"))
+    values = spec.modulator_values(data)
+    records = {}
+    for name in ("ntf", "loop"):
+        records[name] = stages.read_record(outputs, name, values)
+        if records[name] is None:
+            raise NetworkError(f"{spec_path}: no {printed_path(outputs.path(name))} made from this spec's [modulator]; "
+                               f"run vireo-sizer {name} {spec_path} first")
+    ntf_record, loop_record = records["ntf"], records["loop"]
+    try:
+        result = design(data, loop_record, ntf_record, spec_path)
+    except (kit.KitError, switches.SwitchError) as error:
+        raise NetworkError(f"{spec_path}: {error}") from error
+
+    reference = stages.reference_table()
+    case = reference.get("case", {})
+    same_case = case.get("fs_hz") == values["fs_hz"] and case.get("band_hz") == values["band_hz"]
+    print_report(result, values, reference.get("first_integrator") if same_case else None)
+    stages.write_record(outputs, "network", spec_path, values, result)

@@ -13,6 +13,7 @@ PATHS = {
     "ntf":     "ntf.json",
     "loop":    "loop.json",
     "snr":     "snr.json",
+    "network": "network.json",
     "netlist": "netlist/{cell}.spice",
     "script":  "layout/{cell}.tcl",
     "log":     "layout/magic.log",

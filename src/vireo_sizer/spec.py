@@ -68,6 +68,22 @@ SECTIONS = {
         "vdd_min_v":  (number,  positive,               "positive"),
         "vcm_v":      (number,  positive,               "positive"),
     },
+    "noise": {
+        "sndr_db":       (number, positive,                  "positive"),
+        "margin_db":     (number, lambda v: v >= 0,          "0 or more"),
+        "temperature_c": (number, lambda v: -55 <= v <= 150, "from -55 to 150"),
+        "r1_share":      (number, lambda v: 0 < v < 1,       "between 0 and 1"),
+        "dac_share":     (number, lambda v: 0 < v < 1,       "between 0 and 1"),
+        "opamp_share":   (number, lambda v: 0 < v < 1,       "between 0 and 1"),
+        "second_share":  (number, lambda v: 0 < v < 1,       "between 0 and 1"),
+        "dac_gm_id":     (number, lambda v: 0 < v <= 30,     "above 0 and at most 30 /V"),
+    },
+    "loop_filter": {
+        "later_c_f":        (number, positive,               "positive"),
+        "summing_gbw_hz":   (number, positive,               "positive"),
+        "summing_unity_hz": (number, positive,               "positive"),
+        "dac_output_ff":    (number, lambda v: v >= 0,       "0 or more"),
+    },
     "network": {
         "r1_ohm":     (number,  positive,               "positive"),
         "c1_f":       (number,  positive,               "positive"),
@@ -78,8 +94,11 @@ SECTIONS = {
 
 REQUIRED = ("modulator", "supply")
 
-NETWORK_REASON = ("the benches load the opamp with R1, C1, R2 and Cff, and no network "
-                  "stage computes them yet")
+REASONS = {
+    "network": "the benches load the opamp with R1, C1, R2 and Cff, and no network stage computes them yet",
+    "noise": "the network stage sizes R1 from this thermal-noise budget",
+    "loop_filter": "the network stage sizes the later integrators and bounds k by the summing opamp from these",
+}
 
 
 def check_kit(data, path):
@@ -133,6 +152,13 @@ def check_supply(table):
     return problems
 
 
+def check_noise(table):
+    shares = sum(table[f"{name}_share"] for name in ("r1", "dac", "opamp", "second"))
+    if abs(shares - 1.0) > 1e-9:
+        return [f"the four noise shares add up to {shares:.6g}, not 1"]
+    return []
+
+
 def check(data, path, need=()):
     """Every problem of a parsed spec, raised as one SpecError naming the file."""
     check_kit(data, path)
@@ -152,7 +178,7 @@ def check(data, path, need=()):
                 problems.append(f"missing [{name}]")
             elif name in need:
                 keys = ", ".join(SECTIONS[name])
-                problems.append(f"missing [{name}] with {keys}: {NETWORK_REASON}")
+                problems.append(f"missing [{name}] with {keys}: {REASONS[name]}")
         elif isinstance(data[name], dict):
             section = check_section(name, data[name])
             problems += section
@@ -160,6 +186,8 @@ def check(data, path, need=()):
                 problems += check_modulator(data[name])
             if not section and name == "supply":
                 problems += check_supply(data[name])
+            if not section and name == "noise":
+                problems += check_noise(data[name])
 
     if problems:
         raise SpecError(f"{path}: " + "; ".join(problems))

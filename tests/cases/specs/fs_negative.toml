@@ -24,3 +24,19 @@ r1_ohm      = 60e3
 c1_f        = 2.5e-12
 r2_ohm      = 120e3
 cff_f       = 0.2e-12
+
+[noise]
+sndr_db       = 62.0
+margin_db     = 6.0
+temperature_c = 125.0
+r1_share      = 0.35
+dac_share     = 0.35
+opamp_share   = 0.2
+second_share  = 0.1
+dac_gm_id     = 4.0
+
+[loop_filter]
+later_c_f        = 1.0e-12
+summing_gbw_hz   = 2.0e9
+summing_unity_hz = 212.0e6
+dac_output_ff    = 30.0

@@ -1,0 +1,299 @@
+# ------------------------------------------------------------------------------
+# test_network.py : network mapping, noise budget, k and trim table
+# ------------------------------------------------------------------------------
+
+import json
+import math
+import shutil
+from dataclasses import replace
+
+import pytest
+
+from vireo_sizer import cli, kit, network, spec, switches
+from vireo_sizer.modulator import ctloop
+from vireo_sizer.modulator.ntf import Ntf
+from vireo_sizer.outputs import Outputs
+
+RECEIVER = "specs/receiver.toml"
+BOLTZMANN = 1.380649e-23
+
+
+@pytest.fixture(scope="module")
+def records(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("records")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("VIREO_BUILD", str(folder))
+        assert cli.main(["loop", RECEIVER]) == 0
+    return {name: json.loads((folder / f"{name}.json").read_text()) for name in ("ntf", "loop")}
+
+
+@pytest.fixture(scope="module")
+def receiver():
+    return spec.load(RECEIVER, need=("noise", "loop_filter"))
+
+
+@pytest.fixture(scope="module")
+def mapped(records, receiver):
+    return network.design(receiver, records["loop"], records["ntf"], RECEIVER)
+
+
+# ------------------------------------------------------------------------------
+# Mapping against a hand calculation
+# ------------------------------------------------------------------------------
+
+def test_r1_c1_and_k_by_hand(records, receiver, mapped):
+    noise, filters = receiver["noise"], receiver["loop_filter"]
+    coefficients = records["loop"]["scaled"]["coefficients"]
+    kappa = records["loop"]["scaled"]["volts_per_unit"]
+    peak = records["loop"]["first_integrator_estimate"]["input_peak_v"]
+    fs, band = 80e6, 2.5e6
+    figures, switch = network.opamp_figures(), switches.load()
+
+    # Budget 68 dB under the MSA tone at 125 C; the DAC share binds R1
+    kt = BOLTZMANN * (125 + 273.15)
+    total = peak ** 2 / 2 / 10 ** (68 / 10)
+    r1_from_r1 = 0.35 * total / (8 * kt * band)
+    r1_from_dac = 0.35 * total / (4 * kt * (2 / 3) * 3 * 4.0 * kappa * band)
+    assert mapped["r1_bound_ohm"] == pytest.approx(min(r1_from_r1, r1_from_dac), rel=1e-6)
+    assert r1_from_dac < r1_from_r1
+
+    # Cvg of a C1: opamp input, 15 LSB switch widths at the slow corner's Ron, DAC output
+    units = mapped["trim"]["units"]
+    ohm_um = max(switch["ron_ohm_um"].values())
+
+    def cvg(c):
+        return (figures["input_cap_f"] + filters["dac_output_ff"] * 1e-15
+                + 15 * ohm_um * (c / units) * fs * 20 * switch["coff_f_per_um"])
+
+    # beta1 aim 0.61 sets the least C1; the summing opamp caps k
+    slope = cvg(1.0) - cvg(0.0)
+    c1_min = 0.61 * cvg(0.0) / (1 - 0.61 * (1 + slope))
+    a = [coefficients[f"a{i}"] for i in range(5)]
+    k_sum = (filters["summing_gbw_hz"] / filters["summing_unity_hz"] - 1 - a[0] - a[2] - a[3]
+             - cvg(1e-12) / 1e-12) / a[1]
+    b1 = coefficients["b1"]
+    assert c1_min * b1 * mapped["r1_bound_ohm"] * fs > k_sum
+    assert mapped["k"] == pytest.approx(k_sum, rel=1e-6)
+    assert mapped["r1_ohm"] == pytest.approx(k_sum / (c1_min * b1 * fs), rel=1e-6)
+    assert mapped["c1_f"] == pytest.approx(c1_min, rel=1e-6)
+    assert mapped["coefficients"]["b1"] * mapped["r1_ohm"] * mapped["c1_f"] * fs == pytest.approx(1.0)
+
+
+def test_every_path_scaled_with_k(records, mapped):
+    before = records["loop"]["scaled"]["coefficients"]
+    after = mapped["coefficients"]
+    k = mapped["k"]
+    for name in ("b1", "c1", "g1"):
+        assert after[name] == pytest.approx(before[name] / k)
+    for name in ("c2", "a1"):
+        assert after[name] == pytest.approx(before[name] * k)
+    for name in ("a0", "a2", "a3", "a4", "c3", "c4", "g2"):
+        assert after[name] == pytest.approx(before[name])
+
+
+def test_dac_reference_follows_r1(mapped):
+    dac = mapped["parts"]["dac"]
+    assert dac["reference"] == mapped["parts"]["integrator1"]["r_in"]
+    assert dac["unit_a"] == pytest.approx(dac["reference_v"] / mapped["r1_ohm"])
+
+
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+def test_trim_entry_by_hand(mapped):
+    # res low, cap low, 125 C: sheet 1700, heads 0.875; tc1 = -1.47e-3 - 5e-7 rs about 25 C
+    strip = mapped["parts"]["integrator1"]["r_in"]
+    weff = strip["w"] - 0.056
+    heads = 2 * 188.2 / (weff + 1.41)
+
+    def ohms(sheet, head_factor, temp):
+        delta = temp - 25
+        body = sheet * (strip["l"] - 0.0592) / weff * (1 + (-1.47e-3 - 5e-7 * sheet) * delta + 2.7e-6 * delta ** 2)
+        return body + heads * head_factor * (1 - 4.3e-4 * delta - 1.3e-5 * delta ** 2)
+
+    def farads(plate, area, edge):
+        return plate["m"] * area * (plate["w"] + edge) * (plate["l"] + edge)
+
+    bank = mapped["parts"]["integrator1"]["c"]
+    design = strip["ohm"] * bank["design_f"]
+    ratio = ohms(1700, 0.875, 125) / ohms(2000, 1.0, 27)
+    fixed = farads(bank["fixed"], 1.78e-15, 0.055)
+    unit = farads(bank["unit"], 1.78e-15, 0.055)
+    exact = (design / (strip["ohm"] * ratio) - fixed) / unit
+
+    entry = next(e for e in mapped["trim"]["table"] if (e["res"], e["cap"], e["temp_c"]) == ("low", "low", 125))
+    assert entry["exact"] == pytest.approx(exact, abs=0.01)
+    assert entry["code"] == round(exact) == 15
+
+
+def test_extreme_codes(mapped):
+    table = {(e["res"], e["cap"], e["temp_c"]): e["code"] for e in mapped["trim"]["table"]}
+    assert table[("high", "high", -40)] == 0
+    assert table[("low", "low", 125)] == 15
+    simulated = [e["code"] for e in mapped["trim"]["simulated"]]
+    assert 0 < min(simulated) and max(simulated) < 15
+
+
+def entry(exact, code):
+    return {"res": "nom", "cap": "nom", "temp_c": 27, "exact": exact, "code": code, "error_lsb": exact - code}
+
+
+@pytest.mark.parametrize("exact, code, fails", [
+    (5.499, 5, False), (5.501, 5, True), (4.501, 5, False), (4.499, 5, True),
+    (-0.499, 0, False), (-0.501, 0, True), (15.499, 15, False), (15.501, 15, True),
+])
+def test_trim_entry_at_half_an_lsb(exact, code, fails):
+    assert bool(network.check_table([entry(exact, code)])) == fails
+
+
+def test_worst_error_in_both_orders():
+    assert network.worst_error(0.2, -0.3) == -0.3
+    assert network.worst_error(-0.3, 0.2) == -0.3
+    assert network.worst_error(0.4, 0.1) == 0.4
+    assert network.worst_error(0.1, 0.4) == 0.4
+
+
+def test_spread_picks_least_and_largest():
+    resistor, mim = kit.resistor(), kit.mim()
+    low, high = network.spread(resistor, mim, 1.41, 30.0, 20.0)
+    # least: res low, cap low, 125 C; largest: res high, cap high, -40 C
+    design = resistor.resistance(1.41, 30.0, "nom", 27) * mim.capacitance(20, 20)
+    assert low == pytest.approx(resistor.resistance(1.41, 30.0, "low", 125) * mim.capacitance(20, 20, "low") / design)
+    assert high == pytest.approx(resistor.resistance(1.41, 30.0, "high", -40) * mim.capacitance(20, 20, "high") / design)
+    assert 0.55 < low < 0.65 and 1.45 < high < 1.6
+
+
+def test_realized_error_picks_the_largest_in_both_orders():
+    intended = {"first": 1.0, "second": 1.0}
+    assert network.realized_error({"first": 1.02, "second": 0.97}, intended) == (pytest.approx(-0.03), "second")
+    assert network.realized_error({"first": 0.97, "second": 1.02}, intended) == (pytest.approx(-0.03), "first")
+    with pytest.raises(network.NetworkError, match="not on both sides"):
+        network.realized_error({"first": 1.0}, intended)
+
+
+def test_switch_meets_ts_over_20_at_both_slow_corners(mapped):
+    rc = mapped["trim"]["switch"]["rc_over_ts"]
+    assert set(rc) >= {"ss_hot", "ss_cold"}
+    assert max(rc.values()) < 1 / 20
+
+
+# ------------------------------------------------------------------------------
+# Feedback factor
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cvg, passes", [(0.999e-12, True), (1.001e-12, False)])
+def test_beta1_just_over_and_under_0p6(cvg, passes):
+    if passes:
+        assert network.check_beta1(1.5e-12, cvg) > 0.6
+    else:
+        with pytest.raises(network.NetworkError, match="under 0.6"):
+            network.check_beta1(1.5e-12, cvg)
+
+
+def test_mapping_meets_its_limits(mapped):
+    assert mapped["beta1"] >= 0.6 and mapped["beta1_nominal_code"] >= 0.6
+    assert mapped["beta_summing"] * 2.0e9 >= 212e6 * (1 - 1e-9)
+    assert abs(mapped["drawn_error"]) <= 0.5 / mapped["trim"]["units"]
+
+
+# ------------------------------------------------------------------------------
+# Pulse check on the final coefficients
+# ------------------------------------------------------------------------------
+
+def test_pulse_check_fails_on_a_partial_scale(records, mapped):
+    ntf = Ntf.from_dict(records["ntf"]["ntf"])
+    loop = ctloop.CiffLoop.from_dict(records["loop"]["scaled"])
+    whole = network.scaled_by(loop, mapped["k"])
+    assert ctloop.pulse_error(whole, ntf) < ctloop.PULSE_LIMIT
+    c = loop.c.copy()
+    c[1] *= mapped["k"]
+    assert ctloop.pulse_error(replace(loop, c=c), ntf) > ctloop.PULSE_LIMIT
+
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+
+def test_missing_loop_output_fails(build, capsys):
+    assert cli.main(["ntf", RECEIVER]) == 0
+    assert cli.main(["network", RECEIVER]) == 2
+    assert "run vireo-sizer loop" in capsys.readouterr().err
+
+
+def test_garbled_loop_output_fails(build, records, capsys):
+    build.mkdir(parents=True, exist_ok=True)
+    (build / "ntf.json").write_text(json.dumps(records["ntf"]))
+    (build / "loop.json").write_text(json.dumps(records["loop"])[:-200])
+    assert cli.main(["network", RECEIVER]) == 2
+    assert "loop.json" in capsys.readouterr().err
+
+
+def test_loop_output_without_the_scaled_loop_fails(records):
+    broken = dict(records["loop"])
+    del broken["scaled"]
+    with pytest.raises(network.NetworkError, match="incomplete or garbled"):
+        network.loop_inputs(broken, records["ntf"], "loop.json")
+
+
+def test_network_stage_writes_its_record(build, capsys):
+    assert cli.main(["loop", RECEIVER]) == 0
+    assert cli.main(["network", RECEIVER]) == 0
+    printed = capsys.readouterr().out
+    for line in ("k = ", "beta1 = ", "beta_summing = ", "pulse_error = ", "ngspice code"):
+        assert line in printed
+    record = json.loads((build / "network.json").read_text())
+    assert record["pulse_error"] < ctloop.PULSE_LIMIT
+
+
+@pytest.mark.parametrize("name", ["models_resistors.spice", "parameters_cap_low.spice"])
+def test_garbled_kit_model_fails(tmp_path, monkeypatch, name):
+    source = spec.pdk_root() / kit.MODELS
+    copy = tmp_path / kit.MODELS
+    shutil.copytree(source, copy)
+    text = (copy / name).read_text()
+    (copy / name).write_text(text.replace("xhigh_po_rs", "xhigh_po_sr").replace("sw_cap_mim_ca", "sw_cap_mim_xx"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError):
+        kit.resistor() if "res" in name else kit.mim()
+
+
+def test_missing_kit_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="cannot read"):
+        kit.mim()
+
+
+@pytest.mark.parametrize("text, match", [("input_noise_nv = 13.6\n", "input_cap_ff"),
+                                         ("input_noise_nv = [\n", "garbled")])
+def test_garbled_opamp_figures_fail(tmp_path, monkeypatch, text, match):
+    (tmp_path / "figures.toml").write_text(text)
+    with pytest.raises(network.NetworkError, match=match):
+        network.opamp_figures(tmp_path / "figures.toml")
+
+
+# ------------------------------------------------------------------------------
+# Switch figures and the reference's case
+# ------------------------------------------------------------------------------
+
+def test_switch_record_agrees_with_a_fresh_simulation():
+    recorded = switches.load()
+    fresh = switches.measure("ss_hot")
+    assert fresh["ron_ohm_um"] == pytest.approx(recorded["ron_ohm_um"]["ss_hot"], rel=0.01)
+    # about 16 kOhm um: a 30 um switch is some 530 ohm
+    assert 10e3 < fresh["ron_ohm_um"] < 25e3
+
+
+@pytest.mark.parametrize("text, match", [('model = "x"\nl = 0.35\n', "missing or garbled"),
+                                         ("model = \n", "garbled")])
+def test_garbled_switch_record_fails(tmp_path, text, match):
+    (tmp_path / "switch.toml").write_text(text)
+    with pytest.raises(switches.SwitchError, match=match):
+        switches.load(tmp_path / "switch.toml")
+
+
+def test_reference_case_is_printed_beside_the_reference(build, capsys):
+    assert cli.main(["loop", "specs/paper.toml"]) == 0
+    assert cli.main(["network", "specs/paper.toml"]) == 0
+    printed = capsys.readouterr().out
+    assert "R1 kOhm" in printed and "10.93" in printed and "1.78" in printed
