@@ -69,13 +69,16 @@ def test_r1_c1_and_k_by_hand(records, receiver, mapped):
     slope = cvg(1.0) - cvg(0.0)
     c1_min = 0.61 * cvg(0.0) / (1 - 0.61 * (1 + slope))
     a = [coefficients[f"a{i}"] for i in range(5)]
+    c4 = filters["c4_f"]
     k_sum = (filters["summing_gbw_hz"] / filters["summing_unity_hz"] - 1 - a[0] - a[2] - a[3]
-             - cvg(1e-12) / 1e-12) / a[1]
+             - cvg(c4) / c4) / a[1]
     b1 = coefficients["b1"]
     assert c1_min * b1 * mapped["r1_bound_ohm"] * fs > k_sum
     assert mapped["k"] == pytest.approx(k_sum, rel=1e-6)
-    assert mapped["r1_ohm"] == pytest.approx(k_sum / (c1_min * b1 * fs), rel=1e-6)
-    assert mapped["c1_f"] == pytest.approx(c1_min, rel=1e-6)
+
+    # C1 as drawn is C1's least value to the 10 nm of the plate's side; R1 follows from it
+    assert mapped["c1_f"] == pytest.approx(c1_min, rel=0.01)
+    assert mapped["r1_ohm"] == pytest.approx(k_sum / (c1_min * b1 * fs), rel=0.01)
     assert mapped["coefficients"]["b1"] * mapped["r1_ohm"] * mapped["c1_f"] * fs == pytest.approx(1.0)
 
 
@@ -112,15 +115,13 @@ def test_trim_entry_by_hand(mapped):
         body = sheet * (strip["l"] - 0.0592) / weff * (1 + (-1.47e-3 - 5e-7 * sheet) * delta + 2.7e-6 * delta ** 2)
         return body + heads * head_factor * (1 - 4.3e-4 * delta - 1.3e-5 * delta ** 2)
 
-    def farads(plate, area, edge):
-        return plate["m"] * area * (plate["w"] + edge) * (plate["l"] + edge)
-
+    # cap low: 1.78 fF/um2 and 0.055 um added to each side of every plate
     bank = mapped["parts"]["integrator1"]["c"]
+    plate = 1.78e-15 * (bank["plate"]["w"] + 0.055) * (bank["plate"]["l"] + 0.055)
+    assert bank["fraction"] is None
     design = strip["ohm"] * bank["design_f"]
     ratio = ohms(1700, 0.875, 125) / ohms(2000, 1.0, 27)
-    fixed = farads(bank["fixed"], 1.78e-15, 0.055)
-    unit = farads(bank["unit"], 1.78e-15, 0.055)
-    exact = (design / (strip["ohm"] * ratio) - fixed) / unit
+    exact = (design / (strip["ohm"] * ratio) / plate - bank["full"]) / bank["lsb"]
 
     entry = next(e for e in mapped["trim"]["table"] if (e["res"], e["cap"], e["temp_c"]) == ("low", "low", 125))
     assert entry["exact"] == pytest.approx(exact, abs=0.01)
@@ -135,8 +136,9 @@ def test_extreme_codes(mapped):
     assert 0 < min(simulated) and max(simulated) < 15
 
 
-def entry(exact, code):
-    return {"res": "nom", "cap": "nom", "temp_c": 27, "exact": exact, "code": code, "error_lsb": exact - code}
+def entry(exact, code, tracking=0.0):
+    return {"res": "nom", "cap": "nom", "temp_c": 27, "exact": exact, "code": code, "error_lsb": exact - code,
+            "tracking_lsb": tracking}
 
 
 @pytest.mark.parametrize("exact, code, fails", [
@@ -145,6 +147,11 @@ def entry(exact, code):
 ])
 def test_trim_entry_at_half_an_lsb(exact, code, fails):
     assert bool(network.check_table([entry(exact, code)])) == fails
+
+
+@pytest.mark.parametrize("tracking, fails", [(0.099, False), (0.101, True), (-0.099, False), (-0.101, True)])
+def test_later_integrators_tracking_at_its_limit(tracking, fails):
+    assert bool(network.check_table([entry(5.2, 5, tracking)])) == fails
 
 
 def test_worst_error_in_both_orders():

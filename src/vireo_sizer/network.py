@@ -27,8 +27,8 @@ GAMMA       = 2.0 / 3.0      # channel noise factor of the DAC's unit devices
 CAP_SIDE_MAX = 30.0          # um, largest MIM plate drawn as one piece
 CAP_SIDE_MIN = 2.0
 WIDTH_R1    = 1.41
-WIDTH_LATER = 0.69
-WIDTH_LONG  = 0.35           # strips above 1 MOhm
+HEAD_SHARE  = 0.01
+TRACKING_LIMIT = 0.1         # LSB; one code serves every bank only while their R C products track
 OPAMP_FIGURES = "cells/opamp/figures.toml"
 REFERENCE_TABLE = "tests/fixtures/reference_table1.toml"
 
@@ -128,45 +128,55 @@ def strip(resistor, ohms, width):
             "l": resistor.length(ohms, width, DESIGN_TEMP), "ohm": ohms}
 
 
-def strip_width(ohms):
-    return WIDTH_LONG if ohms > 1e6 else WIDTH_LATER
-
-
-def plate(mim, farads):
-    """Square cap_mim_m3_1 plates in parallel, each at most CAP_SIDE_MAX on a side."""
-    count = 1
-    while mim.side(farads / count) > CAP_SIDE_MAX:
-        count += 1
-    side = mim.side(farads / count)
-    if side < CAP_SIDE_MIN:
-        raise NetworkError(f"{farads * 1e15:.3g} fF needs a MIM plate of {side} um, below {CAP_SIDE_MIN} um")
-    return {"model": "sky130_fd_pr__cap_mim_m3_1", "w": side, "l": side, "m": count,
-            "farad": count * mim.capacitance(side, side)}
+def strip_width(resistor, ohms):
+    """Narrowest strip whose heads stay under HEAD_SHARE of it, since the heads drift apart from the body."""
+    for width in kit.RES_WIDTHS:
+        if 2.0 * resistor.head(width) <= HEAD_SHARE * ohms:
+            return width
+    return kit.RES_WIDTHS[-1]
 
 
 @dataclass
 class Bank:
-    """A capacitor of fixed part plus 2^BITS - 1 binary units, one code for every bank."""
-    design: float
-    units: float                     # design value in units
-    fixed: float                     # fixed part in units
-    unit: dict = field(default_factory=dict)
-    fixed_plate: dict = field(default_factory=dict)
+    """A capacitor of a fixed part and a binary bank, built of one square plate.
 
-    def nominal(self, code):
-        return (self.fixed + code) * self.design / self.units
+    Bit i switches 2^i LSBs, each LSB `lsb` plates. The fixed part is `full` plates
+    and, for the rest, one smaller plate `fraction` (or none).
+    """
+    design: float                    # farads at nom, units LSBs
+    units: float
+    plate: dict
+    lsb: int
+    full: int
+    fraction: dict | None = None
 
 
-def bank(mim, design, units, fixed):
-    unit = plate(mim, design / units)
-    rest = plate(mim, fixed * design / units)
-    return Bank(design=design, units=units, fixed=fixed, unit=unit, fixed_plate=rest)
+def square(mim, farads):
+    side = mim.side(farads)
+    if side < CAP_SIDE_MIN:
+        raise NetworkError(f"{farads * 1e15:.3g} fF needs a MIM plate of {side} um, below {CAP_SIDE_MIN} um")
+    if side > CAP_SIDE_MAX:
+        raise NetworkError(f"{farads * 1e15:.3g} fF needs a MIM plate of {side} um, above {CAP_SIDE_MAX} um")
+    return {"model": "sky130_fd_pr__cap_mim_m3_1", "w": side, "l": side}
+
+
+def plate_farads(mim, plate, corner="nom"):
+    return mim.capacitance(plate["w"], plate["l"], corner) if plate else 0.0
+
+
+def bank(mim, plate, lsb, units, fixed):
+    """Bank of `lsb` plates per LSB and `fixed` LSBs of fixed part; a rest under the least plate is dropped."""
+    unit = plate_farads(mim, plate)
+    whole = fixed * lsb
+    full = int(math.floor(whole))
+    rest = (whole - full) * unit
+    fraction = square(mim, rest) if rest >= mim.capacitance(CAP_SIDE_MIN, CAP_SIDE_MIN) else None
+    return Bank(design=units * lsb * unit, units=units, plate=plate, lsb=lsb, full=full, fraction=fraction)
 
 
 def bank_capacitance(mim, part, code, corner):
-    unit = mim.capacitance(part.unit["w"], part.unit["l"], corner) * part.unit["m"]
-    rest = mim.capacitance(part.fixed_plate["w"], part.fixed_plate["l"], corner) * part.fixed_plate["m"]
-    return rest + code * unit
+    return (part.full + code * part.lsb) * plate_farads(mim, part.plate, corner) \
+        + plate_farads(mim, part.fraction, corner)
 
 
 # ------------------------------------------------------------------------------
@@ -242,7 +252,7 @@ def choose(loop, values, figures, switch, network, budget_, r1_bound, units):
     c1_min = BETA1_AIM * (cin + dac_cap) / room
 
     # Summing opamp: beta_sum GBW at least the loop's need
-    c4 = network["later_c_f"]
+    c4 = network["c4_f"]
     beta_sum_min = network["summing_unity_hz"] / network["summing_gbw_hz"]
     rest = 1.0 + loop.a[0] + loop.a[2] + loop.a[3] + cvg(c4) / c4
     k_sum = (1.0 / beta_sum_min - rest) / loop.a[1]
@@ -252,8 +262,7 @@ def choose(loop, values, figures, switch, network, budget_, r1_bound, units):
     band = values["band_hz"]
 
     def second(k):
-        r2 = 1.0 / (k * loop.c[1] * network["later_c_f"] * fs)
-        return second_noise(figures["input_noise_v"], kt, band, r2, loop.b1 / k, fs)
+        return second_noise(figures["input_noise_v"], kt, band, network["r2_ohm"], loop.b1 / k, fs)
 
     k_noise = _largest(lambda k: second(k) <= budget_.allowed("second"))
     k_max = min(k_sum, k_noise)
@@ -294,19 +303,46 @@ def _largest(holds, low=1e-3, high=1e4, steps=200):
 # Components
 # ------------------------------------------------------------------------------
 
-def components(loop, choice, values, network, resistor, mim, units, fixed):
-    """Every R and C of the four integrators, the DAC and the summation, as kit devices."""
+def common_plate(mim, c1_lsb, least_lsb):
+    """The one plate of the integrators' capacitors: C1's LSB in whole plates, none above the least LSB."""
+    return square(mim, c1_lsb / math.ceil(c1_lsb / least_lsb - 1e-9))
+
+
+def plates_per_lsb(lsb, plate_farad, upward=False):
+    count = lsb / plate_farad
+    return max(1, math.ceil(count - 1e-9) if upward else round(count))
+
+
+def components(loop, choice, values, network, resistor, mim, units, fixed, plate):
+    """Every R and C of the four integrators, the DAC and the summation, as kit devices.
+
+    The integrators' capacitors are arrays of one plate, so their R C products track
+    over the cap corners and one code serves them all. The resistors follow from the
+    capacitors as drawn, so every coefficient is kept exactly.
+    """
     fs = values["fs_hz"]
     kappa = loop.volts_per_unit
-    c1 = choice.c1
-    later = network["later_c_f"]
     b1, c = loop.b1, loop.c
     g1, g2 = loop.g
     a0, a1, a2, a3, a4 = loop.a
+    unit = plate_farads(mim, plate)
+
+    # C1 rounds up, so beta1 stays at its aim; the others to the nearest plate
+    wanted = {"integrator1": choice.c1, "integrator2": 1.0 / (c[1] * network["r2_ohm"] * fs),
+              "integrator3": network["c3_f"], "integrator4": network["c4_f"]}
+    banks = {name: bank(mim, plate, plates_per_lsb(value / units, unit, name == "integrator1"), units, fixed)
+             for name, value in wanted.items()}
+    c1, c2, c3, c4 = (banks[f"integrator{i}"].design for i in range(1, 5))
+    r1 = 1.0 / (b1 * c1 * fs)
+    r1_width = max(WIDTH_R1, strip_width(resistor, r1))
 
     def coefficient_resistor(coefficient, capacitor, width=None):
         ohms = 1.0 / (coefficient * capacitor * fs)
-        return strip(resistor, ohms, width or strip_width(ohms))
+        return strip(resistor, ohms, width or strip_width(resistor, ohms))
+
+    def summing(weight):
+        lsb = weight * c4 / units
+        return bank(mim, square(mim, lsb), 1, units, fixed)
 
     # Resonator g2 from the summed output y = a4 x4 + a1 x1 + a2 x2 + a3 x3 - a0 d: it
     # carries g2/a4 of y, and the summed terms it brings into integrator 3 are taken off
@@ -314,32 +350,31 @@ def components(loop, choice, values, network, resistor, mim, units, fixed):
     g2_y = g2 / a4
     return {
         "integrator1": {
-            "r_in": strip(resistor, choice.r1, WIDTH_R1),
-            "c": bank(mim, c1, units, fixed),
+            "r_in": strip(resistor, r1, r1_width),
+            "c": banks["integrator1"],
             "r_g1": coefficient_resistor(g1, c1),
         },
         "integrator2": {
-            "r_in": coefficient_resistor(c[1], later),
-            "c": bank(mim, later, units, fixed),
+            "r_in": coefficient_resistor(c[1], c2),
+            "c": banks["integrator2"],
         },
         "integrator3": {
-            "r_in": coefficient_resistor(c[2] + g2_y * a2, later),
-            "c": bank(mim, later, units, fixed),
-            "r_g2": coefficient_resistor(g2_y, later),
-            "r_x1": coefficient_resistor(g2_y * a1, later),
-            "r_x3": coefficient_resistor(g2_y * a3, later),
-            "dac_unit_a": g2_y * a0 * kappa * later * fs / 2.0,
+            "r_in": coefficient_resistor(c[2] + g2_y * a2, c3),
+            "c": banks["integrator3"],
+            "r_g2": coefficient_resistor(g2_y, c3),
+            "r_x1": coefficient_resistor(g2_y * a1, c3),
+            "r_x3": coefficient_resistor(g2_y * a3, c3),
+            "dac_unit_a": g2_y * a0 * kappa * c3 * fs / 2.0,
         },
         "integrator4": {
-            "r_in": coefficient_resistor(a4 * c[3], later),
-            "c": bank(mim, later, units, fixed),
+            "r_in": coefficient_resistor(a4 * c[3], c4),
+            "c": banks["integrator4"],
         },
-        "summation": {f"a{index}": bank(mim, weight * later, units, fixed)
-                      for index, weight in ((0, a0), (1, a1), (2, a2), (3, a3))},
+        "summation": {f"a{index}": summing(weight) for index, weight in ((0, a0), (1, a1), (2, a2), (3, a3))},
         "dac": {
-            "unit_a": kappa / (2.0 * choice.r1),
-            "full_scale_a": (values["levels"] - 1) * kappa / (2.0 * choice.r1),
-            "reference": strip(resistor, choice.r1, WIDTH_R1),
+            "unit_a": kappa / (2.0 * r1),
+            "full_scale_a": (values["levels"] - 1) * kappa / (2.0 * r1),
+            "reference": strip(resistor, r1, r1_width),
             "reference_v": kappa / 2.0,
         },
     }
@@ -416,12 +451,14 @@ def trim_table(resistor, mim, parts, flat=False):
             for temp in TEMPERATURES:
                 entry = trim_entry(resistor, mim, parts["integrator1"]["c"], parts["integrator1"]["r_in"],
                                    res, cap, temp, flat)
-                worst = entry["error_lsb"]
+                worst, tracking = entry["error_lsb"], 0.0
                 for name in ("integrator2", "integrator3", "integrator4"):
                     part = parts[name]
                     other = trim_entry(resistor, mim, part["c"], part["r_in"], res, cap, temp, flat)
                     worst = worst_error(worst, other["exact"] - entry["code"])
+                    tracking = worst_error(tracking, other["exact"] - entry["exact"])
                 entry["worst_error_lsb"] = worst
+                entry["tracking_lsb"] = tracking
                 entries.append(entry)
     return entries
 
@@ -450,6 +487,9 @@ def check_table(entries, limit=0.5):
             problems.append(f"{where}: needs code {entry['exact']:.2f}, outside 0 to {CODES - 1}")
         elif abs(entry["error_lsb"]) > limit:
             problems.append(f"{where}: code {entry['code']} leaves {entry['error_lsb']:+.3f} LSB")
+        elif abs(entry.get("tracking_lsb", 0.0)) > TRACKING_LIMIT:
+            problems.append(f"{where}: a later integrator's R C is {entry['tracking_lsb']:+.3f} LSB "
+                            f"from R1 C1's, more than {TRACKING_LIMIT}")
     return problems
 
 
@@ -458,7 +498,11 @@ def check_table(entries, limit=0.5):
 # ------------------------------------------------------------------------------
 
 def design(spec_data, record, ntf_record, where, figures=None, switch=None):
-    """The whole mapping, as a dict for network.json; raises NetworkError."""
+    """The whole mapping, as a dict for network.json.
+
+    Inputs that can't be mapped raise NetworkError. A mapping that misses one of its
+    checks is returned with the misses listed under "unmet", so that it can be printed.
+    """
     values = spec.modulator_values(spec_data)
     noise = spec_data["noise"]
     network = spec_data["loop_filter"]
@@ -470,21 +514,38 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
     kt = BOLTZMANN * (noise["temperature_c"] + 273.15)
     units_per_cell = values["levels"] - 1
 
-    # Trim range from the kit's spread of a typical R1 strip and C1 plate
-    low, high = spread(resistor, mim, WIDTH_R1, 30.0, 20.0)
-    units, fixed = trim_units(low, high)
-
-    # R1 from the noise budget, then k and R1 against beta1 and the summing opamp
+    # R1 from the noise budget
     split = budget(noise, input_peak)
     r1_from_r1 = split.allowed("r1") / r1_noise(1.0, kt, band)
     r1_from_dac = split.allowed("dac") / dac_noise(1.0, kt, band, units_per_cell, noise["dac_gm_id"],
                                                    loop.volts_per_unit)
     r1_bound = min(r1_from_r1, r1_from_dac)
-    choice = choose(loop, values, figures, switch, network, split, r1_bound, units)
-    final = scaled_by(loop, choice.k)
+
+    # k and R1 against beta1 and the summing opamp, and the trim range of the plate
+    # that builds the integrators' capacitors; the plate's edge sets part of the spread
+    side = 20.0
+    for _ in range(4):
+        low, high = spread(resistor, mim, WIDTH_R1, 30.0, side)
+        units, fixed = trim_units(low, high)
+        choice = choose(loop, values, figures, switch, network, split, r1_bound, units)
+        final = scaled_by(loop, choice.k)
+        lsbs = [choice.c1 / units, 1.0 / (final.c[1] * network["r2_ohm"] * fs) / units,
+                network["c3_f"] / units, network["c4_f"] / units]
+        plate = common_plate(mim, lsbs[0], min(lsbs))
+        if abs(plate["w"] - side) < 0.005:
+            break
+        side = plate["w"]
+
+    # Components as drawn, then R1, C1 and Cvg from them
+    parts = components(final, choice, values, network, resistor, mim, units, fixed, plate)
+    choice.r1 = parts["integrator1"]["r_in"]["ohm"]
+    choice.c1 = parts["integrator1"]["c"].design
+    choice.cvg = figures["input_cap_f"] + network["dac_output_ff"] * 1e-15 \
+        + switch_junctions(choice.c1, units, switch, fs)
+    choice.beta1 = choice.c1 / (choice.c1 + choice.cvg)
 
     # Noise shares at the final choice
-    r2 = 1.0 / (final.c[1] * network["later_c_f"] * fs)
+    r2 = parts["integrator2"]["r_in"]["ohm"]
     shares = {
         "r1": r1_noise(choice.r1, kt, band),
         "dac": dac_noise(choice.r1, kt, band, units_per_cell, noise["dac_gm_id"], loop.volts_per_unit),
@@ -492,18 +553,17 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
                              final.g[0] / final.b1),
         "second": second_noise(figures["input_noise_v"], kt, band, r2, final.b1, fs),
     }
+    unmet = []
     total = sum(shares.values())
     if total > split.total * (1 + 1e-9):
-        raise NetworkError(f"{where}: thermal noise {10 * math.log10(split.signal / total):.2f} dB below "
-                           f"the signal misses the budget of "
-                           f"{noise['sndr_db'] + noise['margin_db']:.1f} dB")
+        unmet.append(f"thermal noise {10 * math.log10(split.signal / total):.2f} dB below the signal misses "
+                     f"the budget of {noise['sndr_db'] + noise['margin_db']:.1f} dB")
 
-    # Components and the pulse check on the final coefficients
-    parts = components(final, choice, values, network, resistor, mim, units, fixed)
+    # Pulse check on the final coefficients
     pulse = ctloop.pulse_error(final, ntf)
     if pulse >= ctloop.PULSE_LIMIT:
-        raise NetworkError(f"{where}: pulse response of the mapped loop misses L1: pulse_error = "
-                           f"{pulse:.3e}, limit {ctloop.PULSE_LIMIT:.0e}")
+        unmet.append(f"pulse response of the mapped loop misses L1: pulse_error = {pulse:.3e}, "
+                     f"limit {ctloop.PULSE_LIMIT:.0e}")
 
     # Trim switches and tables
     ts = 1.0 / fs
@@ -512,22 +572,24 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
     switch_rc = {corner: value / width * msb / ts for corner, value in switch["ron_ohm_um"].items()}
     table = trim_table(resistor, mim, parts)
     simulated = trim_table(resistor, mim, parts, flat=True)
-    problems = check_table(table)
-    if problems:
-        raise NetworkError(f"{where}: trim table misses half an LSB: " + "; ".join(problems))
+    unmet += [f"trim table: {problem}" for problem in check_table(table)]
 
     # beta1 with the plates as drawn, at the nominal corner's code
     nominal = next(entry for entry in table
                    if entry["res"] == "nom" and entry["cap"] == "nom" and entry["temp_c"] == DESIGN_TEMP)
     c1_drawn = bank_capacitance(mim, parts["integrator1"]["c"], nominal["code"], "nom")
-    beta1_drawn = check_beta1(c1_drawn, choice.cvg, where)
+    try:
+        beta1_drawn = check_beta1(c1_drawn, choice.cvg)
+    except NetworkError as error:
+        beta1_drawn = c1_drawn / (c1_drawn + choice.cvg)
+        unmet.append(str(error).lstrip(": "))
 
     # Every path as drawn, at the nominal corner's code, within half an LSB of its coefficient
     drawn_error, drawn_path = realized_error(realized_rates(parts, resistor, mim, nominal["code"], fs),
                                              intended_rates(final))
     if abs(drawn_error) > 0.5 / units:
-        raise NetworkError(f"{where}: path {drawn_path} as drawn is {drawn_error:+.2%} off its "
-                           f"coefficient, more than half an LSB ({0.5 / units:.2%})")
+        unmet.append(f"path {drawn_path} as drawn is {drawn_error:+.2%} off its coefficient, more than "
+                     f"half an LSB ({0.5 / units:.2%})")
     try:
         first_swing = float(record["scaling"]["target_v"]) / choice.k
     except (KeyError, TypeError, ValueError) as error:
@@ -559,13 +621,14 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
                  "table": table, "simulated": simulated},
         "parts": serialise(parts),
         "input_peak_v": input_peak,
+        "unmet": unmet,
     }
 
 
 def serialise(value):
     if isinstance(value, Bank):
-        return {"design_f": value.design, "units": value.units, "fixed_units": value.fixed,
-                "unit": value.unit, "fixed": value.fixed_plate}
+        return {"design_f": value.design, "units": value.units, "plate": value.plate, "lsb": value.lsb,
+                "full": value.full, "fraction": value.fraction}
     if isinstance(value, dict):
         return {key: serialise(item) for key, item in value.items()}
     return value
@@ -656,15 +719,17 @@ def print_report(result, values, reference=None):
 
     trim = result["trim"]
     switch = trim["switch"]
-    print(f"trim: {trim['bits']} bits, fixed part {trim['fixed_units']:.3f} and LSB of "
+    print(f"trim: {trim['bits']} bits, fixed part {trim['fixed_units']:.3f} LSB and LSB of "
           f"1/{trim['units']:.3f} of each capacitor, R C spread {trim['spread'][0]:.3f} to "
           f"{trim['spread'][1]:.3f}")
     print(f"  switch {switch['model']} w={switch['w']} l={switch['l']} (MSB), Ron C_MSB / Ts = "
           + ", ".join(f"{value:.4f} at {corner}" for corner, value in switch["rc_over_ts"].items()))
-    print(f"  {'res':<6}{'cap':<6}{'temp':>6}{'code':>6}{'error LSB':>11}{'worst LSB':>11}{'ngspice code':>14}")
+    print(f"  {'res':<6}{'cap':<6}{'temp':>6}{'code':>6}{'error LSB':>11}{'worst LSB':>11}"
+          f"{'tracking':>10}{'ngspice code':>14}")
     for entry, simulated in zip(trim["table"], trim["simulated"]):
         print(f"  {entry['res']:<6}{entry['cap']:<6}{entry['temp_c']:>6.0f}{entry['code']:>6}"
-              f"{entry['error_lsb']:>+11.3f}{entry['worst_error_lsb']:>+11.3f}{simulated['code']:>14}")
+              f"{entry['error_lsb']:>+11.3f}{entry['worst_error_lsb']:>+11.3f}{entry['tracking_lsb']:>+10.3f}"
+              f"{simulated['code']:>14}")
     print("")
 
     if reference:
@@ -682,10 +747,10 @@ def device_rows(parts):
         return f"{item['ohm'] / 1e3:>9.2f} kO  {item['model']} w={item['w']} l={item['l']}"
 
     def capacitor(item):
-        units = item["units"]
-        unit, fixed = item["unit"], item["fixed"]
-        return (f"{item['design_f'] * 1e12:>9.4f} pF  fixed w={fixed['w']} l={fixed['l']} m={fixed['m']}, "
-                f"unit w={unit['w']} l={unit['l']} m={unit['m']} (1/{units:.2f})")
+        plate, fraction = item["plate"], item["fraction"]
+        rest = f" + w={fraction['w']} l={fraction['l']}" if fraction else ""
+        return (f"{item['design_f'] * 1e12:>9.4f} pF  plates w={plate['w']} l={plate['l']}: "
+                f"{item['full']}{rest} fixed, {item['lsb']} per LSB")
 
     for name in ("integrator1", "integrator2", "integrator3", "integrator4"):
         for key, item in parts[name].items():
@@ -729,4 +794,6 @@ def stage(spec_path, outputs):
     case = reference.get("case", {})
     same_case = case.get("fs_hz") == values["fs_hz"] and case.get("band_hz") == values["band_hz"]
     print_report(result, values, reference.get("first_integrator") if same_case else None)
+    if result["unmet"]:
+        raise NetworkError(f"{spec_path}: the mapping misses: " + "; ".join(result["unmet"]))
     stages.write_record(outputs, "network", spec_path, values, result)

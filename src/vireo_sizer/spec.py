@@ -79,7 +79,9 @@ SECTIONS = {
         "dac_gm_id":     (number, lambda v: 0 < v <= 30,     "above 0 and at most 30 /V"),
     },
     "loop_filter": {
-        "later_c_f":        (number, positive,               "positive"),
+        "r2_ohm":           (number, positive,               "positive"),
+        "c3_f":             (number, positive,               "positive"),
+        "c4_f":             (number, positive,               "positive"),
         "summing_gbw_hz":   (number, positive,               "positive"),
         "summing_unity_hz": (number, positive,               "positive"),
         "dac_output_ff":    (number, lambda v: v >= 0,       "0 or more"),

@@ -36,7 +36,9 @@ second_share  = 0.1
 dac_gm_id     = 4.0
 
 [loop_filter]
-later_c_f        = 1.0e-12
+r2_ohm           = 60.0e3
+c3_f             = 0.5e-12
+c4_f             = 0.5e-12
 summing_gbw_hz   = 2.0e9
 summing_unity_hz = 212.0e6
 dac_output_ff    = 30.0
