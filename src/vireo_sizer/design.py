@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# design.py : the opamp's one device description
+# design.py : a cell's one device description
 # ------------------------------------------------------------------------------
 
 import tomllib
@@ -7,13 +7,16 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 PINS = {
-    "nfet_01v8":    ("d", "g", "s", "b"),
-    "pfet_01v8":    ("d", "g", "s", "b"),
+    "nfet_01v8":     ("d", "g", "s", "b"),
+    "pfet_01v8":     ("d", "g", "s", "b"),
+    "pfet_01v8_lvt": ("d", "g", "s", "b"),
     "res_xhigh_po": ("p", "n", "b"),
     "cap_mim_m3_1": ("top", "bot"),
 }
 
 RES_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+MOS_KINDS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
+LEAST_LENGTH = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "pfet_01v8_lvt": 0.35}
 
 
 class DesignError(ValueError):
@@ -29,6 +32,7 @@ class Device:
     l: float
     nf: int = 1
     role: str = ""
+    m: int = 1
 
     @property
     def nodes(self):
@@ -36,7 +40,7 @@ class Device:
 
     @property
     def is_mos(self):
-        return self.kind in ("nfet_01v8", "pfet_01v8")
+        return self.kind in MOS_KINDS
 
     @property
     def model(self):
@@ -46,11 +50,19 @@ class Device:
 
 
 @dataclass
+class Subcell:
+    name: str
+    cell: str
+    pins: dict
+
+
+@dataclass
 class Design:
     cell: str
     ports: list
     devices: list = field(default_factory=list)
     logic_nets: list = field(default_factory=list)
+    subcells: list = field(default_factory=list)
 
     def device(self, name):
         for device in self.devices:
@@ -61,14 +73,18 @@ class Design:
     @property
     def nets(self):
         found = []
-        for device in self.devices:
-            for net in device.nodes:
+        groups = [device.nodes for device in self.devices] + [list(sub.pins.values()) for sub in self.subcells]
+        for nodes in groups:
+            for net in nodes:
                 if net not in found:
                     found.append(net)
         return found
 
 
-def load(path):
+def load(path, sizes=None, ports_of=None):
+    """A cell's description. Sizes written as size = "a.b.c" are looked up in `sizes`
+    (the network stage's parts), and a subcell's pins are checked against `ports_of(cell)`.
+    """
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -85,10 +101,15 @@ def load(path):
     for name, entry in data["device"].items():
         if not isinstance(entry, dict):
             raise DesignError(f"{path}: device {name} is not a table")
+        if "size" in entry:
+            entry = sized(path, name, entry, sizes)
+            if entry is None:
+                continue
         devices.append(_device(path, name, entry))
 
+    subcells = [_subcell(path, name, entry, ports_of) for name, entry in data.get("subcell", {}).items()]
     design = Design(cell=data["cell"], ports=list(data["ports"]), devices=devices,
-                    logic_nets=list(data.get("logic_nets", [])))
+                    logic_nets=list(data.get("logic_nets", [])), subcells=subcells)
     _check_ports(path, design)
     unknown = [net for net in design.logic_nets if net not in design.nets]
     if unknown:
@@ -110,16 +131,65 @@ def _device(path, name, entry):
         w = float(entry["w"])
         l = float(entry["l"])
         nf = int(entry.get("nf", 1))
+        m = int(entry.get("m", 1))
     except (KeyError, TypeError, ValueError) as error:
         raise DesignError(f"{path}: device {name}: bad size: {error}") from error
-    if w <= 0 or l <= 0 or nf < 1:
+    if w <= 0 or l <= 0 or nf < 1 or m < 1:
         raise DesignError(f"{path}: device {name}: sizes must be positive")
     if kind == "res_xhigh_po" and w not in RES_WIDTHS:
         raise DesignError(f"{path}: device {name}: res_xhigh_po width {w} is not one of {sorted(RES_WIDTHS)}")
-    if kind in ("nfet_01v8", "pfet_01v8") and l < 0.15:
-        raise DesignError(f"{path}: device {name}: length {l} is below 0.15 um")
+    if kind in LEAST_LENGTH and l < LEAST_LENGTH[kind]:
+        raise DesignError(f"{path}: device {name}: length {l} is below {LEAST_LENGTH[kind]} um")
 
-    return Device(name=name, kind=kind, pins=dict(pins), w=w, l=l, nf=nf, role=entry.get("role", ""))
+    return Device(name=name, kind=kind, pins=dict(pins), w=w, l=l, nf=nf, m=m, role=entry.get("role", ""))
+
+
+def lookup(sizes, reference):
+    value = sizes
+    for key in reference.split("."):
+        if not isinstance(value, dict) or key not in value:
+            raise KeyError(reference)
+        value = value[key]
+    return value
+
+
+def sized(path, name, entry, sizes):
+    """The entry with w, l and m from the network stage's parts; None for an absent optional part.
+
+    A plate array takes m from the count named by `count` (times `times`), a
+    transistor its nf the same way.
+    """
+    if sizes is None:
+        raise DesignError(f"{path}: device {name}: size {entry['size']!r} needs the network stage's output")
+    try:
+        part = lookup(sizes, entry["size"])
+        if part is None and entry.get("optional", False):
+            return None
+        count = int(lookup(sizes, entry["count"])) if "count" in entry else 1
+        count *= int(entry.get("times", 1))
+        filled = {key: value for key, value in entry.items() if key not in ("size", "count", "times", "optional")}
+        filled["w"], filled["l"] = part["w"], part["l"]
+        filled["nf" if entry.get("kind") in MOS_KINDS else "m"] = count
+    except (KeyError, TypeError, ValueError) as error:
+        raise DesignError(f"{path}: device {name}: size {entry['size']!r} not in the network stage's "
+                          f"output: {error}") from error
+    if count < 1:
+        return None
+    return filled
+
+
+def _subcell(path, name, entry, ports_of):
+    if not isinstance(entry, dict) or not isinstance(entry.get("pins"), dict) or "cell" not in entry:
+        raise DesignError(f"{path}: subcell {name} needs a cell and a table of pins")
+    if ports_of is not None:
+        ports = ports_of(entry["cell"])
+        if set(entry["pins"]) != set(ports):
+            raise DesignError(f"{path}: subcell {name}: pins {sorted(entry['pins'])} but {entry['cell']} "
+                              f"has {list(ports)}")
+        pins = {port: entry["pins"][port] for port in ports}
+    else:
+        pins = dict(entry["pins"])
+    return Subcell(name=name, cell=entry["cell"], pins=pins)
 
 
 def _check_ports(path, design):

@@ -567,8 +567,10 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
 
     # Trim switches and tables
     ts = 1.0 / fs
-    msb = 2 ** (BITS - 1) * parts["integrator1"]["c"].design / units
-    width = math.ceil(max(switch["ron_ohm_um"].values()) * msb / (SWITCH_RC * ts) * 10) / 10
+    lsb = parts["integrator1"]["c"].design / units
+    msb = 2 ** (BITS - 1) * lsb
+    lsb_width = math.ceil(max(switch["ron_ohm_um"].values()) * lsb / (SWITCH_RC * ts) * 100) / 100
+    width = 2 ** (BITS - 1) * lsb_width
     switch_rc = {corner: value / width * msb / ts for corner, value in switch["ron_ohm_um"].items()}
     table = trim_table(resistor, mim, parts)
     simulated = trim_table(resistor, mim, parts, flat=True)
@@ -617,6 +619,7 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
         "drawn_path": drawn_path,
         "trim": {"bits": BITS, "units": units, "fixed_units": fixed, "spread": [low, high],
                  "switch": {"model": switch["model"], "w": width, "l": switch["l"],
+                            "lsb": {"w": lsb_width, "l": switch["l"]},
                             "msb_f": msb, "rc_over_ts": switch_rc},
                  "table": table, "simulated": simulated},
         "parts": serialise(parts),
