@@ -160,6 +160,12 @@ def square(mim, farads):
     return {"model": "sky130_fd_pr__cap_mim_m3_1", "w": side, "l": side}
 
 
+def plates(mim, farads):
+    """Equal square plates in parallel, each at most CAP_SIDE_MAX on a side."""
+    count = max(1, math.ceil(farads / mim.capacitance(CAP_SIDE_MAX, CAP_SIDE_MAX)))
+    return square(mim, farads / count) | {"m": count}
+
+
 def plate_farads(mim, plate, corner="nom"):
     return mim.capacitance(plate["w"], plate["l"], corner) if plate else 0.0
 
@@ -544,6 +550,17 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
         + switch_junctions(choice.c1, units, switch, fs)
     choice.beta1 = choice.c1 / (choice.c1 + choice.cvg)
 
+    # Load of the first opamp beyond its own C1: R2 into the second virtual ground,
+    # and the a1 capacitor in series with the rest of the summing node, which is all
+    # that the summing node offers near the first loop's crossover
+    summing = parts["summation"]
+    c4_drawn = parts["integrator4"]["c"].design
+    rest = c4_drawn + sum(summing[name].design for name in ("a0", "a2", "a3")) \
+        + figures["input_cap_f"] + network["dac_output_ff"] * 1e-15 + switch_junctions(c4_drawn, units, switch, fs)
+    feedforward = summing["a1"].design * rest / (summing["a1"].design + rest)
+    load = {"r2": parts["integrator2"]["r_in"], "summing_f": feedforward,
+            "summing": plates(mim, feedforward), "summing_rest_f": rest}
+
     # Noise shares at the final choice
     r2 = parts["integrator2"]["r_in"]["ohm"]
     shares = {
@@ -623,6 +640,8 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
                             "msb_f": msb, "rc_over_ts": switch_rc},
                  "table": table, "simulated": simulated},
         "parts": serialise(parts),
+        "load": load,
+        "dac_output": plates(mim, network["dac_output_ff"] * 1e-15) if network["dac_output_ff"] > 0 else None,
         "input_peak_v": input_peak,
         "unmet": unmet,
     }
@@ -699,6 +718,8 @@ def print_report(result, values, reference=None):
     print(f"beta1_nominal_code = {result['beta1_nominal_code']:.4f}")
     print(f"beta_summing = {result['beta_summing']:.4f}")
     print(f"first_swing_v = {result['first_swing_v']:.4f}")
+    print(f"first_load: R2 {result['load']['r2']['ohm'] / 1e3:.2f} kOhm, a1 in series with the summing node "
+          f"{result['load']['summing_f'] * 1e12:.4f} pF")
     print("")
 
     print(f"  {'noise share':<14}{'allowed':>12}{'used':>12}{'below signal':>15}")
