@@ -65,9 +65,9 @@ def test_r1_c1_and_k_by_hand(records, receiver, mapped):
         return (figures["input_cap_f"] + filters["dac_output_ff"] * 1e-15
                 + 15 * ohm_um * (c / units) * fs * 20 * switch["coff_f_per_um"])
 
-    # beta1 aim 0.61 sets the least C1; the summing opamp caps k
+    # beta1 aim 0.62 sets the least C1; the summing opamp caps k
     slope = cvg(1.0) - cvg(0.0)
-    c1_min = 0.61 * cvg(0.0) / (1 - 0.61 * (1 + slope))
+    c1_min = 0.62 * cvg(0.0) / (1 - 0.62 * (1 + slope))
     a = [coefficients[f"a{i}"] for i in range(5)]
     c4 = filters["c4_f"]
     k_sum = (filters["summing_gbw_hz"] / filters["summing_unity_hz"] - 1 - a[0] - a[2] - a[3]
@@ -115,13 +115,18 @@ def test_trim_entry_by_hand(mapped):
         body = sheet * (strip["l"] - 0.0592) / weff * (1 + (-1.47e-3 - 5e-7 * sheet) * delta + 2.7e-6 * delta ** 2)
         return body + heads * head_factor * (1 - 4.3e-4 * delta - 1.3e-5 * delta ** 2)
 
-    # cap low: 1.78 fF/um2 and 0.055 um added to each side of every plate
+    # cap low: 1.78 fF/um2 and 0.055 um added to each side of every plate; the
+    # opamp's GBW offset stays as it is
     bank = mapped["parts"]["integrator1"]["c"]
-    plate = 1.78e-15 * (bank["plate"]["w"] + 0.055) * (bank["plate"]["l"] + 0.055)
-    assert bank["fraction"] is None
+
+    def farads(plate, area=1.78e-15, edge=0.055):
+        return area * (plate["w"] + edge) * (plate["l"] + edge) if plate else 0.0
+
+    plate = farads(bank["plate"])
+    fixed = bank["full"] * plate + farads(bank["fraction"]) + bank["offset_f"]
     design = strip["ohm"] * bank["design_f"]
     ratio = ohms(1700, 0.875, 125) / ohms(2000, 1.0, 27)
-    exact = (design / (strip["ohm"] * ratio) / plate - bank["full"]) / bank["lsb"]
+    exact = (design / (strip["ohm"] * ratio) - fixed) / (bank["lsb"] * plate)
 
     entry = next(e for e in mapped["trim"]["table"] if (e["res"], e["cap"], e["temp_c"]) == ("low", "low", 125))
     assert entry["exact"] == pytest.approx(exact, abs=0.01)
@@ -149,7 +154,7 @@ def test_trim_entry_at_half_an_lsb(exact, code, fails):
     assert bool(network.check_table([entry(exact, code)])) == fails
 
 
-@pytest.mark.parametrize("tracking, fails", [(0.099, False), (0.101, True), (-0.099, False), (-0.101, True)])
+@pytest.mark.parametrize("tracking, fails", [(0.149, False), (0.151, True), (-0.149, False), (-0.151, True)])
 def test_later_integrators_tracking_at_its_limit(tracking, fails):
     assert bool(network.check_table([entry(5.2, 5, tracking)])) == fails
 
@@ -300,7 +305,19 @@ def test_garbled_switch_record_fails(tmp_path, text, match):
 
 
 def test_reference_case_is_printed_beside_the_reference(build, capsys):
+    # The project's opamp is far too slow for 640 MS/s, so the mapping misses its
+    # own checks; R1 and C1 are printed beside the reference's all the same.
     assert cli.main(["loop", "specs/paper.toml"]) == 0
-    assert cli.main(["network", "specs/paper.toml"]) == 0
-    printed = capsys.readouterr().out
-    assert "R1 kOhm" in printed and "10.93" in printed and "1.78" in printed
+    assert cli.main(["network", "specs/paper.toml"]) == 2
+    captured = capsys.readouterr()
+    assert "R1 kOhm" in captured.out and "10.93" in captured.out and "1.78" in captured.out
+    assert "the mapping misses" in captured.err
+    assert not (build / "network.json").exists()
+
+
+def test_gbw_offset_by_hand(mapped):
+    # 1/(2 pi R1 GBW), with the R1 that the ideal C1 asks for
+    bank = mapped["parts"]["integrator1"]["c"]
+    r1 = 1.0 / (mapped["coefficients"]["b1"] * bank["design_f"] * 80e6)
+    assert bank["offset_f"] == pytest.approx(1.0 / (2 * math.pi * r1 * 250e6), rel=1e-6)
+    assert 30e-15 < bank["offset_f"] < 70e-15
