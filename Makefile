@@ -58,6 +58,7 @@ test: venv
 	$(call step,build,$(MAKE) --no-print-directory build)
 	$(call step,signoff,$(SIGNOFF); status=$$?; echo "== pending"; cat signoff/pending; exit $$status)
 	$(call step,cmstep,signoff sim signoff/integrator.toml cmstep)
+	$(call step,pdentry,signoff sim signoff/integrator.toml pdentry)
 
 clean:
 	rm -rf build

@@ -15,6 +15,8 @@ from scipy.optimize import brentq
 from vireo_sizer import measure, post
 from vireo_sizer.measure import MeasureError
 
+from operating import write_points
+
 LINEAR_LOOP = Path("tests/cases/loop_linear")
 
 VCM      = 0.9
@@ -404,6 +406,7 @@ def test_wrdata_reader_pairs_complex_columns():
 def copy_case(folder):
     for name in ("loop_voltage.dat", "loop_current.dat"):
         (folder / name).write_text((LINEAR_LOOP / name).read_text())
+    write_points(folder, "loop")
 
 
 def garble(path, how):
@@ -513,6 +516,7 @@ def wakeup_case(folder, alive=True, end=WAKE_END, op_current=IDD_ON, ramp=1.0, p
         "vdd": [1.8], "i(vidd)": [op_current], "i(vibias)": [IBIAS if alive else 0.0], "ibias_ref": [IBIAS],
         "probe_at": [probe_at],
     })
+    write_points(folder, "wakeup")
     return times
 
 
@@ -582,7 +586,7 @@ def test_slope_needs_samples():
 
 
 def test_unknown_bench_is_refused(capsys):
-    assert post.main(["noise"]) != 0
+    assert post.main(["offset"]) == 2
     assert " = " not in capsys.readouterr().out
 
 
@@ -604,6 +608,7 @@ def cmstep_case(folder, tau=5e-9, excursion=4e-3, end=450e-9, final_shift=0.0):
         "time": times, "v(step)": step, "v(vcm)": np.full(times.shape, VCM),
         "v(outp)": common, "v(outn)": common,
     })
+    write_points(folder, "cmstep")
 
 
 def test_cmstep_post_reads_settling_and_peak(tmp_path):

@@ -26,7 +26,8 @@ def stage_layout(args):
 
 
 def stage_benches(args):
-    written = render.render_benches(spec.load(args.spec), BUILD / "bench")
+    cell = design.load(ROOT / args.design)
+    written = render.render_benches(spec.load(args.spec), BUILD / "bench", cell)
     for path in written:
         print(f"wrote {path.relative_to(ROOT)}")
 

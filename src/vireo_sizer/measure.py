@@ -190,6 +190,15 @@ def falling_edge(times, values, level):
     return float(times[k] + fraction * (times[k + 1] - times[k]))
 
 
+def rising_edge(times, values, level):
+    """First instant at which values rise through level, interpolated."""
+    values = trace("edge trace", values)
+    try:
+        return falling_edge(times, -values, -level)
+    except MeasureError:
+        raise MeasureError(f"no rising edge through {level:.4g}") from None
+
+
 def settle_time(times, conditions, start):
     """Time from start after which every condition holds to the window's end.
 
@@ -241,3 +250,51 @@ def ramps_as_expected(measured, expected, low, high):
         raise MeasureError(f"expected slope {expected} is not a non-zero number")
     ratio = float(measured) / expected
     return bool(np.isfinite(ratio) and low <= ratio <= high), ratio
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+def rail_margin(voltages, vdd, vss, allowance):
+    """Least distance of any node inside the rails widened by allowance.
+
+    voltages maps node names to volts. Returns the margin in volts and the
+    node that sets it. A negative margin is a node beyond the allowance.
+    """
+    if not voltages:
+        raise MeasureError("no node to check")
+    vdd, vss, allowance = float(vdd), float(vss), float(allowance)
+    if not (np.isfinite(vdd) and np.isfinite(vss) and vdd > vss):
+        raise MeasureError(f"rails {vss:.4g} V and {vdd:.4g} V are not a supply")
+    if not (np.isfinite(allowance) and allowance >= 0):
+        raise MeasureError(f"allowance {allowance} is not a non-negative number")
+
+    worst, worst_node = None, None
+    for node, value in voltages.items():
+        value = float(value)
+        if not np.isfinite(value):
+            raise MeasureError(f"{node}: {value} is not a voltage")
+        margin = min(value - (vss - allowance), (vdd + allowance) - value)
+        if worst is None or margin < worst:
+            worst, worst_node = margin, node
+    return worst, worst_node
+
+
+def rail_error(voltages, vdd, vss):
+    """Largest distance of any node from its nearer rail, and that node."""
+    if not voltages:
+        raise MeasureError("no node to check")
+    vdd, vss = float(vdd), float(vss)
+    if not (np.isfinite(vdd) and np.isfinite(vss) and vdd > vss):
+        raise MeasureError(f"rails {vss:.4g} V and {vdd:.4g} V are not a supply")
+
+    worst, worst_node = None, None
+    for node, value in voltages.items():
+        value = float(value)
+        if not np.isfinite(value):
+            raise MeasureError(f"{node}: {value} is not a voltage")
+        error = min(abs(value - vss), abs(vdd - value))
+        if worst is None or error > worst:
+            worst, worst_node = error, node
+    return worst, worst_node

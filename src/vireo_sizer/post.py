@@ -8,8 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import ROOT, design, measure
 from .measure import MeasureError
+
+DESCRIPTION = Path("design/opamp.toml")
 
 SETTLE_BAND      = 0.01
 CURRENT_FRACTION = 0.9
@@ -72,6 +74,98 @@ def pick(path, vectors, names):
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")
     return [vectors[name] for name in names]
+
+
+# ------------------------------------------------------------------------------
+# Operating-point check
+# ------------------------------------------------------------------------------
+
+RAIL_ALLOWANCE_V = 0.1
+
+# Bench nets on the cell's ports, in port order, for each checked instance
+BENCH_NETS = {
+    "openloop": {"xdut": ("inp", "inn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss"),
+                 "xrep": ("vgp", "vgn", "rep_p", "rep_n", "vcm", "ibias_rep", "pd", "vdd", "vss")},
+    "loop":     {"xdut": ("vgp", "vgn", "yp", "yn", "vcm", "ibias", "pd", "vdd", "vss")},
+    "noise":    {"xdut": ("ninp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss")},
+    "cmstep":   {"xdut": ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss")},
+    "supply":   {"xdut": ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd_cell", "vss")},
+    "wakeup":   {"xdut": ("vgp", "vgn", "outp", "outn", "vcm", "ibias_dut", "pd", "vdd_dut", "vss")},
+    "pdentry":  {"xdut": ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss")},
+}
+
+# Files holding the DC points that each bench's figures start from
+OPERATING_POINTS = {
+    "openloop": ("openloop_op.dat",),
+    "loop":     ("loop_op.dat",),
+    "noise":    ("noise_op.dat",),
+    "cmstep":   ("cmstep_op.dat",),
+    "supply":   ("supply_pd_low.dat", "supply_pd_high.dat"),
+    "wakeup":   ("wakeup_pd_low.dat", "wakeup_start.dat"),
+    "pdentry":  ("pdentry_op.dat", "pdentry_high_start.dat"),
+}
+
+
+def load_cell():
+    return design.load(ROOT / DESCRIPTION)
+
+
+def cell_nodes(cell, instances):
+    """Node names of every net of the cell, keyed by (instance, net)."""
+    nodes = {}
+    for name, nets in instances.items():
+        if len(nets) != len(cell.ports):
+            raise MeasureError(f"instance {name}: {len(nets)} bench nets for {len(cell.ports)} ports")
+        for port, net in zip(cell.ports, nets):
+            nodes[name, port] = f"v({net})"
+        for net in cell.nets:
+            if net not in cell.ports:
+                nodes[name, net] = f"v({name}.{net})"
+    return nodes
+
+
+def operating_point(path, names):
+    """Node voltages of a one-row wrdata file, for the names given and the supplies."""
+    _, vectors = read_wrdata(path)
+    wanted = list(dict.fromkeys(["v(vdd)", "v(vss)", *names]))
+    values = pick(path, vectors, wanted)
+    for name, value in zip(wanted, values):
+        if len(value) != 1:
+            raise MeasureError(f"{path}: {name} has {len(value)} rows, one operating point expected")
+        if np.iscomplexobj(value):
+            raise MeasureError(f"{path}: {name} is complex, not an operating point")
+    return {name: float(value[0]) for name, value in zip(wanted, values)}
+
+
+def check_points(folder, files, nodes):
+    """Least margin inside the rails' allowance over every node of every file.
+
+    Fails when the worst node of all lies beyond the allowance, naming that
+    node, its file and its voltage. Returns the margin and the node count.
+    """
+    if not files:
+        raise MeasureError("no operating point to check")
+    worst, count = None, 0
+    for name in files:
+        point = operating_point(folder / name, nodes)
+        vdd, vss = point.pop("v(vdd)"), point.pop("v(vss)")
+        margin, node = measure.rail_margin(point, vdd, vss, RAIL_ALLOWANCE_V)
+        if worst is None or margin < worst[0]:
+            worst = (margin, node, name, point[node], vdd, vss)
+        count += len(point)
+
+    margin, node, name, value, vdd, vss = worst
+    if margin < 0:
+        raise MeasureError(f"{name}: {node} at {value:.6g} V lies beyond the rails ({vss:.4g} V, {vdd:.4g} V) "
+                           f"by more than {RAIL_ALLOWANCE_V} V")
+    return margin, count
+
+
+def operating_check(bench, folder, cell=None):
+    cell = load_cell() if cell is None else cell
+    nodes = cell_nodes(cell, BENCH_NETS[bench])
+    margin, count = check_points(folder, OPERATING_POINTS[bench], list(nodes.values()))
+    return {"op_margin_mv": margin * 1e3, "op_nodes": count}
 
 
 # ------------------------------------------------------------------------------
@@ -205,6 +299,62 @@ def cmstep(folder):
 
 
 # ------------------------------------------------------------------------------
+# pdentry bench
+# ------------------------------------------------------------------------------
+
+PDENTRY_VECTORS = ["time", "v(pd)", "v(vcm)", "v(outp)", "v(outn)", "v(xdut.hold)"]
+PDENTRY_RUNS    = ("pdentry_low.dat", "pdentry_high.dat")
+
+
+def pdentry_run(path):
+    scale, vectors = read_wrdata(path)
+    if scale != "time":
+        raise MeasureError(f"{path}: scale is {scale}, not time")
+    time, pd, vcm, outp, outn, hold = (np.real(v) for v in pick(path, vectors, PDENTRY_VECTORS))
+
+    level = 0.5 * pd[-1]
+    entered = measure.rising_edge(time, pd, level)
+    held = measure.rising_edge(time, hold, level)
+    if held < entered:
+        raise MeasureError(f"{path}: hold rises {(entered - held) * 1e9:.3g} ns before pd")
+
+    inside = [measure.within("outp", outp, vcm, SETTLE_BAND), measure.within("outn", outn, vcm, SETTLE_BAND)]
+    settle = measure.settle_time(time, inside, entered)
+    error = max(abs(outp[-1] - vcm[-1]), abs(outn[-1] - vcm[-1]))
+    return settle, error, held - entered
+
+
+def pdentry(folder):
+    runs = [pdentry_run(folder / name) for name in PDENTRY_RUNS]
+    settle, error, delay = (max(values) for values in zip(*runs))
+    return {"entry_settle_ns": settle * 1e9, "entry_held_mv": error * 1e3, "hold_ns": delay * 1e9}
+
+
+# ------------------------------------------------------------------------------
+# supply bench
+# ------------------------------------------------------------------------------
+
+# The NOR's series node floats with pd high, because both of its pfets are off.
+UNDRIVEN_IN_POWER_DOWN = ("norm",)
+
+
+def supply(folder, cell=None):
+    cell = load_cell() if cell is None else cell
+    nodes = cell_nodes(cell, BENCH_NETS["supply"])
+    logic = [nodes["xdut", net] for net in cell.logic_nets]
+    if not logic:
+        raise MeasureError("the cell lists no logic nets")
+
+    errors = []
+    for name, undriven in (("supply_pd_low.dat", ()), ("supply_pd_high.dat", UNDRIVEN_IN_POWER_DOWN)):
+        point = operating_point(folder / name, logic)
+        levels = {nodes["xdut", net]: point[nodes["xdut", net]] for net in cell.logic_nets if net not in undriven}
+        error, _ = measure.rail_error(levels, point["v(vdd)"], point["v(vss)"])
+        errors.append(error)
+    return {"logic_error_mv": max(errors) * 1e3}
+
+
+# ------------------------------------------------------------------------------
 # Entry point
 # ------------------------------------------------------------------------------
 
@@ -218,17 +368,34 @@ def run_folder():
     return folder
 
 
+BENCHES = {
+    "openloop": None,
+    "loop":     loop,
+    "noise":    None,
+    "cmstep":   cmstep,
+    "supply":   supply,
+    "wakeup":   wakeup,
+    "pdentry":  pdentry,
+}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"loop": loop, "wakeup": wakeup, "cmstep": cmstep}
-    if len(argv) != 1 or argv[0] not in benches:
-        print(f"usage: python -m vireo_sizer.post {{{'|'.join(benches)}}}", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m vireo_sizer.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
+    bench = argv[0]
+
+    # The operating point is checked before any figure is read, so that a run
+    # from a point beyond the rails prints no figure at all.
     try:
-        figures = benches[argv[0]](run_folder())
-    except MeasureError as error:
-        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        folder = run_folder()
+        checked = operating_check(bench, folder)
+        figures = BENCHES[bench](folder) if BENCHES[bench] else {}
+    except (MeasureError, design.DesignError) as error:
+        print(f"post {bench}: {error}", file=sys.stderr)
         return 1
+    figures |= checked
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -40,17 +40,40 @@ def render_schematic(design, source, out_path):
     return out_path
 
 
-def render_benches(spec, out_dir):
+def operating_point_nodes(cell, instances):
+    """Nodes of a bench's operating-point check, as v(...) names.
+
+    instances pairs each instance name with the bench nets on its ports, in
+    the cell's port order. The supplies come first, then every bench net once,
+    then the cell's internal nets under each instance.
+    """
+    nodes = ["vdd", "vss"]
+    for name, nets in instances:
+        if len(nets) != len(cell.ports):
+            raise ValueError(f"instance {name}: {len(nets)} nets for the {len(cell.ports)} ports of {cell.cell}")
+        nodes += [net for net in nets if net not in nodes]
+    internal = [net for net in cell.nets if net not in cell.ports]
+    for name, _ in instances:
+        nodes += [f"{name}.{net}" for net in internal]
+    return [f"v({node})" for node in nodes]
+
+
+def render_benches(spec, out_dir, cell):
     from .network import bench_network
 
     env = environment()
     context = {
         "network": bench_network(spec),
+        "cell": cell,
+        "op_nodes": lambda instances: operating_point_nodes(cell, instances),
         "vcm": spec["supply"]["vcm_v"],
         "ibias_a": 20e-6,
         "cm_step_a": 20e-6,
         "probe_at": 1.35e-6,
         "probe_v": 10e-3,
+        "entry_at": 20e-9,
+        "entry_offset_v": 0.3,
+        "entry_window": 1480e-9,
         "spec_name": spec["path"],
     }
     out_dir = Path(out_dir)

@@ -4,6 +4,7 @@ cmstep : output common mode after a common-mode current step
 * The CMFB loop closes inside the cell, so no probe can open it. Equal
 * current steps into both outputs test it from outside: the post script reads
 * the settling time and the peak of the output common mode.
+{% set dut_nets = ["vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss"] %}
 {{ common.supplies() }}
 {{ common.bias() }}
 {{ common.dut("vgp", "vgn") }}
@@ -17,10 +18,13 @@ cmstep : output common mode after a common-mode current step
 vstep step 0 dc 0 pulse(0 1 50n 1n 1n 1 2)
 gstepp 0 outp step 0 {{ cm_step_a }}
 gstepn 0 outn step 0 {{ cm_step_a }}
+{{ common.nodeset() }}
 
 .control
 set wr_vecnames
 set wr_singlescale
+op
+{{ common.write_op("cmstep_op.dat", [("xdut", dut_nets)]) }}
 tran 0.1n 450n 0 0.1n
 wrdata cmstep.dat v(step) v(vcm) v(outp) v(outn)
 .endc

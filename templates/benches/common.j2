@@ -49,3 +49,34 @@ edcfbp{{ tag }} dcfbp{{ tag }} vcm {{ outn }} {{ outp }} 0.5
 ldcfbn{{ tag }} dcfbn{{ tag }} {{ vgn }} 1e6
 ldcfbp{{ tag }} dcfbp{{ tag }} {{ vgp }} 1e6
 {% endmacro %}
+
+{# Virtual grounds that the DC loop's inductors tie to a controlled source get
+   no guess: one there fought the source, and the extracted noise bench at
+   ff_cold then settled with the sense node at 119 V. #}
+{% macro nodeset(outputs=("outp", "outn"), grounds=(), instances=("xdut",), logic=true) %}
+* starting guesses: outputs{{ ", virtual grounds" if grounds else "" }} and sense node at vcm
+.nodeset{% for net in outputs + grounds %} v({{ net }})={{ vcm }}{% endfor %}{% if "sense" in cell.nets %}{% for name in instances %} v({{ name }}.sense)={{ vcm }}{% endfor %}{% endif %}
+
+{% if logic %}
+* logic nets at their pd-low rails
+{% set levels = {"pdb": "{vdd}", "dly": "{vdd}", "pdd": "0", "norm": "{vdd}", "holdb": "{vdd}", "hold": "0"} %}
+.nodeset{% for name in instances %}{% for net in cell.logic_nets if net in levels %} v({{ name }}.{{ net }})={{ levels[net] }}{% endfor %}{% endfor %}
+
+{% endif %}
+{% endmacro %}
+
+{% macro write_op(file, instances) %}
+wrdata {{ file }} {{ op_nodes(instances) | join(" ") }}
+{% endmacro %}
+
+{% macro write_start(file, instances) %}
+* first sample of the transient, as a one-row file
+set transient = $curplot
+setplot new
+let time = {$transient}.time[0]
+{% for node in op_nodes(instances) %}
+let {{ node }} = {$transient}.{{ node }}[0]
+{% endfor %}
+wrdata {{ file }} {{ op_nodes(instances) | join(" ") }}
+setplot $transient
+{% endmacro %}

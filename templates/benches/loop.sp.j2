@@ -5,6 +5,7 @@ loop : differential-mode loop gain of the integrator, Tian probe at the outputs
 * of balanced probes injects a voltage (first run) and then a current (second
 * run) in antiphase, so only the differential mode is excited. The post script
 * combines the two runs and reads the phase margin at the unity crossing.
+{% set dut_nets = ["vgp", "vgn", "yp", "yn", "vcm", "ibias", "pd", "vdd", "vss"] %}
 {{ common.supplies() }}
 {{ common.bias() }}
 {{ common.dut("vgp", "vgn", "yp", "yn") }}
@@ -27,10 +28,13 @@ iprbp 0 jp dc 0 ac 0
 iprbn 0 jn dc 0 ac 0 180
 vxmp jp outp 0
 vxmn jn outn 0
+{{ common.nodeset(("yp", "yn")) }}
 
 .control
 set wr_vecnames
 set wr_singlescale
+op
+{{ common.write_op("loop_op.dat", [("xdut", dut_nets)]) }}
 
 * voltage injection
 ac dec 100 100k 3g

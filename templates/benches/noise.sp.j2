@@ -8,6 +8,7 @@ noise : differential input-referred noise of the opamp in its integrator
 * Note that the source sees R1 and C1 as its source impedance, so the figure
 * includes the input capacitance working against them. It reads about 1.2
 * times the density of the same opamp in unity-gain feedback.
+{% set dut_nets = ["ninp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss"] %}
 {{ common.supplies() }}
 {{ common.bias() }}
 {{ common.dut("ninp", "vgn") }}
@@ -24,8 +25,13 @@ rr1n drn vgp {{ network["values"]["r1_ohm"] }} noisy=0
 {{ common.c1("c1n", "vgp", "outn") }}
 {{ common.dcloop() }}
 {{ common.load() }}
+{{ common.nodeset() }}
 
 .control
+set wr_vecnames
+set wr_singlescale
+op
+{{ common.write_op("noise_op.dat", [("xdut", dut_nets)]) }}
 noise v(outp, outn) vnin lin 3 0.99meg 1.01meg
 setplot noise1
 let vn_nv = inoise_spectrum[1] * 1e9

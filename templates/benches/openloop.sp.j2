@@ -4,6 +4,8 @@ openloop : differential open-loop gain, integrator network as load
 * The loop is closed for DC by large inductors and opened for AC by large
 * capacitors at the opamp's inputs. C1 ends on the inputs of a replica opamp,
 * so the output sees C1 in series with the real virtual-ground capacitance.
+{% set dut_nets = ["inp", "inn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss"] %}
+{% set replica_nets = ["vgp", "vgn", "rep_p", "rep_n", "vcm", "ibias_rep", "pd", "vdd", "vss"] %}
 {{ common.supplies() }}
 {{ common.bias() }}
 {{ common.dut() }}
@@ -22,7 +24,12 @@ vdrn drn vcm dc 0 ac -0.5
 {{ common.dut("vgp", "vgn", "rep_p", "rep_n", "xrep", "ibias_rep") }}
 {{ common.dcloop("rep_p", "rep_n", "vgp", "vgn", "_rep") }}
 {{ common.load() }}
+{{ common.nodeset(("outp", "outn", "rep_p", "rep_n"), instances=("xdut", "xrep")) }}
 .control
+set wr_vecnames
+set wr_singlescale
+op
+{{ common.write_op("openloop_op.dat", [("xdut", dut_nets), ("xrep", replica_nets)]) }}
 ac dec 40 1k 3g
 let gain = v(outp, outn) / v(inp, inn)
 let gain_mag_db = db(gain)

@@ -8,12 +8,13 @@ wakeup : release from power-down, opamp in its integrator
 * differential step at the R1 inputs must make the opamp's integrator ramp as
 * fast as a reference integrator built of the same R1 and C1, so that a cell
 * whose hold switches never let go cannot pass.
+{% set dut_nets = ["vgp", "vgn", "outp", "outn", "vcm", "ibias_dut", "pd", "vdd_dut", "vss"] %}
 {{ common.supplies("dc 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)") }}
 {{ common.bias() }}
 * device under test, vdd and ibias pins through ammeters
 vidd vdd vdd_dut 0
 vibias ibias ibias_dut 0
-xdut vgp vgn outp outn vcm ibias_dut pd vdd_dut vss opamp
+xdut {{ dut_nets | join(" ") }} opamp
 
 * inputs held at vcm through R1
 vdrp drp vcm dc 0 pwl(0 0 {{ probe_at }} 0 {{ probe_at + 1e-9 }} {{ probe_v }})
@@ -38,6 +39,10 @@ erefn routn vcm vcm rgp 1e4
 * ringing on the ammeter currents that crosses the 90% supply-current test.
 .option method=gear
 
+* The op runs with pd low and the transient starts with pd high, so only the
+* analog nodes get starting guesses.
+{{ common.nodeset(grounds=("vgp", "vgn"), logic=false) }}
+
 .control
 set wr_vecnames
 set wr_singlescale
@@ -47,9 +52,11 @@ op
 let ibias_ref = {{ ibias_a }}
 let probe_at = {{ probe_at }}
 wrdata wakeup_op.dat i(vidd) i(vibias) ibias_ref probe_at
+{{ common.write_op("wakeup_pd_low.dat", [("xdut", dut_nets)]) }}
 
 * release at 100 ns, window until the differential step
 tran 0.2n {{ probe_at + 150e-9 }} 0 0.2n
 wrdata wakeup.dat v(pd) v(vcm) v(outp) v(outn) v(vgp) v(vgn) i(vidd) i(vibias) v(routp) v(routn)
+{{ common.write_start("wakeup_start.dat", [("xdut", dut_nets)]) }}
 .endc
 .end
