@@ -41,6 +41,16 @@ def delete(text, devices):
     return text
 
 
+def move_pin(text, device, pin, net):
+    pattern = r"\[device\.%s\]\n(?:[^\[].*\n)*?pins\s*=\s*\{[^}\n]*\b%s\s*=\s*\"([^\"]*)\"" % (device, pin)
+    match = re.search(pattern, text)
+    if not match:
+        raise SystemExit(f"{DESCRIPTION}: device {device} has no pin {pin}")
+    if match.group(1) == net:
+        raise SystemExit(f"{DESCRIPTION}: pin {pin} of {device} is already on {net}")
+    return text[:match.start(1)] + net + text[match.end(1):]
+
+
 def patch(original, changed, head):
     with tempfile.TemporaryDirectory() as folder:
         before, after = Path(folder) / "before", Path(folder) / "after"
@@ -75,6 +85,20 @@ def main():
             "Deliberate test bug: deletes the bias release switch, both of its devices,\n"
             "from the device description, so nothing carries the external bias current\n"
             "into the diode.\n"),
+        "norc_source_on_zn.patch": (
+            move_pin(text, "mnorc", "s", "zn"),
+            "Deliberate test bug: moves the source of the hold NOR's pd pfet from vdd\n"
+            "to the nulling node zn, so the NOR's pull-up runs from an analog node and\n"
+            "holdb no longer reaches vdd with pd low.\n"),
+        "no_output_hold_nfet.patch": (
+            delete(text, ("mhopn",)),
+            "Deliberate test bug: deletes the nfet of outp's output hold, so only its\n"
+            "pfet pulls outp to vcm in power-down.\n"),
+        "nora_drain_on_norm.patch": (
+            move_pin(text, "mnora", "d", "norm"),
+            "Deliberate test bug: moves the drain of the hold NOR's pd nfet from holdb\n"
+            "to the NOR's series node norm, so when pd rises that nfet no longer pulls\n"
+            "holdb down directly.\n"),
     }
     for name, (changed, head) in faults.items():
         (FAULTS / name).write_text(patch(text, changed, head))
