@@ -97,12 +97,12 @@ BENCH_NETS = {
 # Files holding the DC points that each bench's figures start from
 OPERATING_POINTS = {
     "openloop": ("openloop_op.dat",),
-    "loop":     ("loop_op.dat",),
+    "loop":     ("loop_voltage_op.dat", "loop_current_op.dat"),
     "noise":    ("noise_op.dat",),
-    "cmstep":   ("cmstep_op.dat",),
+    "cmstep":   ("cmstep_start.dat",),
     "supply":   ("supply_pd_low.dat", "supply_pd_high.dat"),
     "wakeup":   ("wakeup_pd_low.dat", "wakeup_start.dat"),
-    "pdentry":  ("pdentry_op.dat", "pdentry_high_start.dat"),
+    "pdentry":  ("pdentry_low_start.dat", "pdentry_high_start.dat"),
 }
 
 

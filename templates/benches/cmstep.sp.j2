@@ -23,9 +23,8 @@ gstepn 0 outn step 0 {{ cm_step_a }}
 .control
 set wr_vecnames
 set wr_singlescale
-op
-{{ common.write_op("cmstep_op.dat", [("xdut", dut_nets)]) }}
 tran 0.1n 450n 0 0.1n
 wrdata cmstep.dat v(step) v(vcm) v(outp) v(outn)
+{{ common.write_start("cmstep_start.dat", [("xdut", dut_nets)]) }}
 .endc
 .end

@@ -69,6 +69,14 @@ ldcfbp{{ tag }} dcfbp{{ tag }} {{ vgp }} 1e6
 wrdata {{ file }} {{ op_nodes(instances) | join(" ") }}
 {% endmacro %}
 
+{% macro write_kept_op(file, instances) %}
+* operating point that the analysis above ran from, kept by keepopinfo
+set analysis = $curplot
+setplot previous
+wrdata {{ file }} {{ op_nodes(instances) | join(" ") }}
+setplot $analysis
+{% endmacro %}
+
 {% macro write_start(file, instances) %}
 * first sample of the transient, as a one-row file
 set transient = $curplot

@@ -30,15 +30,16 @@ vxmp jp outp 0
 vxmn jn outn 0
 {{ common.nodeset(("yp", "yn")) }}
 
+.option keepopinfo
+
 .control
 set wr_vecnames
 set wr_singlescale
-op
-{{ common.write_op("loop_op.dat", [("xdut", dut_nets)]) }}
 
 * voltage injection
 ac dec 100 100k 3g
 wrdata loop_voltage.dat v(outp) v(outn) v(yp) v(yn) i(vprbp) i(vprbn) i(vxmp) i(vxmn)
+{{ common.write_kept_op("loop_voltage_op.dat", [("xdut", dut_nets)]) }}
 
 * current injection
 alter @vprbp[acmag] = 0
@@ -47,5 +48,6 @@ alter @iprbp[acmag] = 1
 alter @iprbn[acmag] = 1
 ac dec 100 100k 3g
 wrdata loop_current.dat v(outp) v(outn) v(yp) v(yn) i(vprbp) i(vprbn) i(vxmp) i(vxmn)
+{{ common.write_kept_op("loop_current_op.dat", [("xdut", dut_nets)]) }}
 .endc
 .end

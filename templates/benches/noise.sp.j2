@@ -27,14 +27,18 @@ rr1n drn vgp {{ network["values"]["r1_ohm"] }} noisy=0
 {{ common.load() }}
 {{ common.nodeset() }}
 
+.option keepopinfo
+
 .control
 set wr_vecnames
 set wr_singlescale
-op
-{{ common.write_op("noise_op.dat", [("xdut", dut_nets)]) }}
+
+* The noise run leaves its operating point, then the density, then the
+* integrated noise, the last being the current plot.
 noise v(outp, outn) vnin lin 3 0.99meg 1.01meg
-setplot noise1
+setplot previous
 let vn_nv = inoise_spectrum[1] * 1e9
 print vn_nv
+{{ common.write_kept_op("noise_op.dat", [("xdut", dut_nets)]) }}
 .endc
 .end

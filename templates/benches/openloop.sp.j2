@@ -25,12 +25,12 @@ vdrn drn vcm dc 0 ac -0.5
 {{ common.dcloop("rep_p", "rep_n", "vgp", "vgn", "_rep") }}
 {{ common.load() }}
 {{ common.nodeset(("outp", "outn", "rep_p", "rep_n"), instances=("xdut", "xrep")) }}
+.option keepopinfo
 .control
 set wr_vecnames
 set wr_singlescale
-op
-{{ common.write_op("openloop_op.dat", [("xdut", dut_nets), ("xrep", replica_nets)]) }}
 ac dec 40 1k 3g
+{{ common.write_kept_op("openloop_op.dat", [("xdut", dut_nets), ("xrep", replica_nets)]) }}
 let gain = v(outp, outn) / v(inp, inn)
 let gain_mag_db = db(gain)
 meas ac gain_db find gain_mag_db at=1k

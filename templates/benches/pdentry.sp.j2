@@ -32,12 +32,11 @@ ldcfbp dcfbp vgp 1e6
 .control
 set wr_vecnames
 set wr_singlescale
-op
-{{ common.write_op("pdentry_op.dat", [("xdut", dut_nets)]) }}
 
 * outp low
 tran 0.2n {{ entry_at + entry_window }} 0 0.2n
 wrdata pdentry_low.dat v(pd) v(vcm) v(outp) v(outn) v(xdut.hold)
+{{ common.write_start("pdentry_low_start.dat", [("xdut", dut_nets)]) }}
 
 * outp high
 alter vofsn dc = {{ -entry_offset_v }}
