@@ -71,9 +71,10 @@ def render_benches(spec, out_dir, cell):
         "cm_step_a": 20e-6,
         "probe_at": 1.35e-6,
         "probe_v": 10e-3,
-        "entry_at": 20e-9,
-        "entry_offset_v": 0.3,
-        "entry_window": 1480e-9,
+        "entry_ramp_at": 20e-9,
+        "entry_at": 120e-9,
+        "entry_drive_v": 0.45,
+        "entry_window": 1380e-9,
         "spec_name": spec["path"],
     }
     out_dir = Path(out_dir)

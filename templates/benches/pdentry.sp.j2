@@ -1,47 +1,42 @@
 {% import "benches/common.j2" as common with context %}
 pdentry : power-down entry with the outputs away from vcm
 * Rendered by vireo-sizer from templates/benches/pdentry.sp.j2 for {{ spec_name }}.
-* The DC loop across C1 carries an offset, so the operating point has the
-* outputs {{ (entry_offset_v * 1e3) | round(0) | int }} mV either side of vcm and the virtual grounds at vcm.
-* pd rises at {{ (entry_at * 1e9) | round(0) | int }} ns, and the hold switches must bring both outputs
-* back to vcm. The transient runs once with outp low and once with outp high.
-* The 1e6 H inductors carry next to no current on this time scale, so after
-* pd rises only the cell and its network act on the outputs.
+* The integrator starts at vcm. A differential step of {{ (entry_drive_v * 1e3) | round(0) | int }} mV at the R1 inputs
+* makes the outputs ramp apart from {{ (entry_ramp_at * 1e9) | round(0) | int }} ns, and pd rises at {{ (entry_at * 1e9) | round(0) | int }} ns, when
+* they stand about {{ (entry_drive_v * (entry_at - entry_ramp_at) / (network["values"]["r1_ohm"] * network["values"]["c1_f"]) * 1e3) | round(0) | int }} mV either side of vcm. The hold switches must then bring
+* both outputs back to vcm while the step stays on. The transient runs once
+* with outp ramping down and once with it ramping up.
 {% set dut_nets = ["vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss"] %}
 {{ common.supplies("dc 0 pwl(0 0 %g 0 %g {vdd})" | format(entry_at, entry_at + 1e-10)) }}
 {{ common.bias() }}
 {{ common.dut("vgp", "vgn") }}
-{{ common.r1("r1p", "vcm", "vgn") }}
-{{ common.r1("r1n", "vcm", "vgp") }}
+
+* differential step at the R1 inputs
+vdrp drp vcm dc 0 pwl(0 0 {{ entry_ramp_at }} 0 {{ entry_ramp_at + 1e-9 }} {{ entry_drive_v }})
+vdrn drn vcm dc 0 pwl(0 0 {{ entry_ramp_at }} 0 {{ entry_ramp_at + 1e-9 }} {{ -entry_drive_v }})
+{{ common.r1("r1p", "drp", "vgn") }}
+{{ common.r1("r1n", "drn", "vgp") }}
+
+* C1, shunted for DC
 {{ common.c1("c1p", "vgn", "outp") }}
 {{ common.c1("c1n", "vgp", "outn") }}
+{{ common.dcloop() }}
 {{ common.load() }}
-
-* DC loop across C1 with an offset: outp settles at vcm - offset, outn at vcm + offset
-edcfbn dcfbn_e vcm outp outn 0.5
-edcfbp dcfbp_e vcm outn outp 0.5
-vofsn dcfbn dcfbn_e dc {{ entry_offset_v }}
-vofsp dcfbp dcfbp_e dc {{ -entry_offset_v }}
-ldcfbn dcfbn vgn 1e6
-ldcfbp dcfbp vgp 1e6
-
-* The op and the transients start with pd low, so the logic nets get guesses too.
-.nodeset v(outp)={{ "%g" | format(vcm - entry_offset_v) }} v(outn)={{ "%g" | format(vcm + entry_offset_v) }}
-{{ common.nodeset(outputs=()) }}
+{{ common.nodeset() }}
 
 .control
 set wr_vecnames
 set wr_singlescale
 
-* outp low
-tran 0.2n {{ entry_at + entry_window }} 0 0.2n
+* outp ramping down
+tran 0.2n {{ "%g" | format(entry_at + entry_window) }} 0 0.2n
 wrdata pdentry_low.dat v(pd) v(vcm) v(outp) v(outn) v(xdut.hold)
 {{ common.write_start("pdentry_low_start.dat", [("xdut", dut_nets)]) }}
 
-* outp high
-alter vofsn dc = {{ -entry_offset_v }}
-alter vofsp dc = {{ entry_offset_v }}
-tran 0.2n {{ entry_at + entry_window }} 0 0.2n
+* outp ramping up
+alter vdrp pwl = [ 0 0 {{ entry_ramp_at }} 0 {{ entry_ramp_at + 1e-9 }} {{ -entry_drive_v }} ]
+alter vdrn pwl = [ 0 0 {{ entry_ramp_at }} 0 {{ entry_ramp_at + 1e-9 }} {{ entry_drive_v }} ]
+tran 0.2n {{ "%g" | format(entry_at + entry_window) }} 0 0.2n
 wrdata pdentry_high.dat v(pd) v(vcm) v(outp) v(outn) v(xdut.hold)
 {{ common.write_start("pdentry_high_start.dat", [("xdut", dut_nets)]) }}
 .endc
