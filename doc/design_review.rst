@@ -382,3 +382,54 @@ holds are on, and glitches of 0.5 to 5 ns all restart or keep the delay, with
 the common modes inside the band 14 to 56 ns after the last falling edge. The
 logic tracks pass drc, lvs and pex, and their largest coupling into the
 inputs is 1.2 fF.
+
+7. Random fault draw
+====================
+
+A draw of ten random device faults of the description (seed 20261220), each
+rebuilt and run through the specification rows at the three corners, found
+the cases below. The figures of the fixes and of the listed cases are given
+in "Testbench checks and the power-down entry".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Five of the ten faults ran benches from DC points that no circuit has
+       (the sense node at 9e14 V or -116 V, outputs at 2.9 V or -3.5 V), and
+       two of the ten catches came only from such points.
+     - high
+     - Every bench writes the point that its analysis ran from, and its post
+       script fails the run when a net of the cell lies more than 0.1 V
+       beyond a rail. Such a run gives no value, so it is neither a pass nor
+       a catch.
+     - tests/test_opcheck.py, with the supply deck run through ngspice on the
+       opamp and on the opamp without its nulling resistors; every bench in
+       `signoff run`.
+   * - F2
+     - The hold NOR's pd pfet fed from zn instead of vdd left holdb at
+       0.98 V with pd low, and every row passed.
+     - medium
+     - The supply bench prints logic_error_mv, held to 80 mV by the project
+       row logic_levels.
+     - the norc_source_on_zn fault.
+   * - F3
+     - With mhopn deleted, outp's power-down hold is its pfet alone, and
+       every row passed.
+     - low
+     - None. The pdentry bench separates the fault at tt and ff_cold, but
+       the healthy cell is as slow as the fault at ss, -40 C, 1.62 V, where
+       both output holds barely conduct.
+     - signoff/pending (draw:no_output_hold_nfet).
+   * - F4
+     - mnora's drain on norm delays hold by 1 to 2 ns when pd rises.
+     - low
+     - None, because the output holds follow pd directly and no figure of
+       the specification moves.
+     - signoff/pending (draw:nora_drain_on_norm).

@@ -204,6 +204,19 @@ def test_garbled_file_fails(tmp_path, capsys, monkeypatch, bench, name, how):
         assert output.out == ""
 
 
+def test_rendered_node_list_follows_the_cell():
+    cell = post.load_cell()
+    replica = ("vgp", "vgn", "rep_p", "rep_n", "vcm", "ibias_rep", "pd", "vdd", "vss")
+    nodes = render.operating_point_nodes(cell, [("xdut", post.BENCH_NETS["openloop"]["xdut"]), ("xrep", replica)])
+    assert len(nodes) == len(set(nodes))
+    assert set(nodes) == set(post.cell_nodes(cell, post.BENCH_NETS["openloop"]).values())
+
+    smaller = dataclasses.replace(cell, devices=[d for d in cell.devices if d.name not in ("rsp", "rsn", "csp", "csn", "mc1")])
+    assert "v(xdut.sense)" not in render.operating_point_nodes(smaller, [("xdut", replica)])
+    with pytest.raises(ValueError, match="8 nets for the 9 ports"):
+        render.operating_point_nodes(cell, [("xdut", replica[:-1])])
+
+
 def test_bench_nets_fit_the_cell():
     cell = post.load_cell()
     for bench, instances in post.BENCH_NETS.items():
@@ -255,6 +268,15 @@ def test_supply_post_prints_the_logic_error(tmp_path, capsys, monkeypatch):
     assert code == 0
     assert "logic_error_mv = 817\n" in output.out
     assert "op_nodes = 50\n" in output.out
+
+
+def test_rail_error_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.rail_error({}, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        measure.rail_error({"v(xdut.hold)": np.inf}, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        measure.rail_error({"v(xdut.hold)": 0.0}, np.nan, 0.0)
 
 
 def test_logic_error_needs_every_logic_net(tmp_path):

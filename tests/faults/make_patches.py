@@ -92,8 +92,8 @@ def main():
             "holdb no longer reaches vdd with pd low.\n"),
         "no_output_hold_nfet.patch": (
             delete(text, ("mhopn",)),
-            "Deliberate test bug: deletes the nfet of outp's output hold, so only its\n"
-            "pfet pulls outp to vcm in power-down.\n"),
+            "Deliberate test bug: deletes the nfet of outp's output hold, so outp is\n"
+            "held to vcm in power-down by the hold's pfet alone.\n"),
         "nora_drain_on_norm.patch": (
             move_pin(text, "mnora", "d", "norm"),
             "Deliberate test bug: moves the drain of the hold NOR's pd nfet from holdb\n"

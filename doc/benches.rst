@@ -1,0 +1,197 @@
+.. ------------------------------------------------------------------------------
+.. benches.rst : operating-point check, logic levels and power-down entry
+.. ------------------------------------------------------------------------------
+
+==========================================
+Testbench checks and the power-down entry
+==========================================
+
+1. Operating-point check
+========================
+
+Every testbench writes the DC point that its analysis ran from, and its post
+script judges that point before any figure is read. The point holds v(vdd),
+v(vss), the bench nets on the cell's ports and every internal net of the cell
+as v(xdut.NET). The internal nets are rendered from the device description
+(its nets less its ports), so the list follows the cell. Signoff keeps the
+schematic's net names in the extracted netlist, so the same names reach the
+extracted cell.
+
+A point is rejected when any checked node lies below v(vss) - 0.1 V or above
+v(vdd) + 0.1 V. The post script then exits with 1 and prints one line on
+stderr naming the file, the node and its voltage, and prints no figure. A
+missing file, a missing node, a file of more than one row and a garbled file
+fail in the same way. A passing point prints two figures:
+
+================  ===============================================================
+figure            meaning
+================  ===============================================================
+op_margin_mv      least distance of any checked node inside the 0.1 V allowance
+op_nodes          node readings checked, over every point of the bench
+================  ===============================================================
+
+The check reads the point that the analysis itself ran from, so that no
+second DC solution stands in for the one the figures come from. The AC and
+noise benches keep the analysis's operating point (option keepopinfo), the
+transient benches write the first sample of each transient, and the supply
+bench and the wakeup bench's current reading use a plain op. The points
+checked by each bench are listed below.
+
+==========  ==================================================  ===========
+bench       points checked                                      op_nodes
+==========  ==================================================  ===========
+openloop    the AC operating point, opamp and replica           46
+loop        the operating points of both probe runs             48
+noise       the noise operating point                           24
+supply      the pd-low and the pd-high operating points         50
+wakeup      the pd-low op and the start of the transient        50
+cmstep      the start of the transient                          24
+pdentry     the start of both transients                        48
+==========  ==================================================  ===========
+
+The decks set starting guesses (.nodeset) on the outputs and the sense node
+at vcm, and on the logic nets at their pd-low rails where every point of the
+bench has pd low. The virtual grounds get a guess in the wakeup bench only.
+Elsewhere the DC loop's inductors tie them to a controlled source, and a
+guess there leads the extracted noise bench at ff_cold to a point with the
+sense node at 119.109 V (`signoff sim signoff/integrator.toml noise --corner
+ff_cold` on a copy of commit 8953870 with those guesses added to the deck).
+
+In `signoff run signoff/integrator.toml` at commit 8953870, openloop, loop,
+noise, supply and wakeup read op_margin_mv = 100 at tt, ss_hot and ff_cold,
+with the op_nodes of the table. The least margin belongs to the nets that sit
+on a rail. cmstep and pdentry read the same at those corners and at ss,
+-40 C, 1.62 V (res and cap high, and low), in `signoff sim` on a copy of the
+same commit whose configuration adds those two corners.
+
+With both nulling resistors deleted, zp and zn hang on the Miller capacitors
+alone and the DC solution is not physical. `signoff sim
+signoff/integrator.toml supply` on such a copy of commit 8953870 failed at
+every corner: v(xdut.nbs) at 27957.5 V at tt, v(xdut.sense) at 63489 V at
+ss_hot and at -63246.8 V at ff_cold. tests/test_opcheck.py runs the supply
+deck on the rendered schematic at tt through ngspice, and the check passes on
+the opamp and fails on the same cell without rzp and rzn. Deleting the sense
+resistors rsp and rsn instead leaves the sense node at 0.903 V and holdb
+10 mV above vdd, inside the allowance, so that cell passes the check. This was
+run with ngspice 45 on the supply and openloop decks of commit 8953870 and the
+rendered schematic at tt, with the starting guesses and without them.
+
+A run whose post script fails gives no value, and signoff counts no catch on
+such a run. `signoff run --only faults` on a copy of commit 8953870, with a
+scratch fault deleting rzp and rzn and naming spec:supply_current, reported
+"no item of spec:supply_current went from pass to fail" and gave the check's
+line as the error.
+
+2. Logic levels
+===============
+
+The supply bench's post script prints logic_error_mv, the largest distance of
+a logic net (the description's logic_nets) from its nearer rail. It is taken
+over the pd-low point and over the pd-high point, where norm is left out
+because both pfets of the hold NOR are off and the node floats. The project
+row logic_levels of signoff/integrator.toml holds it to 80 mV, 5% of the
+table's lowest VDD (1.62 V). A logic net carries no DC load, so a healthy net
+sits within leakage times its driver's on-resistance of a rail. A net further
+off has a driver fighting another or fed from a node other than a rail, and
+the switches it drives are partly on.
+
+The figures below come from `signoff sim signoff/scratch.toml supply` on
+copies of commit 8953870, the scratch configuration adding the two slow-cold
+corners. The faulted copy carries tests/faults/norc_source_on_zn.patch, which
+moves the source of the NOR's pd pfet from vdd to zn. With pd low, holdb then
+sits at 0.98 V at tt.
+
+==============================  =================  =================
+corner                          healthy (mV)       norc on zn (mV)
+==============================  =================  =================
+tt                              0.0009             816.9
+ss_hot                          0.011              714.4
+ff_cold                         0.0008             833.6
+ss, -40 C, 1.62 V, res high     0.0008             582.9
+ss, -40 C, 1.62 V, res low      0.0006             582.9
+==============================  =================  =================
+
+In `signoff run signoff/integrator.toml` at commit 8953870, the fault
+norc_source_on_zn was caught by spec:logic_levels at all three corners
+(714.4 to 833.6 mV).
+
+3. Power-down entry
+===================
+
+The pdentry bench places the opamp in its integrator, with the DC loop across
+C1 and the next integrator's load. A differential step of 450 mV at the R1
+inputs makes the outputs ramp apart from 20 ns, and pd rises at 120 ns, when
+they stand 0.21 to 0.37 V either side of vcm (0.28 V at tt). The step stays
+on. The transient runs 1.38 us past pd once with outp ramping down and once
+with outp ramping up, and each figure is the worse of the two runs.
+
+================  ================================================================
+figure            meaning
+================  ================================================================
+entry_settle_ns   from pd rising until outp and outn both stay within 1% of v(vcm)
+entry_held_mv     largest distance of outp or outn from v(vcm) at the last sample
+hold_ns           from pd rising through half its final level to hold doing so
+================  ================================================================
+
+An earlier form of the bench set the outputs apart by an offset in the DC
+loop. Its DC solution proved fragile. In `signoff sim signoff/integrator.toml
+pdentry --corner ff_cold` on a copy of commit c9157b7 without mhopn, the
+operating point had the sense node at 119.1 V, and the transient stopped at
+2 ps. The outputs are now driven apart from the DC point that the other
+benches share.
+
+No row uses the bench, so `signoff run` does not run it, and `make test`
+prints it through `signoff sim`. The table below gives entry_settle_ns from
+`signoff sim signoff/scratch.toml pdentry` on copies of commit 8953870. The
+faulted copies carry tests/faults/no_output_hold_nfet.patch (mhopn deleted)
+and tests/faults/nora_drain_on_norm.patch (mnora's drain on norm).
+
+==============================  =========  ==============  =================
+corner                          healthy    mhopn deleted   mnora on norm
+==============================  =========  ==============  =================
+tt                              147.7      399.9           147.8
+ss_hot                          204.9      215.6           204.4
+ff_cold                         36.8       540.0           36.7
+ss, -40 C, 1.62 V, res high     1181.1     1183.7          1184.5
+ss, -40 C, 1.62 V, res low      643.1      641.5           645.2
+==============================  =========  ==============  =================
+
+The hold delay of the same runs is given below.
+
+==============================  =========  ==============  =================
+corner                          healthy    mhopn deleted   mnora on norm
+==============================  =========  ==============  =================
+tt                              0.41       0.41            1.38
+ss_hot                          0.58       0.57            2.02
+ff_cold                         0.31       0.31            0.95
+ss, -40 C, 1.62 V, res high     0.56       0.57            2.32
+ss, -40 C, 1.62 V, res low      0.56       0.57            2.02
+==============================  =========  ==============  =================
+
+At ss, -40 C, 1.62 V the output holds barely conduct at 0.9 V, and the
+outputs return mostly through R2 (643 to 1181 ns). The healthy cell and the
+mhopn-deleted cell then read the same. entry_held_mv is at most 0.79 mV at the
+three corners and 6.1 mV at the slow-cold crossing with res and cap high.
+
+4. Survivors of the random fault draw
+=====================================
+
+Three device faults of the draw (seed 20261220) left every row passing at
+physical operating points. Each is a patch written by
+tests/faults/make_patches.py, and each stands as below.
+
+========================  ===================================  ===========================================
+patch                     change to the description            outcome
+========================  ===================================  ===========================================
+norc_source_on_zn         mnorc source from vdd to zn          caught by the logic_levels row
+no_output_hold_nfet       mhopn deleted                        listed in signoff/pending
+nora_drain_on_norm        mnora drain from holdb to norm       listed in signoff/pending, benign
+========================  ===================================  ===========================================
+
+The mhopn-deleted cell is separated by entry_settle_ns at tt and ff_cold, but
+by only 5% at ss_hot, and at the slow-cold crossing the healthy cell is as
+slow as the fault. Any limit that catches the fault at tt lies below 400 ns,
+which the healthy cell misses at ss, -40 C, 1.62 V by 1.6 to 3 times, so no
+row is written. The mnora fault delays the input holds by 1 to 2 ns when pd
+rises, while the output holds follow pd directly and entry_settle_ns moves by
+less than 4 ns. The specification sets no bound on that delay.

@@ -75,3 +75,4 @@ doc/opamp_hand_calculation.rst.
 | doc/modulator.rst | NTF synthesis, DT simulation, SNDR function, CT conversion and scaling |
 | doc/design_review.rst | review findings, fixes, and the test or run that covers each |
 | doc/ci_budget.rst | measured time of each CI step |
+| doc/benches.rst | the operating-point check of every bench, the logic-level row, the power-down entry bench and the fault-draw survivors |
