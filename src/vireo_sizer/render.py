@@ -62,16 +62,40 @@ def schematic(design, source):
             design=design, source=source, params=params)
 
 
-def benches(spec, spec_name):
+def operating_point_nodes(cell, instances):
+    """Nodes of a bench's operating-point check, as v(...) names.
+
+    instances pairs each instance name with the bench nets on its ports, in
+    the cell's port order. The supplies come first, then every bench net once,
+    then the cell's internal nets under each instance.
+    """
+    nodes = ["vdd", "vss"]
+    for name, nets in instances:
+        if len(nets) != len(cell.ports):
+            raise RenderError(f"instance {name}: {len(nets)} nets for the {len(cell.ports)} ports of {cell.cell}")
+        nodes += [net for net in nets if net not in nodes]
+    internal = [net for net in cell.nets if net not in cell.ports]
+    for name, _ in instances:
+        nodes += [f"{name}.{net}" for net in internal]
+    return [f"v({node})" for node in nodes]
+
+
+def benches(spec, spec_name, cell):
     """Deck text of every bench template, by bench name."""
     env = environment()
     context = {
         "network": bench_network(spec),
+        "cell": cell,
+        "op_nodes": lambda instances: operating_point_nodes(cell, instances),
         "vcm": spec["supply"]["vcm_v"],
         "ibias_a": 20e-6,
         "cm_step_a": 20e-6,
         "probe_at": 1.35e-6,
         "probe_v": 10e-3,
+        "entry_ramp_at": 20e-9,
+        "entry_at": 120e-9,
+        "entry_drive_v": 0.45,
+        "entry_window": 1380e-9,
         "spec_name": spec_name,
     }
     decks = {}
