@@ -100,14 +100,14 @@ def test_broken_template_is_named(monkeypatch, capsys):
 
 def test_no_bench_templates_fails(monkeypatch, capsys, build):
     monkeypatch.setenv("VIREO_ROOT", str(BROKEN))
-    assert cli.main(["benches", str(RECEIVER)]) == 2
+    assert cli.main(["--design", str(PACKAGE_ROOT / "design" / "opamp.toml"), "benches", str(RECEIVER)]) == 2
     assert "no bench templates" in capsys.readouterr().err
     assert not build.exists()
 
 
 def test_root_without_templates_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("VIREO_ROOT", str(tmp_path))
-    assert cli.main(["benches", str(RECEIVER)]) == 2
+    assert cli.main(["--design", str(PACKAGE_ROOT / "design" / "opamp.toml"), "benches", str(RECEIVER)]) == 2
     assert f"{tmp_path / 'templates'}: no template folder" in capsys.readouterr().err
 
 

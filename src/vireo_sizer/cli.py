@@ -36,7 +36,8 @@ def stage_layout(args, outputs):
 
 def stage_benches(args, outputs):
     data = spec.load(args.spec, need=("network",))
-    for bench, text in render.benches(data, str(project_path(args.spec))).items():
+    cell = design.load(root() / args.design)
+    for bench, text in render.benches(data, str(project_path(args.spec)), cell).items():
         outputs.write("bench", text, bench=bench)
 
 

@@ -5,6 +5,7 @@ loop : differential-mode loop gain of the integrator, Tian probe at the outputs
 * of balanced probes injects a voltage (first run) and then a current (second
 * run) in antiphase, so only the differential mode is excited. The post script
 * combines the two runs and reads the phase margin at the unity crossing.
+{% set dut_nets = ["vgp", "vgn", "yp", "yn", "vcm", "ibias", "pd", "vdd", "vss"] %}
 {{ common.supplies() }}
 {{ common.bias() }}
 {{ common.dut("vgp", "vgn", "yp", "yn") }}
@@ -27,6 +28,9 @@ iprbp 0 jp dc 0 ac 0
 iprbn 0 jn dc 0 ac 0 180
 vxmp jp outp 0
 vxmn jn outn 0
+{{ common.nodeset(("yp", "yn")) }}
+
+.option keepopinfo
 
 .control
 set wr_vecnames
@@ -35,6 +39,7 @@ set wr_singlescale
 * voltage injection
 ac dec 100 100k 3g
 wrdata loop_voltage.dat v(outp) v(outn) v(yp) v(yn) i(vprbp) i(vprbn) i(vxmp) i(vxmn)
+{{ common.write_kept_op("loop_voltage_op.dat", [("xdut", dut_nets)]) }}
 
 * current injection
 alter @vprbp[acmag] = 0
@@ -43,5 +48,6 @@ alter @iprbp[acmag] = 1
 alter @iprbn[acmag] = 1
 ac dec 100 100k 3g
 wrdata loop_current.dat v(outp) v(outn) v(yp) v(yn) i(vprbp) i(vprbn) i(vxmp) i(vxmn)
+{{ common.write_kept_op("loop_current_op.dat", [("xdut", dut_nets)]) }}
 .endc
 .end
