@@ -2,6 +2,10 @@
 # operating.py : operating-point files for the post-script tests
 # ------------------------------------------------------------------------------
 
+import json
+import os
+from pathlib import Path
+
 from vireo_sizer import post
 
 VDD = 1.8
@@ -34,8 +38,35 @@ def healthy_point(bench, name, cell=None):
     return values
 
 
+# A trim table of the network stage's form, cut down: the code rises as R C falls
+R1_FLAT = {"low": 11.0e3, "nom": 13.0e3, "high": 15.0e3}
+PLATE   = {"low": 14.0e-15, "nom": 17.0e-15, "high": 20.0e-15}
+TEMPERATURES = (-40.0, 27.0, 125.0)
+
+
+def trim_record():
+    table = []
+    for res_index, res in enumerate(R1_FLAT):
+        for cap_index, cap in enumerate(PLATE):
+            for temp_index, temp in enumerate(TEMPERATURES):
+                table.append({"res": res, "cap": cap, "temp_c": temp,
+                              "code": 13 - 4 * res_index - 3 * cap_index + 2 * temp_index})
+    return {"trim": {"bits": 4, "table": table, "identify": {"r1_flat": R1_FLAT, "plate": PLATE}}}
+
+
+def write_trim(folder, code=5, exact=5.2, forced=-1, r1=R1_FLAT["nom"], plate=PLATE["nom"], temp=27.0):
+    """trim.dat as the benches write it, and a network record in the build folder for the post."""
+    build = Path(os.environ["VIREO_BUILD"])
+    build.mkdir(parents=True, exist_ok=True)
+    (build / "network.json").write_text(json.dumps(trim_record()))
+    names = ["frequency", "trim_r1_ohm", "trim_plate", "trim_exact", "trim_code", "trim_forced_code", "trim_temp_c"]
+    values = [1e6, r1, plate, exact, code, forced, temp]
+    (folder / "trim.dat").write_text(" ".join(names) + "\n" + " ".join(f"{value:.10e}" for value in values) + "\n")
+
+
 def write_points(folder, bench, changes=None):
     """Writes a bench's operating-point files for a healthy cell, with changes by file."""
+    write_trim(folder)
     for name in post.OPERATING_POINTS[bench]:
         values = healthy_point(bench, name)
         values.update((changes or {}).get(name, {}))

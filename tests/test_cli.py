@@ -25,11 +25,12 @@ def test_root_and_build_follow_the_package_not_the_current_folder(monkeypatch, t
     monkeypatch.chdir(tmp_path)
     assert root() == PACKAGE_ROOT
     assert build_folder() == PACKAGE_ROOT / "build"
-    assert (root() / "templates" / "opamp.spice.j2").is_file()
-    assert (root() / "design" / "opamp.toml").is_file()
+    assert (root() / "cells" / "opamp" / "opamp.spice.j2").is_file()
+    assert (root() / "cells" / "opamp" / "opamp.toml").is_file()
 
 
-def test_commands_run_from_another_folder(tmp_path, build):
+def test_commands_run_from_another_folder(tmp_path, network_build):
+    build = network_build
     elsewhere = tmp_path / "elsewhere"
     elsewhere.mkdir()
     env = {key: value for key, value in os.environ.items() if key != "VIREO_ROOT"}
@@ -39,9 +40,10 @@ def test_commands_run_from_another_folder(tmp_path, build):
                                 env=env, capture_output=True, text=True, timeout=120)
         assert result.returncode == 0, result.stderr
     assert (build / "netlist" / "opamp.spice").is_file()
+    assert (build / "netlist" / "integrator.spice").is_file()
     decks = sorted(path.name for path in (build / "bench").iterdir())
-    assert decks == sorted(f"{path.name.removesuffix('.j2')}"
-                           for path in (PACKAGE_ROOT / "templates" / "benches").glob("*.sp.j2"))
+    assert decks == sorted(f"{path.name.split('_tb-')[1].removesuffix('.j2')}"
+                           for path in (PACKAGE_ROOT / "cells").glob("*/*_tb-*.sp.j2"))
     assert "for specs/receiver.toml." in (build / "bench" / "loop.sp").read_text()
     assert list(elsewhere.iterdir()) == []
 
@@ -90,25 +92,25 @@ def test_outputs_read_the_last_build_until_a_stage_writes(tmp_path):
 # Command errors
 # ------------------------------------------------------------------------------
 
-def test_broken_template_is_named(monkeypatch, capsys):
+def test_broken_template_is_named(monkeypatch, capsys, network_build):
     monkeypatch.setenv("VIREO_ROOT", str(BROKEN))
-    assert cli.main(["--design", str(PACKAGE_ROOT / "design" / "opamp.toml"), "render"]) == 2
+    assert cli.main(["--design", str(PACKAGE_ROOT / "cells" / "opamp" / "opamp.toml"), "render"]) == 2
     err = capsys.readouterr().err
-    assert err.startswith(f"vireo-sizer: {BROKEN / 'templates' / 'opamp.spice.j2'}:")
+    assert err.startswith(f"vireo-sizer: {BROKEN / 'cells' / 'opamp' / 'opamp.spice.j2'}:")
     assert err.count("\n") == 1
 
 
-def test_no_bench_templates_fails(monkeypatch, capsys, build):
+def test_no_bench_templates_fails(monkeypatch, capsys, network_build):
     monkeypatch.setenv("VIREO_ROOT", str(BROKEN))
-    assert cli.main(["--design", str(PACKAGE_ROOT / "design" / "opamp.toml"), "benches", str(RECEIVER)]) == 2
+    assert cli.main(["--design", str(PACKAGE_ROOT / "cells" / "opamp" / "opamp.toml"), "benches", str(RECEIVER)]) == 2
     assert "no bench templates" in capsys.readouterr().err
-    assert not build.exists()
+    assert not (network_build / "bench").exists()
 
 
-def test_root_without_templates_fails(monkeypatch, tmp_path, capsys):
+def test_root_without_cells_fails(monkeypatch, tmp_path, capsys, network_build):
     monkeypatch.setenv("VIREO_ROOT", str(tmp_path))
-    assert cli.main(["--design", str(PACKAGE_ROOT / "design" / "opamp.toml"), "benches", str(RECEIVER)]) == 2
-    assert f"{tmp_path / 'templates'}: no template folder" in capsys.readouterr().err
+    assert cli.main(["--design", str(PACKAGE_ROOT / "cells" / "opamp" / "opamp.toml"), "benches", str(RECEIVER)]) == 2
+    assert f"{tmp_path / 'cells' / 'integrator' / 'integrator.toml'}: cannot read" in capsys.readouterr().err
 
 
 def test_build_folder_that_cannot_be_made_fails(monkeypatch, tmp_path, capsys):

@@ -8,7 +8,7 @@ import pytest
 
 from vireo_sizer import design, render
 
-DESCRIPTION = "design/opamp.toml"
+DESCRIPTION = "cells/opamp/opamp.toml"
 
 
 def netlist_devices(text):

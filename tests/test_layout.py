@@ -12,7 +12,7 @@ import pytest
 from vireo_sizer import cli, design, layout, render
 from vireo_sizer.outputs import Outputs
 
-DESCRIPTION = "design/opamp.toml"
+DESCRIPTION = "cells/opamp/opamp.toml"
 SMALL = "tests/cases/layout_small_design.toml"
 
 
@@ -26,7 +26,7 @@ def resized(described, name, **sizes):
 
 
 def schematic(described):
-    return layout.netlist_devices(render.schematic(described, DESCRIPTION))
+    return layout.netlist_devices(render.schematic(described, DESCRIPTION, template="opamp/opamp.spice.j2"))
 
 
 # ------------------------------------------------------------------------------
@@ -201,7 +201,7 @@ def test_magic_missing_from_path_keeps_the_last_layout(monkeypatch, tmp_path, ca
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     assert cli.main(command) == 2
     err = capsys.readouterr().err
-    assert err == "vireo-sizer: design/opamp.toml: magic is not on PATH; the layout stage needs Magic 8.3\n"
+    assert err == "vireo-sizer: cells/opamp/opamp.toml: magic is not on PATH; the layout stage needs Magic 8.3\n"
     assert kept(build, last_good)
 
 
@@ -211,7 +211,7 @@ def test_magic_that_fails_keeps_the_last_layout(monkeypatch, tmp_path, capsys, b
     monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
     assert cli.main(["layout"]) == 2
     err = capsys.readouterr().err
-    assert err.startswith("vireo-sizer: design/opamp.toml: magic exited with 3, see ")
+    assert err.startswith("vireo-sizer: cells/opamp/opamp.toml: magic exited with 3, see ")
     assert err.count("\n") == 1
     assert kept(build, last_good)
 

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import json
 import os
 import re
 import subprocess
@@ -392,11 +393,16 @@ def test_entry_run_garbled_fails(tmp_path, how):
 # ngspice on the rendered opamp
 # ------------------------------------------------------------------------------
 
-def run_supply_deck(folder, cell):
+def run_supply_deck(folder, cell, records, extra=()):
     netlist = folder / "opamp.spice"
-    netlist.write_text(render.schematic(cell, "design/opamp.toml"))
-    decks = render.benches(spec.load("specs/receiver.toml", need=("network",)), "specs/receiver.toml", cell)
+    netlist.write_text(render.schematic(cell, "cells/opamp/opamp.toml"))
+    record = json.loads((records / "network.json").read_text())
+    integrator = design.load("cells/integrator/integrator.toml", sizes=record, ports_of=lambda name: cell.ports)
+    decks = render.benches(spec.load("specs/receiver.toml"), "specs/receiver.toml",
+                           {"opamp": cell, "integrator": integrator}, record)
     title, *body = decks["supply"].splitlines()
+    control = body.index(".control")
+    body[control:control] = list(extra)
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     (folder / "run.sp").write_text("\n".join([
         title, f".lib {kit} tt", ".param vdd=1.8", ".temp 27", f".include {netlist}", *body]) + "\n")
@@ -406,20 +412,19 @@ def run_supply_deck(folder, cell):
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
 
 
-def test_supply_deck_on_the_opamp_passes_the_check(tmp_path, capsys, monkeypatch):
-    run_supply_deck(tmp_path, design.load("design/opamp.toml"))
+def test_supply_deck_on_the_opamp_passes_the_check(tmp_path, capsys, monkeypatch, network_build):
+    run_supply_deck(tmp_path, design.load("cells/opamp/opamp.toml"), network_build)
     code, output = run_post("supply", tmp_path, capsys, monkeypatch)
     assert code == 0, output.err
     assert "op_margin_mv = " in output.out and "op_nodes = 50\n" in output.out
 
 
-def test_supply_deck_with_floating_nulling_nodes_fails_the_check(tmp_path, capsys, monkeypatch):
-    # Without rzp and rzn, zp and zn hang on the Miller capacitors alone, and
-    # the pd-low operating point lands tens of kilovolts beyond the rails.
-    cell = design.load("design/opamp.toml")
-    cell = dataclasses.replace(cell, devices=[d for d in cell.devices if d.name not in ("rzp", "rzn")])
-    run_supply_deck(tmp_path, cell)
+def test_supply_deck_forced_beyond_the_rails_fails_the_check(tmp_path, capsys, monkeypatch, network_build):
+    # A 1 ohm path to 2.5 V holds outp 0.7 V above vdd, a point the bench
+    # never has in use.
+    run_supply_deck(tmp_path, design.load("cells/opamp/opamp.toml"), network_build,
+                    ["vforce force 0 2.5", "rforce force outp 1"])
     code, output = run_post("supply", tmp_path, capsys, monkeypatch)
     assert code == 1
     assert output.out == ""
-    assert "supply_pd_low.dat" in output.err and "beyond the rails" in output.err
+    assert "supply_pd_" in output.err and "v(outp)" in output.err and "beyond the rails" in output.err

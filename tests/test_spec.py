@@ -11,7 +11,7 @@ from vireo_sizer import cli, spec
 
 CASES = Path("tests/cases/specs")
 RECEIVER = Path("specs/receiver.toml")
-COMMANDS = ["benches", "run", "ntf", "loop", "snr"]
+COMMANDS = ["benches", "run", "ntf", "loop", "snr", "network"]
 
 REFUSED = [
     ("no_such_spec.toml",      "cannot read spec"),
@@ -39,13 +39,15 @@ REFUSED = [
     ("missing_supply.toml",    "missing [supply]"),
     ("supply_order.toml",      "vdd_min_v = 1.9 is above vdd_v = 1.8"),
     ("vcm_outside.toml",       "vcm_v = 1.7 is not inside the lowest supply"),
-    ("network_string.toml",    "r1_ohm must be a finite number, got '60k'"),
-    ("network_partial.toml",   "[network] lacks cff_f"),
-    ("network_negative.toml",  "c1_f must be positive"),
+    ("loop_filter_string.toml", "r2_ohm must be a finite number, got '60k'"),
+    ("loop_filter_partial.toml", "[loop_filter] lacks c4_f"),
+    ("loop_filter_negative.toml", "c3_f must be positive"),
+    ("noise_shares.toml",      "the four noise shares add up to 1.05, not 1"),
+    ("network_hand.toml",      "unknown section [network]"),
 ]
 
-MARKED = ["ntf.json", "loop.json", "snr.json", "netlist/opamp.spice", "gds/opamp.gds",
-          "layout/opamp.mag", "bench/loop.sp"]
+MARKED = ["ntf.json", "loop.json", "snr.json", "network.json", "netlist/opamp.spice",
+          "netlist/integrator.spice", "gds/opamp.gds", "layout/opamp.mag", "bench/loop.sp"]
 
 
 def snapshot(folder):
@@ -79,13 +81,14 @@ def receiver():
 # ------------------------------------------------------------------------------
 
 def test_receiver_spec_loads():
-    data = spec.load(RECEIVER, need=("network",))
+    data = spec.load(RECEIVER, need=("noise", "loop_filter"))
     assert data["kit"] == "sky130A"
     assert data["modulator"]["osr"] == 16
 
 
-def test_paper_spec_loads_without_a_network():
-    assert "network" not in spec.load("specs/paper.toml")
+def test_specs_hold_no_hand_network():
+    for path in (RECEIVER, Path("specs/paper.toml")):
+        assert "network" not in spec.load(path)
 
 
 # Each pair holds a value just inside a limit and one just past it.
@@ -97,15 +100,29 @@ def test_paper_spec_loads_without_a_network():
     ("modulator", "dac",       "NRZ",  "rz"),
     ("supply",    "vdd_min_v", 1.8,    1.8001),
     ("supply",    "vcm_v",     1.6199, 1.62),
-    ("network",   "r1_ohm",    1e-3,   0.0),
+    ("loop_filter", "r2_ohm",  1e-3,   0.0),
+    ("noise",     "temperature_c", 150, 150.1),
+    ("noise",     "dac_gm_id", 30,     30.01),
+    ("noise",     "margin_db", 0.0,    -0.001),
 ])
 def test_limits_both_sides(section, key, inside, past):
     data = receiver()
     data[section][key] = inside
-    spec.check(data, "variant.toml", need=("network",))
+    spec.check(data, "variant.toml", need=("noise", "loop_filter"))
     data[section][key] = past
     with pytest.raises(spec.SpecError, match=key):
-        spec.check(data, "variant.toml", need=("network",))
+        spec.check(data, "variant.toml", need=("noise", "loop_filter"))
+
+
+@pytest.mark.parametrize("r1_share, fails", [(0.35, False), (0.3500001, True), (0.3499999, True)])
+def test_noise_shares_add_up_to_one(r1_share, fails):
+    data = receiver()
+    data["noise"]["r1_share"] = r1_share
+    if fails:
+        with pytest.raises(spec.SpecError, match="add up to"):
+            spec.check(data, "variant.toml", need=("noise",))
+    else:
+        spec.check(data, "variant.toml", need=("noise",))
 
 
 def test_band_just_below_half_the_clock():
@@ -155,17 +172,23 @@ def test_bad_spec_fails_every_command_and_keeps_the_build(capsys, build, marker,
     assert snapshot(build) == marker
 
 
-@pytest.mark.parametrize("command", ["benches", "run"])
-def test_spec_without_network_is_refused_by_benches_and_run(capsys, build, marker, command):
-    case = CASES / "network_missing.toml"
+@pytest.mark.parametrize("command", ["network", "run"])
+def test_spec_without_loop_filter_is_refused_by_network_and_run(capsys, build, marker, command):
+    case = CASES / "loop_filter_missing.toml"
     assert cli.main([command, str(case)]) == 2
-    refused(capsys, case, "missing [network] with r1_ohm, c1_f, r2_ohm, cff_f: the benches")
+    refused(capsys, case, "missing [loop_filter] with r2_ohm, c3_f, c4_f")
     assert snapshot(build) == marker
 
 
-def test_spec_without_network_runs_the_ntf_stage(build):
-    assert cli.main(["ntf", str(CASES / "network_missing.toml")]) == 0
+def test_spec_without_loop_filter_runs_the_ntf_stage(build):
+    assert cli.main(["ntf", str(CASES / "loop_filter_missing.toml")]) == 0
     assert (build / "ntf.json").is_file()
+
+
+def test_benches_without_a_network_record_are_refused(capsys, build):
+    assert cli.main(["benches", str(RECEIVER)]) == 2
+    refused(capsys, RECEIVER, "run vireo-sizer network")
+    assert not build.exists()
 
 
 # ------------------------------------------------------------------------------

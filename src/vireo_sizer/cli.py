@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -10,7 +11,8 @@ from . import design, layout, network, printed_path, project_path, render, root,
 from .modulator import stages
 from .outputs import Outputs
 
-DESCRIPTION = Path("design/opamp.toml")
+DESCRIPTION = Path("cells/opamp/opamp.toml")
+INTEGRATOR  = Path("cells/integrator/integrator.toml")
 EXPECTED = (spec.SpecError, design.DesignError, stages.StageError, layout.LayoutError,
             render.RenderError, network.NetworkError, OSError)
 
@@ -19,10 +21,44 @@ EXPECTED = (spec.SpecError, design.DesignError, stages.StageError, layout.Layout
 # Stages
 # ------------------------------------------------------------------------------
 
+def network_record(outputs, spec_path=None):
+    """build/network.json; with a spec, only when it was made from that spec's [modulator]."""
+    where = printed_path(outputs.path("network"))
+    if spec_path is not None:
+        values = spec.modulator_values(spec.load(spec_path))
+        record = stages.read_record(outputs, "network", values)
+        if record is None:
+            raise network.NetworkError(f"{spec_path}: no {where} made from this spec; "
+                                       f"run vireo-sizer network {spec_path} first")
+        return record
+    text = outputs.read("network")
+    if text is None:
+        raise network.NetworkError(f"no {where}; run vireo-sizer network SPEC first")
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as error:
+        raise network.NetworkError(f"{where}: unreadable stage record: {error}") from error
+
+
+def cells(args, record):
+    """The opamp and the integrator, the latter sized from the network stage's record."""
+    opamp = design.load(root() / args.design)
+
+    def ports_of(cell):
+        if cell != opamp.cell:
+            raise design.DesignError(f"{INTEGRATOR}: no description of subcell {cell}")
+        return opamp.ports
+
+    integrator = design.load(root() / INTEGRATOR, sizes=record, ports_of=ports_of)
+    return {opamp.cell: opamp, integrator.cell: integrator}
+
+
 def stage_render(args, outputs):
-    path = root() / args.design
-    opamp = design.load(path)
-    outputs.write("netlist", render.schematic(opamp, str(project_path(path))), cell=opamp.cell)
+    record = network_record(outputs)
+    sources = {"opamp": root() / args.design, "integrator": root() / INTEGRATOR}
+    for name, cell in cells(args, record).items():
+        text = render.schematic(cell, str(project_path(sources[name])), str(project_path(outputs.path("network"))))
+        outputs.write("netlist", text, cell=name)
 
 
 def stage_layout(args, outputs):
@@ -35,9 +71,9 @@ def stage_layout(args, outputs):
 
 
 def stage_benches(args, outputs):
-    data = spec.load(args.spec, need=("network",))
-    cell = design.load(root() / args.design)
-    for bench, text in render.benches(data, str(project_path(args.spec)), cell).items():
+    data = spec.load(args.spec)
+    record = network_record(outputs, args.spec)
+    for bench, text in render.benches(data, str(project_path(args.spec)), cells(args, record), record).items():
         outputs.write("bench", text, bench=bench)
 
 
@@ -59,7 +95,7 @@ def stage_network(args, outputs):
 
 def stage_run(args, outputs):
     # Checks first, so a bad spec or a missing tool fails before any stage runs
-    spec.load(args.spec, need=("network", "noise", "loop_filter"))
+    spec.load(args.spec, need=("noise", "loop_filter"))
     path = root() / args.design
     design.load(path)
     try:
@@ -98,7 +134,7 @@ def parser():
                      help="device description, relative to the project root")
     commands = top.add_subparsers(dest="stage", required=True)
 
-    commands.add_parser("render", help="schematic netlist from the device description")
+    commands.add_parser("render", help="schematic netlists of the opamp and the integrator")
     commands.add_parser("layout", help="Magic layout from the device description")
     for name, text in (("benches", "testbenches for a spec"),
                        ("run", "every built stage on a spec"),

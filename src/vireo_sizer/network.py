@@ -662,7 +662,13 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
                  "switch": {"model": switch["model"], "w": width, "l": switch["l"],
                             "lsb": {"w": lsb_width, "l": switch["l"]},
                             "msb_f": msb, "rc_over_ts": switch_rc},
-                 "table": table, "simulated": simulated},
+                 "table": table, "simulated": simulated,
+                 "identify": {
+                     "r1_flat": {res: resistor.resistance(parts["integrator1"]["r_in"]["w"],
+                                                         parts["integrator1"]["r_in"]["l"], res, DESIGN_TEMP,
+                                                         flat=True) for res in RES_CORNERS},
+                     "plate": {cap: plate_farads(mim, parts["integrator1"]["c"].plate, cap)
+                               for cap in CAP_CORNERS}}},
         "parts": serialise(parts),
         "load": load,
         "dac_output": plates(mim, network["dac_output_ff"] * 1e-15) if network["dac_output_ff"] > 0 else None,
@@ -681,31 +687,49 @@ def serialise(value):
 
 
 # ------------------------------------------------------------------------------
-# Hand network of the benches
+# Benches
 # ------------------------------------------------------------------------------
 
-SHEET_OHM = 2000.0
-MIM_F_PER_UM2 = 2.0e-15
+def bench_network(record):
+    """What the bench templates draw of the first integrator and its load, from network.json."""
+    try:
+        first = record["parts"]["integrator1"]
+        bank_ = first["c"]
+        switch = record["trim"]["switch"]
+        load = record["load"]
+        weights = [2 ** bit for bit in range(record["trim"]["bits"])]
+        return {
+            "r1": first["r_in"],
+            "c1": {
+                "plate": bank_["plate"], "full": bank_["full"], "fraction": bank_["fraction"],
+                "bits": [{"index": bit, "weight": weight, "plates": bank_["lsb"] * weight}
+                         for bit, weight in enumerate(weights)],
+                "switch": {"model": switch["model"], "w": switch["lsb"]["w"], "l": switch["lsb"]["l"]},
+            },
+            "load": {"r2": load["r2"], "summing": load["summing"]},
+            "dac_output": record["dac_output"],
+            "trim": {"target": first["r_in"]["ohm"] * bank_["design_f"], "offset": bank_["offset_f"],
+                     "full": bank_["full"], "lsb": bank_["lsb"], "codes": 2 ** record["trim"]["bits"],
+                     "fraction": bank_["fraction"]},
+        }
+    except (KeyError, TypeError) as error:
+        raise NetworkError(f"network record is incomplete or garbled: {error}") from error
 
 
-def resistor(ohms, width):
-    return {"w": width, "l": round(ohms / SHEET_OHM * width, 2)}
-
-
-def capacitor(farads):
-    side = round(math.sqrt(farads / MIM_F_PER_UM2), 2)
-    return {"w": side, "l": side}
-
-
-def bench_network(spec):
-    table = spec["network"]
-    return {
-        "r1": resistor(table["r1_ohm"], 1.41) | {"model": "sky130_fd_pr__res_xhigh_po_1p41"},
-        "c1": capacitor(table["c1_f"]),
-        "r2": resistor(table["r2_ohm"], 0.69) | {"model": "sky130_fd_pr__res_xhigh_po_0p69"},
-        "cff": capacitor(table["cff_f"]),
-        "values": dict(table),
-    }
+def corner_codes(record, r1_simulated, plate_simulated, temp_c):
+    """The delivered table's code for the corner that ngspice's R1, plate and temperature point to."""
+    try:
+        identify = record["trim"]["identify"]
+        res = min(identify["r1_flat"], key=lambda name: abs(identify["r1_flat"][name] - r1_simulated))
+        cap = min(identify["plate"], key=lambda name: abs(identify["plate"][name] - plate_simulated))
+        temps = sorted({entry["temp_c"] for entry in record["trim"]["table"]})
+        temp = min(temps, key=lambda value: abs(value - temp_c))
+        for entry in record["trim"]["table"]:
+            if (entry["res"], entry["cap"], entry["temp_c"]) == (res, cap, temp):
+                return entry["code"], (res, cap, temp)
+    except (KeyError, TypeError, ValueError) as error:
+        raise NetworkError(f"network record's trim table is incomplete or garbled: {error}") from error
+    raise NetworkError(f"network record's trim table has no entry for res {res}, cap {cap}, {temp:g} C")
 
 
 # ------------------------------------------------------------------------------

@@ -2,16 +2,17 @@
 # post.py : bench post scripts, figures from wrdata files
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import design, measure, root
+from . import build_folder, design, measure, network, root
 from .measure import MeasureError
 
-DESCRIPTION = Path("design/opamp.toml")
+DESCRIPTION = Path("cells/opamp/opamp.toml")
 
 SETTLE_BAND      = 0.01
 CURRENT_FRACTION = 0.9
@@ -355,6 +356,49 @@ def supply(folder, cell=None):
 
 
 # ------------------------------------------------------------------------------
+# Trim code
+# ------------------------------------------------------------------------------
+
+TRIM_VECTORS = ["trim_r1_ohm", "trim_plate", "trim_exact", "trim_code", "trim_forced_code", "trim_temp_c"]
+
+
+def network_record():
+    path = build_folder() / "network.json"
+    try:
+        return json.loads(path.read_text())
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error.strerror or error}") from error
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: garbled: {error}") from error
+
+
+def trim_codes(folder, record=None):
+    """The code the bench ran at, and the delivered table's code for the corner ngspice shows.
+
+    The bench's code must be ngspice's nearest code, or the corner's forced one.
+    """
+    path = folder / "trim.dat"
+    _, vectors = read_wrdata(path)
+    values = {}
+    for name, value in zip(TRIM_VECTORS, pick(path, vectors, TRIM_VECTORS)):
+        if len(value) != 1 or np.iscomplexobj(value):
+            raise MeasureError(f"{path}: {name} is not one real value")
+        values[name] = float(value[0])
+    record = network_record() if record is None else record
+    codes = 2 ** record["trim"]["bits"]
+    code, forced = values["trim_code"], values["trim_forced_code"]
+    nearest = min(max(round(values["trim_exact"]), 0), codes - 1)
+    expected = forced if forced >= 0 else nearest
+    if code != expected or not 0 <= code < codes or code != int(code):
+        raise MeasureError(f"{path}: the bench ran at code {code:g}, not {expected:g}")
+    try:
+        table, _ = network.corner_codes(record, values["trim_r1_ohm"], values["trim_plate"], values["trim_temp_c"])
+    except network.NetworkError as error:
+        raise MeasureError(str(error)) from error
+    return {"trim_code": code, "table_code": table}
+
+
+# ------------------------------------------------------------------------------
 # Entry point
 # ------------------------------------------------------------------------------
 
@@ -392,6 +436,7 @@ def main(argv=None):
         folder = run_folder()
         checked = operating_check(bench, folder)
         figures = BENCHES[bench](folder) if BENCHES[bench] else {}
+        figures |= trim_codes(folder)
     except (MeasureError, design.DesignError) as error:
         print(f"post {bench}: {error}", file=sys.stderr)
         return 1

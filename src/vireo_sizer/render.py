@@ -2,6 +2,7 @@
 # render.py : Jinja2 schematics and testbenches
 # ------------------------------------------------------------------------------
 
+import re
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -16,9 +17,9 @@ class RenderError(ValueError):
 
 
 def templates():
-    folder = root() / "templates"
+    folder = root() / "cells"
     if not folder.is_dir():
-        raise RenderError(f"{folder}: no template folder; set VIREO_ROOT to the project root")
+        raise RenderError(f"{folder}: no cell folder; set VIREO_ROOT to the project root")
     return folder
 
 
@@ -51,18 +52,31 @@ def number(value):
 def params(device):
     if device.is_mos:
         return f"w={number(device.w)} l={number(device.l)} m={device.nf}"
+    multiple = f" m={device.m}" if device.m > 1 else ""
     if device.kind == "res_xhigh_po":
-        return f"l={number(device.l)}"
-    return f"w={number(device.w)} l={number(device.l)}"
+        return f"l={number(device.l)}{multiple}"
+    return f"w={number(device.w)} l={number(device.l)}{multiple}"
 
 
-def schematic(design, source):
-    with template_errors("opamp.spice.j2"):
-        return environment().get_template("opamp.spice.j2").render(
-            design=design, source=source, params=params)
+def schematic(design, source, sizes=None, template=None):
+    """Netlist of a cell from its own folder's template, or from `template`."""
+    name = template or f"{design.cell}/{design.cell}.spice.j2"
+    with template_errors(name):
+        return environment().get_template(name).render(
+            design=design, source=source, sizes=sizes, params=params)
 
 
-def operating_point_nodes(cell, instances):
+def internal_nets(cell, cells, prefix=""):
+    """Every net inside a cell, its subcells' included, as instance-relative names."""
+    nets = [f"{prefix}{net}" for net in cell.nets if net not in cell.ports]
+    for subcell in cell.subcells:
+        if subcell.cell not in cells:
+            raise RenderError(f"cell {cell.cell}: no description of its subcell {subcell.cell}")
+        nets += internal_nets(cells[subcell.cell], cells, f"{prefix}{subcell.name}.")
+    return nets
+
+
+def operating_point_nodes(cell, instances, cells=None):
     """Nodes of a bench's operating-point check, as v(...) names.
 
     instances pairs each instance name with the bench nets on its ports, in
@@ -74,19 +88,23 @@ def operating_point_nodes(cell, instances):
         if len(nets) != len(cell.ports):
             raise RenderError(f"instance {name}: {len(nets)} nets for the {len(cell.ports)} ports of {cell.cell}")
         nodes += [net for net in nets if net not in nodes]
-    internal = [net for net in cell.nets if net not in cell.ports]
+    internal = internal_nets(cell, cells or {cell.cell: cell})
     for name, _ in instances:
         nodes += [f"{name}.{net}" for net in internal]
     return [f"v({node})" for node in nodes]
 
 
-def benches(spec, spec_name, cell):
-    """Deck text of every bench template, by bench name."""
+BENCH = re.compile(r"^(?P<cell>\w+)/(?P=cell)_tb-(?P<bench>\w+)\.sp\.j2$")
+
+
+def benches(spec, spec_name, cells, record):
+    """Deck text of every cell's bench templates, by bench name."""
     env = environment()
     context = {
-        "network": bench_network(spec),
-        "cell": cell,
-        "op_nodes": lambda instances: operating_point_nodes(cell, instances),
+        "network": bench_network(record),
+        "cells": cells,
+        "cell": cells["opamp"],
+        "op_nodes": lambda instances, cell="opamp": operating_point_nodes(cells[cell], instances, cells),
         "vcm": spec["supply"]["vcm_v"],
         "ibias_a": 20e-6,
         "cm_step_a": 20e-6,
@@ -100,11 +118,14 @@ def benches(spec, spec_name, cell):
     }
     decks = {}
     for name in sorted(env.list_templates()):
-        if not (name.startswith("benches/") and name.endswith(".sp.j2")):
+        found = BENCH.match(name)
+        if not found:
             continue
-        bench = Path(name).name.removesuffix(".sp.j2")
+        bench = found["bench"]
+        if bench in decks:
+            raise RenderError(f"{templates() / name}: a second bench named {bench}")
         with template_errors(name):
-            decks[bench] = env.get_template(name).render(bench=bench, **context)
+            decks[bench] = env.get_template(name).render(bench=bench, template=name, **context)
     if not decks:
-        raise RenderError(f"{templates() / 'benches'}: no bench templates (*.sp.j2)")
+        raise RenderError(f"{templates()}: no bench templates (CELL/CELL_tb-BENCH.sp.j2)")
     return decks

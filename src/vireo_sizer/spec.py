@@ -86,18 +86,11 @@ SECTIONS = {
         "summing_unity_hz": (number, positive,               "positive"),
         "dac_output_ff":    (number, lambda v: v >= 0,       "0 or more"),
     },
-    "network": {
-        "r1_ohm":     (number,  positive,               "positive"),
-        "c1_f":       (number,  positive,               "positive"),
-        "r2_ohm":     (number,  positive,               "positive"),
-        "cff_f":      (number,  positive,               "positive"),
-    },
 }
 
 REQUIRED = ("modulator", "supply")
 
 REASONS = {
-    "network": "the benches load the opamp with R1, C1, R2 and Cff, and no network stage computes them yet",
     "noise": "the network stage sizes R1 from this thermal-noise budget",
     "loop_filter": "the network stage sizes the later integrators and bounds k by the summing opamp from these",
 }

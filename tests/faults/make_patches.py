@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # make_patches.py : writes the device-description fault patches
 # ------------------------------------------------------------------------------
-# Run from the project root after design/opamp.toml changes, because each
+# Run from the project root after cells/opamp/opamp.toml changes, because each
 # patch carries the description's lines as context.
 
 import re
@@ -9,9 +9,9 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-DESCRIPTION = Path("design/opamp.toml")
+DESCRIPTION = Path("cells/opamp/opamp.toml")
 FAULTS = Path("tests/faults")
-ORIGIN = "Written by tests/faults/make_patches.py from design/opamp.toml.\n"
+ORIGIN = "Written by tests/faults/make_patches.py from cells/opamp/opamp.toml.\n"
 
 
 def value(text, device, key):

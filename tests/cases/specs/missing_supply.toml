@@ -13,9 +13,3 @@ fs_hz       = 80e6
 band_hz     = 2.5e6
 eld_clocks  = 1
 dac         = "nrz"
-
-[network]
-r1_ohm      = 60e3
-c1_f        = 2.5e-12
-r2_ohm      = 120e3
-cff_f       = 0.2e-12

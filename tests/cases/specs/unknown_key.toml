@@ -20,12 +20,6 @@ vdd_v       = 1.8
 vdd_min_v   = 1.62
 vcm_v       = 0.9
 
-[network]
-r1_ohm      = 60e3
-c1_f        = 2.5e-12
-r2_ohm      = 120e3
-cff_f       = 0.2e-12
-
 [noise]
 sndr_db       = 62.0
 margin_db     = 6.0

@@ -1,6 +1,6 @@
-{% import "benches/common.j2" as common with context %}
+{% import "common.j2" as common with context %}
 wakeup : release from power-down, opamp in its integrator
-* Rendered by vireo-sizer from templates/benches/wakeup.sp.j2 for {{ spec_name }}.
+* Rendered by vireo-sizer from cells/{{ template }} for {{ spec_name }}.
 * pd is high at the start and falls at 100 ns. The operating point with pd low
 * gives the running vdd current. The post script reads both runs and prints
 * the settling time of the output and virtual-ground common modes, the vdd
@@ -41,11 +41,13 @@ erefn routn vcm vcm rgp 1e4
 
 * The op runs with pd low and the transient starts with pd high, so only the
 * analog nodes get starting guesses.
+{{ common.trim() }}
 {{ common.nodeset(grounds=("vgp", "vgn"), logic=false) }}
 
 .control
 set wr_vecnames
 set wr_singlescale
+{{ common.choose_code() }}
 
 * running current, pd low
 op

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# network_negative.toml : negative C1
+# loop_filter_partial.toml : [loop_filter] without c4_f
 # ------------------------------------------------------------------------------
 
 kit = "sky130A"
@@ -19,12 +19,6 @@ vdd_v       = 1.8
 vdd_min_v   = 1.62
 vcm_v       = 0.9
 
-[network]
-r1_ohm      = 60e3
-c1_f        = -2.5e-12
-r2_ohm      = 120e3
-cff_f       = 0.2e-12
-
 [noise]
 sndr_db       = 62.0
 margin_db     = 6.0
@@ -38,7 +32,6 @@ dac_gm_id     = 4.0
 [loop_filter]
 r2_ohm           = 60.0e3
 c3_f             = 0.5e-12
-c4_f             = 0.5e-12
 summing_gbw_hz   = 2.0e9
 summing_unity_hz = 212.0e6
 dac_output_ff    = 30.0

@@ -1,6 +1,6 @@
-{% import "benches/common.j2" as common with context %}
+{% import "common.j2" as common with context %}
 noise : differential input-referred noise of the opamp in its integrator
-* Rendered by vireo-sizer from templates/benches/noise.sp.j2 for {{ spec_name }}.
+* Rendered by vireo-sizer from cells/{{ template }} for {{ spec_name }}.
 * The noise input is a source in series with the opamp's inp pin, so the
 * input-referred density is the differential noise at the opamp's own inputs.
 * R1 is drawn as a noiseless ideal resistor of the same value, to leave its
@@ -17,14 +17,15 @@ vnin vgp ninp dc 0 ac 1
 * inputs held at vcm through noiseless R1
 vdrp drp vcm 0
 vdrn drn vcm 0
-rr1p drp vgn {{ network["values"]["r1_ohm"] }} noisy=0
-rr1n drn vgp {{ network["values"]["r1_ohm"] }} noisy=0
+rr1p drp vgn {{ network.r1.ohm }} noisy=0
+rr1n drn vgp {{ network.r1.ohm }} noisy=0
 
 * C1, shunted for DC
 {{ common.c1("c1p", "vgn", "outp") }}
 {{ common.c1("c1n", "vgp", "outn") }}
 {{ common.dcloop() }}
 {{ common.load() }}
+{{ common.trim() }}
 {{ common.nodeset() }}
 
 .option keepopinfo
@@ -32,6 +33,7 @@ rr1n drn vgp {{ network["values"]["r1_ohm"] }} noisy=0
 .control
 set wr_vecnames
 set wr_singlescale
+{{ common.choose_code() }}
 
 * The noise run leaves its operating point, then the density, then the
 * integrated noise, the last being the current plot.

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# network_missing.toml : copy of specs/paper.toml, which has no [network]
+# loop_filter_string.toml : r2_ohm written with a unit suffix
 # ------------------------------------------------------------------------------
 
 kit = "sky130A"
@@ -9,8 +9,8 @@ order       = 4
 osr         = 16
 h_inf       = 2.0
 levels      = 4
-fs_hz       = 640e6
-band_hz     = 20e6
+fs_hz       = 80e6
+band_hz     = 2.5e6
 eld_clocks  = 1
 dac         = "nrz"
 
@@ -30,7 +30,7 @@ second_share  = 0.1
 dac_gm_id     = 4.0
 
 [loop_filter]
-r2_ohm           = 60.0e3
+r2_ohm           = "60k"
 c3_f             = 0.5e-12
 c4_f             = 0.5e-12
 summing_gbw_hz   = 2.0e9

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# network_string.toml : r1_ohm written with a unit suffix
+# loop_filter_missing.toml : no [loop_filter]
 # ------------------------------------------------------------------------------
 
 kit = "sky130A"
@@ -19,12 +19,6 @@ vdd_v       = 1.8
 vdd_min_v   = 1.62
 vcm_v       = 0.9
 
-[network]
-r1_ohm      = "60k"
-c1_f        = 2.5e-12
-r2_ohm      = 120e3
-cff_f       = 0.2e-12
-
 [noise]
 sndr_db       = 62.0
 margin_db     = 6.0
@@ -34,11 +28,3 @@ dac_share     = 0.35
 opamp_share   = 0.2
 second_share  = 0.1
 dac_gm_id     = 4.0
-
-[loop_filter]
-r2_ohm           = 60.0e3
-c3_f             = 0.5e-12
-c4_f             = 0.5e-12
-summing_gbw_hz   = 2.0e9
-summing_unity_hz = 212.0e6
-dac_output_ff    = 30.0

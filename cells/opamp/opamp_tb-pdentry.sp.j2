@@ -1,9 +1,9 @@
-{% import "benches/common.j2" as common with context %}
+{% import "common.j2" as common with context %}
 pdentry : power-down entry with the outputs away from vcm
-* Rendered by vireo-sizer from templates/benches/pdentry.sp.j2 for {{ spec_name }}.
+* Rendered by vireo-sizer from cells/{{ template }} for {{ spec_name }}.
 * The integrator starts at vcm. A differential step of {{ (entry_drive_v * 1e3) | round(0) | int }} mV at the R1 inputs
 * makes the outputs ramp apart from {{ (entry_ramp_at * 1e9) | round(0) | int }} ns, and pd rises at {{ (entry_at * 1e9) | round(0) | int }} ns, when
-* they stand about {{ (entry_drive_v * (entry_at - entry_ramp_at) / (network["values"]["r1_ohm"] * network["values"]["c1_f"]) * 1e3) | round(0) | int }} mV either side of vcm. The hold switches must then bring
+* they stand about {{ (entry_drive_v * (entry_at - entry_ramp_at) / (network.trim.target) * 1e3) | round(0) | int }} mV either side of vcm. The hold switches must then bring
 * both outputs back to vcm while the step stays on. The transient runs once
 * with outp ramping down and once with it ramping up.
 {% set dut_nets = ["vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss"] %}
@@ -22,11 +22,13 @@ vdrn drn vcm dc 0 pwl(0 0 {{ entry_ramp_at }} 0 {{ entry_ramp_at + 1e-9 }} {{ -e
 {{ common.c1("c1n", "vgp", "outn") }}
 {{ common.dcloop() }}
 {{ common.load() }}
+{{ common.trim() }}
 {{ common.nodeset() }}
 
 .control
 set wr_vecnames
 set wr_singlescale
+{{ common.choose_code() }}
 
 * outp ramping down
 tran 0.2n {{ "%g" | format(entry_at + entry_window) }} 0 0.2n

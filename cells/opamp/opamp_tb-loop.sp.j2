@@ -1,6 +1,6 @@
-{% import "benches/common.j2" as common with context %}
+{% import "common.j2" as common with context %}
 loop : differential-mode loop gain of the integrator, Tian probe at the outputs
-* Rendered by vireo-sizer from templates/benches/loop.sp.j2 for {{ spec_name }}.
+* Rendered by vireo-sizer from cells/{{ template }} for {{ spec_name }}.
 * The loop is broken between each opamp output and its network node. A pair
 * of balanced probes injects a voltage (first run) and then a current (second
 * run) in antiphase, so only the differential mode is excited. The post script
@@ -28,6 +28,7 @@ iprbp 0 jp dc 0 ac 0
 iprbn 0 jn dc 0 ac 0 180
 vxmp jp outp 0
 vxmn jn outn 0
+{{ common.trim() }}
 {{ common.nodeset(("yp", "yn")) }}
 
 .option keepopinfo
@@ -35,6 +36,7 @@ vxmn jn outn 0
 .control
 set wr_vecnames
 set wr_singlescale
+{{ common.choose_code() }}
 
 * voltage injection
 ac dec 100 100k 3g

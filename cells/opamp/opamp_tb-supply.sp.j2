@@ -1,6 +1,6 @@
-{% import "benches/common.j2" as common with context %}
+{% import "common.j2" as common with context %}
 supply : supply current with pd low and pd high
-* Rendered by vireo-sizer from templates/benches/supply.sp.j2 for {{ spec_name }}.
+* Rendered by vireo-sizer from cells/{{ template }} for {{ spec_name }}.
 * The opamp sits in its integrator with the inputs at vcm. Only the currents
 * into the cell's vdd and ibias pins are counted. The post script checks
 * both operating points and the logic levels of each.
@@ -26,10 +26,12 @@ xdut {{ dut_nets | join(" ") }} opamp
 
 * Only the analog nodes get starting guesses, because the logic nets change
 * level between the two operating points.
+{{ common.trim() }}
 {{ common.nodeset(logic=false) }}
 .control
 set wr_vecnames
 set wr_singlescale
+{{ common.choose_code() }}
 op
 {{ common.write_op("supply_pd_low.dat", [("xdut", dut_nets)]) }}
 let idd_a = i(vcell) + i(vbiasm)

@@ -1,6 +1,6 @@
-{% import "benches/common.j2" as common with context %}
+{% import "common.j2" as common with context %}
 openloop : differential open-loop gain, integrator network as load
-* Rendered by vireo-sizer from templates/benches/openloop.sp.j2 for {{ spec_name }}.
+* Rendered by vireo-sizer from cells/{{ template }} for {{ spec_name }}.
 * The loop is closed for DC by large inductors and opened for AC by large
 * capacitors at the opamp's inputs. C1 ends on the inputs of a replica opamp,
 * so the output sees C1 in series with the real virtual-ground capacitance.
@@ -24,11 +24,13 @@ vdrn drn vcm dc 0 ac -0.5
 {{ common.dut("vgp", "vgn", "rep_p", "rep_n", "xrep", "ibias_rep") }}
 {{ common.dcloop("rep_p", "rep_n", "vgp", "vgn", "_rep") }}
 {{ common.load() }}
+{{ common.trim() }}
 {{ common.nodeset(("outp", "outn", "rep_p", "rep_n"), instances=("xdut", "xrep")) }}
 .option keepopinfo
 .control
 set wr_vecnames
 set wr_singlescale
+{{ common.choose_code() }}
 ac dec 40 1k 3g
 {{ common.write_kept_op("openloop_op.dat", [("xdut", dut_nets), ("xrep", replica_nets)]) }}
 let gain = v(outp, outn) / v(inp, inn)

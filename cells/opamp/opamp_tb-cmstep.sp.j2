@@ -1,6 +1,6 @@
-{% import "benches/common.j2" as common with context %}
+{% import "common.j2" as common with context %}
 cmstep : output common mode after a common-mode current step
-* Rendered by vireo-sizer from templates/benches/cmstep.sp.j2 for {{ spec_name }}.
+* Rendered by vireo-sizer from cells/{{ template }} for {{ spec_name }}.
 * The CMFB loop closes inside the cell, so no probe can open it. Equal
 * current steps into both outputs test it from outside: the post script reads
 * the settling time and the peak of the output common mode.
@@ -18,11 +18,13 @@ cmstep : output common mode after a common-mode current step
 vstep step 0 dc 0 pulse(0 1 50n 1n 1n 1 2)
 gstepp 0 outp step 0 {{ cm_step_a }}
 gstepn 0 outn step 0 {{ cm_step_a }}
+{{ common.trim() }}
 {{ common.nodeset() }}
 
 .control
 set wr_vecnames
 set wr_singlescale
+{{ common.choose_code() }}
 tran 0.1n 450n 0 0.1n
 wrdata cmstep.dat v(step) v(vcm) v(outp) v(outn)
 {{ common.write_start("cmstep_start.dat", [("xdut", dut_nets)]) }}

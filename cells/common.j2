@@ -1,0 +1,169 @@
+{# ---------------------------------------------------------------------------
+   common.j2 : supplies, bias mirror, device under test and network load
+   --------------------------------------------------------------------------- #}
+
+{% macro supplies(pd="0") %}
+* supplies
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vcmr vcm 0 {{ vcm }}
+vpd pd 0 {{ pd }}
+{% endmacro %}
+
+{% macro bias(pin="ibias", tag="") %}
+* external bias: pfet mirror from vdd fed by an ideal {{ (ibias_a * 1e6) | round(3) }} uA
+iref{{ tag }} nbref{{ tag }} 0 {{ ibias_a }}
+xmbref{{ tag }} nbref{{ tag }} nbref{{ tag }} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2
+xmbout{{ tag }} {{ pin }} nbref{{ tag }} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2
+{% endmacro %}
+
+{% macro dut(inp="inp", inn="inn", outp="outp", outn="outn", name="xdut", ibias="ibias") %}
+* device under test
+{{ name }} {{ inp }} {{ inn }} {{ outp }} {{ outn }} vcm {{ ibias }} pd vdd vss opamp
+{% endmacro %}
+
+{% macro load(outp="outp", outn="outn") %}
+* next integrator's R2 into its virtual ground, and the a1 capacitor in series
+* with the rest of the summing node, drawn as one capacitor to vcm
+xr2p {{ outp }} vcm vss {{ network.load.r2.model }} l={{ network.load.r2.l }}
+xr2n {{ outn }} vcm vss {{ network.load.r2.model }} l={{ network.load.r2.l }}
+{% set summing = network.load.summing %}
+xsump {{ outp }} vcm {{ summing.model }} w={{ summing.w }} l={{ summing.l }} m={{ summing.m }}
+xsumn {{ outn }} vcm {{ summing.model }} w={{ summing.w }} l={{ summing.l }} m={{ summing.m }}
+{% endmacro %}
+
+{% macro r1(name, from, to) %}
+x{{ name }} {{ from }} {{ to }} vss {{ network.r1.model }} l={{ network.r1.l }}
+{% endmacro %}
+
+{% macro c1(name, top, bottom) %}
+{% set c1 = network.c1 %}
+{% set plate = c1.plate %}
+* {{ name }}: fixed plates and the trim bank, switched at the virtual-ground side
+x{{ name }} {{ top }} {{ bottom }} {{ plate.model }} w={{ plate.w }} l={{ plate.l }} m={{ c1.full }}
+{% if c1.fraction %}
+x{{ name }}f {{ top }} {{ bottom }} {{ c1.fraction.model }} w={{ c1.fraction.w }} l={{ c1.fraction.l }}
+{% endif %}
+{% for bit in c1.bits %}
+x{{ name }}b{{ bit.index }} {{ name }}_s{{ bit.index }} {{ bottom }} {{ plate.model }} w={{ plate.w }} l={{ plate.l }} m={{ bit.plates }}
+x{{ name }}w{{ bit.index }} {{ name }}_s{{ bit.index }} trimb{{ bit.index }} {{ top }} vdd {{ c1.switch.model }} w={{ c1.switch.w }} l={{ c1.switch.l }} m={{ bit.weight }}
+{% endfor %}
+{% if network.dac_output %}
+{% set dac = network.dac_output %}
+x{{ name }}d {{ top }} vss {{ dac.model }} w={{ dac.w }} l={{ dac.l }} m={{ dac.m }}
+{% endif %}
+{% endmacro %}
+
+{# The trim code is chosen in the control block from ngspice's own R1 and plate,
+   so that each corner runs at the code that brings R1 C1 nearest its design
+   value. A corner that names trim_force runs at that code instead; the deck's
+   own .param comes after signoff's and so gives way to it. #}
+{% macro trim(probe_v=0.05) %}
+* trim: switch gates (a pfet is on at 0 V), forced code, replicas of R1 and one plate
+.param trim_force = -1
+vtrimforce trimforce 0 {trim_force}
+{% for bit in network.c1.bits %}
+vtrimb{{ bit.index }} trimb{{ bit.index }} 0 {vdd}
+{% endfor %}
+vtrr trr vcm {{ probe_v }}
+xtrr trr vcm vss {{ network.r1.model }} l={{ network.r1.l }}
+vtrc trc 0 dc {{ vcm }} ac 1
+xtrc trc 0 {{ network.c1.plate.model }} w={{ network.c1.plate.w }} l={{ network.c1.plate.l }}
+{% if network.c1.fraction %}
+vtrf trf 0 dc {{ vcm }} ac 1
+xtrf trf 0 {{ network.c1.fraction.model }} w={{ network.c1.fraction.w }} l={{ network.c1.fraction.l }}
+{% endif %}
+btrt trtemp 0 v=temper
+{% endmacro %}
+
+{% macro choose_code(probe_v=0.05) %}
+{% set trim = network.trim %}
+* trim code of this corner, written to trim.dat for the post script
+op
+let trim_r1 = {{ probe_v }} / abs(i(vtrr))
+let trim_forced = v(trimforce)
+let trim_temp = v(trtemp)
+let trim_vdd = v(vdd)
+set trim_r1_text = "$&trim_r1"
+set trim_forced_text = "$&trim_forced"
+set trim_temp_text = "$&trim_temp"
+set trim_vdd_text = "$&trim_vdd"
+ac lin 1 1meg 1meg
+let trim_plate = abs(imag(i(vtrc))) / (2 * pi * 1e6)
+{% if trim.fraction %}
+let trim_rest = abs(imag(i(vtrf))) / (2 * pi * 1e6)
+{% else %}
+let trim_rest = 0
+{% endif %}
+let trim_exact = ({{ trim.target }} / $trim_r1_text - {{ trim.offset }} - {{ trim.full }} * trim_plate - trim_rest) / ({{ trim.lsb }} * trim_plate)
+let trim_code = floor(trim_exact + 0.5)
+if trim_code > {{ trim.codes - 1 }}
+  let trim_code = {{ trim.codes - 1 }}
+end
+if trim_code < 0
+  let trim_code = 0
+end
+if $trim_forced_text >= 0
+  let trim_code = $trim_forced_text
+end
+let trim_left = trim_code
+{% for bit in network.c1.bits | reverse %}
+let trim_bit = floor(trim_left / {{ bit.weight }})
+let trim_left = trim_left - {{ bit.weight }} * trim_bit
+let trim_gate = (1 - trim_bit) * $trim_vdd_text
+alter vtrimb{{ bit.index }} dc = $&trim_gate
+{% endfor %}
+let trim_r1_ohm = $trim_r1_text
+let trim_forced_code = $trim_forced_text
+let trim_temp_c = $trim_temp_text
+wrdata trim.dat trim_r1_ohm trim_plate trim_exact trim_code trim_forced_code trim_temp_c
+{% endmacro %}
+
+{% macro dcloop(outp="outp", outn="outn", vgp="vgp", vgn="vgn", tag="") %}
+* DC feedback across C1, differential mode only: the inputs' common mode is
+* held at vcm for DC, because a plain inductor from each output to its input
+* lets the operating point settle with both outputs at vss and the pair cut off.
+edcfbn{{ tag }} dcfbn{{ tag }} vcm {{ outp }} {{ outn }} 0.5
+edcfbp{{ tag }} dcfbp{{ tag }} vcm {{ outn }} {{ outp }} 0.5
+ldcfbn{{ tag }} dcfbn{{ tag }} {{ vgn }} 1e6
+ldcfbp{{ tag }} dcfbp{{ tag }} {{ vgp }} 1e6
+{% endmacro %}
+
+{# Virtual grounds that the DC loop's inductors tie to a controlled source get
+   no guess: one there fought the source, and the extracted noise bench at
+   ff_cold then settled with the sense node at 119 V. #}
+{% macro nodeset(outputs=("outp", "outn"), grounds=(), instances=("xdut",), logic=true) %}
+* starting guesses: outputs{{ ", virtual grounds" if grounds else "" }} and sense node at vcm
+.nodeset{% for net in outputs + grounds %} v({{ net }})={{ vcm }}{% endfor %}{% if "sense" in cell.nets %}{% for name in instances %} v({{ name }}.sense)={{ vcm }}{% endfor %}{% endif %}
+
+{% if logic %}
+* logic nets at their pd-low rails
+{% set levels = {"pdb": "{vdd}", "dly": "{vdd}", "pdd": "0", "norm": "{vdd}", "holdb": "{vdd}", "hold": "0"} %}
+.nodeset{% for name in instances %}{% for net in cell.logic_nets if net in levels %} v({{ name }}.{{ net }})={{ levels[net] }}{% endfor %}{% endfor %}
+
+{% endif %}
+{% endmacro %}
+
+{% macro write_op(file, instances) %}
+wrdata {{ file }} {{ op_nodes(instances) | join(" ") }}
+{% endmacro %}
+
+{% macro write_kept_op(file, instances) %}
+* operating point that the analysis above ran from, kept by keepopinfo
+set analysis = $curplot
+setplot previous
+wrdata {{ file }} {{ op_nodes(instances) | join(" ") }}
+setplot $analysis
+{% endmacro %}
+
+{% macro write_start(file, instances) %}
+* first sample of the transient, as a one-row file
+set transient = $curplot
+setplot new
+let time = {$transient}.time[0]
+{% for node in op_nodes(instances) %}
+let {{ node }} = {$transient}.{{ node }}[0]
+{% endfor %}
+wrdata {{ file }} {{ op_nodes(instances) | join(" ") }}
+setplot $transient
+{% endmacro %}
