@@ -144,26 +144,26 @@ ldcfbp{{ tag }} dcfbp{{ tag }} {{ vgp }} 1e6
 {% endif %}
 {% endmacro %}
 
-{% macro write_op(file, instances) %}
-wrdata {{ file }} {{ op_nodes(instances) | join(" ") }}
+{% macro write_op(file, instances, cell="opamp") %}
+wrdata {{ file }} {{ op_nodes(instances, cell) | join(" ") }}
 {% endmacro %}
 
-{% macro write_kept_op(file, instances) %}
+{% macro write_kept_op(file, instances, cell="opamp") %}
 * operating point that the analysis above ran from, kept by keepopinfo
 set analysis = $curplot
 setplot previous
-wrdata {{ file }} {{ op_nodes(instances) | join(" ") }}
+wrdata {{ file }} {{ op_nodes(instances, cell) | join(" ") }}
 setplot $analysis
 {% endmacro %}
 
-{% macro write_start(file, instances) %}
+{% macro write_start(file, instances, cell="opamp") %}
 * first sample of the transient, as a one-row file
 set transient = $curplot
 setplot new
 let time = {$transient}.time[0]
-{% for node in op_nodes(instances) %}
+{% for node in op_nodes(instances, cell) %}
 let {{ node }} = {$transient}.{{ node }}[0]
 {% endfor %}
-wrdata {{ file }} {{ op_nodes(instances) | join(" ") }}
+wrdata {{ file }} {{ op_nodes(instances, cell) | join(" ") }}
 setplot $transient
 {% endmacro %}

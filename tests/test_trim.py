@@ -73,3 +73,103 @@ def test_a_table_without_the_corner_fails(tmp_path):
     record["trim"]["table"] = [entry for entry in record["trim"]["table"] if entry["res"] != "nom"]
     with pytest.raises(MeasureError, match="no entry"):
         post.trim_codes(tmp_path, record)
+
+
+# ------------------------------------------------------------------------------
+# trim bench
+# ------------------------------------------------------------------------------
+
+R1 = 13.2e3
+PLATE_F = 17.0e-15
+FULL, LSB, OFFSET = 53, 7, 45e-15
+
+
+def bank_record():
+    return {"parts": {"integrator1": {"c": {"full": FULL, "lsb": LSB, "offset_f": OFFSET}}},
+            "trim": {"bits": 4}}
+
+
+def write_gain(path, unity, frequency=None):
+    """An ideal integrator's gain, falling through 1 at `unity`."""
+    import numpy as np
+    frequency = np.geomspace(1e6, 100e6, 101) if frequency is None else frequency
+    gain = unity / frequency
+    lines = ["frequency trim_gain"] + [f"{f:.10e} {g:.10e}" for f, g in zip(frequency, gain)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_trim_bench(folder, errors=None):
+    """Replica values and one gain trace per code, each code off the table by errors[code] LSB."""
+    import math
+    (folder / "trim_replica.dat").write_text(
+        "frequency trim_r1_ohm trim_plate trim_rest\n"
+        f"1e6 {R1:.10e} {PLATE_F:.10e} 0\n")
+    for code in range(16):
+        error = (errors or {}).get(code, 0.0)
+        seen = (FULL + code * LSB) * PLATE_F + OFFSET + error * LSB * PLATE_F
+        write_gain(folder / f"trim_{code}.dat", 1.0 / (2 * math.pi * R1 * seen))
+
+
+def test_codes_on_the_table_read_no_error(tmp_path):
+    write_trim_bench(tmp_path)
+    figures = post.trim(tmp_path, bank_record())
+    assert figures["trim_error_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["trim_codes"] == 16
+    # the offset of 45 fF is a GBW of 1 / (2 pi 13.2k 45f), about 268 MHz
+    assert figures["gbw_seen_mhz"] == pytest.approx(267.9, rel=0.01)
+
+
+@pytest.mark.parametrize("error", [0.49, -0.49, 0.51, -0.51])
+def test_one_code_near_half_an_lsb(tmp_path, error):
+    write_trim_bench(tmp_path, {9: error})
+    figures = post.trim(tmp_path, bank_record())
+    assert figures["trim_error_lsb"] == pytest.approx(abs(error), abs=2e-3)
+    assert figures["trim_worst_code"] == 9
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.3, -0.4, 12), (-0.4, 0.3, 2)])
+def test_worst_code_in_both_orders(tmp_path, first, second, worst):
+    write_trim_bench(tmp_path, {2: first, 12: second})
+    assert post.trim(tmp_path, bank_record())["trim_worst_code"] == worst
+
+
+def test_gain_that_never_reaches_one_fails(tmp_path):
+    write_trim_bench(tmp_path)
+    write_gain(tmp_path / "trim_4.dat", 0.5e6)
+    with pytest.raises(MeasureError, match="falling 0"):
+        post.trim(tmp_path, bank_record())
+
+
+def test_gain_that_crosses_twice_fails(tmp_path):
+    import numpy as np
+    write_trim_bench(tmp_path)
+    frequency = np.geomspace(1e6, 100e6, 101)
+    gain = 8e6 / frequency + 3e-16 * frequency ** 2
+    path = tmp_path / "trim_4.dat"
+    path.write_text("frequency trim_gain\n" + "\n".join(f"{f:.10e} {g:.10e}" for f, g in zip(frequency, gain)) + "\n")
+    with pytest.raises(MeasureError, match="rising 1"):
+        post.trim(tmp_path, bank_record())
+
+
+@pytest.mark.parametrize("name", ["trim_replica.dat", "trim_7.dat"])
+def test_missing_trim_bench_file_fails(tmp_path, name):
+    write_trim_bench(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.trim(tmp_path, bank_record())
+
+
+def test_garbled_gain_trace_fails(tmp_path):
+    write_trim_bench(tmp_path)
+    path = tmp_path / "trim_7.dat"
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30].split()[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="columns"):
+        post.trim(tmp_path, bank_record())
+
+
+def test_crossing_against_a_hand_value(tmp_path):
+    # 1/f gain through 1 at 7.3 MHz, on a grid that does not hold 7.3 MHz
+    write_gain(tmp_path / "gain.dat", 7.3e6)
+    assert post.unity_crossing(tmp_path / "gain.dat") == pytest.approx(7.3e6, rel=1e-6)

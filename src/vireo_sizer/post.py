@@ -13,6 +13,7 @@ from . import build_folder, design, measure, network, root
 from .measure import MeasureError
 
 DESCRIPTION = Path("cells/opamp/opamp.toml")
+INTEGRATOR  = Path("cells/integrator/integrator.toml")
 
 SETTLE_BAND      = 0.01
 CURRENT_FRACTION = 0.9
@@ -93,7 +94,12 @@ BENCH_NETS = {
     "supply":   {"xdut": ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd_cell", "vss")},
     "wakeup":   {"xdut": ("vgp", "vgn", "outp", "outn", "vcm", "ibias_dut", "pd", "vdd_dut", "vss")},
     "pdentry":  {"xdut": ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss")},
+    "trim":     {"xdut": ("vinp", "vinn", "vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd",
+                          "trim0", "trim1", "trim2", "trim3", "vdd", "vss")},
 }
+
+# Cells the benches hold, by bench
+BENCH_CELLS = {"trim": "integrator"}
 
 # Files holding the DC points that each bench's figures start from
 OPERATING_POINTS = {
@@ -104,15 +110,19 @@ OPERATING_POINTS = {
     "supply":   ("supply_pd_low.dat", "supply_pd_high.dat"),
     "wakeup":   ("wakeup_pd_low.dat", "wakeup_start.dat"),
     "pdentry":  ("pdentry_low_start.dat", "pdentry_high_start.dat"),
+    "trim":     tuple(f"trim_op_{code}.dat" for code in range(16)),
 }
 
 
-def load_cell():
-    return design.load(root() / DESCRIPTION)
+def load_cell(name="opamp"):
+    opamp = design.load(root() / DESCRIPTION)
+    if name == "opamp":
+        return opamp
+    return design.load(root() / INTEGRATOR, sizes=network_record(), ports_of=lambda cell: opamp.ports), opamp
 
 
-def cell_nodes(cell, instances):
-    """Node names of every net of the cell, keyed by (instance, net)."""
+def cell_nodes(cell, instances, subcells=None):
+    """Node names of every net of the cell and of its subcells, keyed by (instance, net)."""
     nodes = {}
     for name, nets in instances.items():
         if len(nets) != len(cell.ports):
@@ -122,6 +132,13 @@ def cell_nodes(cell, instances):
         for net in cell.nets:
             if net not in cell.ports:
                 nodes[name, net] = f"v({name}.{net})"
+        for subcell in cell.subcells:
+            inner = (subcells or {}).get(subcell.cell)
+            if inner is None:
+                raise MeasureError(f"cell {cell.cell}: no description of its subcell {subcell.cell}")
+            for net in inner.nets:
+                if net not in inner.ports:
+                    nodes[f"{name}.{subcell.name}", net] = f"v({name}.{subcell.name}.{net})"
     return nodes
 
 
@@ -163,8 +180,12 @@ def check_points(folder, files, nodes):
 
 
 def operating_check(bench, folder, cell=None):
+    subcells = None
+    if cell is None and BENCH_CELLS.get(bench) == "integrator":
+        cell, opamp = load_cell("integrator")
+        subcells = {"opamp": opamp}
     cell = load_cell() if cell is None else cell
-    nodes = cell_nodes(cell, BENCH_NETS[bench])
+    nodes = cell_nodes(cell, BENCH_NETS[bench], subcells)
     margin, count = check_points(folder, OPERATING_POINTS[bench], list(nodes.values()))
     return {"op_margin_mv": margin * 1e3, "op_nodes": count}
 
@@ -399,6 +420,59 @@ def trim_codes(folder, record=None):
 
 
 # ------------------------------------------------------------------------------
+# trim bench
+# ------------------------------------------------------------------------------
+
+def unity_crossing(path):
+    """The one frequency where a gain trace falls through 1, interpolated in log-log."""
+    scale, vectors = read_wrdata(path)
+    if scale != "frequency":
+        raise MeasureError(f"{path}: scale is {scale}, not frequency")
+    frequency, gain = (np.real(v) for v in pick(path, vectors, ["frequency", "trim_gain"]))
+    frequency = measure.sweep(f"{path} frequency", frequency)
+    gain = measure.trace(f"{path} gain", gain)
+    if np.any(gain <= 0):
+        raise MeasureError(f"{path}: gain not positive")
+    above = gain >= 1.0
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if len(falls) != 1 or len(rises):
+        raise MeasureError(f"{path}: the gain crosses 1 falling {len(falls)} and rising {len(rises)} times")
+    index = falls[0]
+    span = np.log(gain[index + 1]) - np.log(gain[index])
+    fraction = -np.log(gain[index]) / span
+    return float(np.exp(np.log(frequency[index]) + fraction * np.log(frequency[index + 1] / frequency[index])))
+
+
+def trim(folder, record=None):
+    """Each code's unity-gain frequency against the trim table's R1 and C1, in LSB."""
+    record = network_record() if record is None else record
+    try:
+        bank = record["parts"]["integrator1"]["c"]
+        codes = 2 ** record["trim"]["bits"]
+        full, lsb, offset = bank["full"], bank["lsb"], bank["offset_f"]
+    except (KeyError, TypeError) as error:
+        raise MeasureError(f"network record is incomplete or garbled: {error}") from error
+
+    path = folder / "trim_replica.dat"
+    _, vectors = read_wrdata(path)
+    r1, plate, rest = (float(np.real(v[0])) for v in pick(path, vectors, ["trim_r1_ohm", "trim_plate", "trim_rest"]))
+    if not (r1 > 0 and plate > 0 and rest >= 0):
+        raise MeasureError(f"{path}: replica values {r1:g} ohm, {plate:g} F, {rest:g} F")
+
+    errors, offsets = [], []
+    for code in range(codes):
+        unity = unity_crossing(folder / f"trim_{code}.dat")
+        seen = 1.0 / (2 * np.pi * r1 * unity)
+        drawn = (full + code * lsb) * plate + rest
+        errors.append((seen - drawn - offset) / (lsb * plate))
+        offsets.append(seen - drawn)
+    worst = max(errors, key=abs)
+    return {"trim_error_lsb": abs(worst), "trim_worst_code": errors.index(worst), "trim_codes": codes,
+            "gbw_seen_mhz": 1.0 / (2 * np.pi * r1 * np.mean(offsets)) / 1e6}
+
+
+# ------------------------------------------------------------------------------
 # Entry point
 # ------------------------------------------------------------------------------
 
@@ -420,6 +494,7 @@ BENCHES = {
     "supply":   supply,
     "wakeup":   wakeup,
     "pdentry":  pdentry,
+    "trim":     trim,
 }
 
 
@@ -436,8 +511,9 @@ def main(argv=None):
         folder = run_folder()
         checked = operating_check(bench, folder)
         figures = BENCHES[bench](folder) if BENCHES[bench] else {}
-        figures |= trim_codes(folder)
-    except (MeasureError, design.DesignError) as error:
+        if bench not in BENCH_CELLS:
+            figures |= trim_codes(folder)
+    except (MeasureError, design.DesignError, network.NetworkError) as error:
         print(f"post {bench}: {error}", file=sys.stderr)
         return 1
     figures |= checked
