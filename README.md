@@ -3,9 +3,10 @@
 vireo-sizer takes a continuous-time delta-sigma modulator from its noise
 transfer function to a sized, laid-out and signed-off first integrator on
 sky130A. It synthesises the NTF, converts the loop to continuous time with
-excess-loop-delay compensation, scales the states, maps the first integrator
-to R and C, and builds the two-stage Miller opamp of that integrator as a
-schematic, a Magic layout and a set of ngspice testbenches.
+excess-loop-delay compensation, scales the states, maps the loop to R and C
+with a thermal-noise budget and a coefficient trim, and builds the first
+integrator: its two-stage Miller opamp as a schematic, a Magic layout and a
+set of ngspice testbenches, and the integrator cell around it as a schematic.
 
 ## 1. Set-up
 
@@ -63,22 +64,28 @@ The commands and their outputs are listed below.
 
 | command | writes |
 | --- | --- |
-| `vireo-sizer render` | build/netlist/opamp.spice from design/opamp.toml |
-| `vireo-sizer layout` | build/gds/opamp.gds through Magic, from the same description |
-| `vireo-sizer benches SPEC` | build/bench/*.sp, the testbenches for a spec |
 | `vireo-sizer ntf SPEC` | build/ntf.json, NTF poles and zeros |
 | `vireo-sizer loop SPEC` | build/loop.json, CT coefficients, pulse-response check, scaling |
 | `vireo-sizer snr SPEC` | build/snr.json, peak SNDR in range and over the stable sweep, MSA (`make sndr-16k` for 16384 points) |
-| `vireo-sizer run SPEC` | every stage above, the modulator stages first |
+| `vireo-sizer network SPEC` | build/network.json, R and C of every integrator, noise shares, the first state's scale k, the trim table and switches |
+| `vireo-sizer render` | build/netlist/opamp.spice and build/netlist/integrator.spice, the latter sized from build/network.json |
+| `vireo-sizer layout` | build/gds/opamp.gds through Magic, from the opamp's description |
+| `vireo-sizer benches SPEC` | build/bench/*.sp, the testbenches, loaded by the network of build/network.json |
+| `vireo-sizer run SPEC` | every stage above, in the order ntf, loop, snr, network, render, layout, benches |
 
 The Makefile runs the same commands as
 `PYTHONPATH=src .venv/bin/python -m vireo_sizer`, so that a copy of the
 project builds from its own sources into its own build/.
 
-The opamp's devices, sizes and connections live in one description,
-design/opamp.toml, which both the schematic renderer and the layout generator
-read. Its first cut comes from the hand calculation in
-doc/opamp_hand_calculation.rst.
+Each cell has a folder under cells/ holding its device description, its
+schematic template and its testbench templates (CELL_tb-BENCH.sp.j2, rendered
+to build/bench/BENCH.sp). The opamp's devices, sizes and connections live in
+cells/opamp/opamp.toml, which both the schematic renderer and the layout
+generator read. Its first cut comes from the hand calculation in
+doc/opamp_hand_calculation.rst. The integrator's description,
+cells/integrator/integrator.toml, holds the opamp as a subcell and takes the
+sizes of R1, C1, its trim bank and switches from the network stage. The stages
+name their outputs through one registry (src/vireo_sizer/outputs.py).
 
 ## 4. Spec
 
@@ -98,12 +105,18 @@ string.
 | `eld_clocks` | [modulator] | 1 |
 | `dac` | [modulator] | "nrz" |
 | `vdd_v`, `vdd_min_v`, `vcm_v` | [supply] | positive, vdd_min_v at most vdd_v, vcm_v below vdd_min_v |
-| `r1_ohm`, `c1_f`, `r2_ohm`, `cff_f` | [network] | positive |
+| `sndr_db`, `margin_db` | [noise] | positive, and 0 or more: thermal noise stays margin_db under the SNDR row |
+| `temperature_c` | [noise] | -55 to 150, the temperature of the budget |
+| `r1_share`, `dac_share`, `opamp_share`, `second_share` | [noise] | between 0 and 1, adding up to 1 |
+| `dac_gm_id` | [noise] | above 0 and at most 30 /V, the DAC's unit devices |
+| `r2_ohm` | [loop_filter] | positive, the second integrator's input resistor, which loads the first opamp |
+| `c3_f`, `c4_f` | [loop_filter] | positive, the third and fourth integrators' capacitors |
+| `summing_gbw_hz`, `summing_unity_hz` | [loop_filter] | positive: the summing opamp's GBW, and the feedback factor times GBW that the loop needs of it |
+| `dac_output_ff` | [loop_filter] | 0 or more, the DAC's output capacitance on each virtual ground |
 
-The [network] section stands in for the network stage, which is not built
-yet. `benches` and `run` refuse a spec without it, while `ntf`, `loop` and
-`snr` do not read it. specs/paper.toml has none, so it runs those three
-stages only.
+`network` and `run` refuse a spec without [noise] and [loop_filter], while
+`ntf`, `loop` and `snr` do not read them. `benches` needs the network stage's
+record made from the same spec.
 
 ## 5. Documents
 
@@ -117,3 +130,4 @@ below.
 | doc/design_review.rst | review findings, fixes, and the test or run that covers each |
 | doc/ci_budget.rst | measured time of each CI step |
 | doc/benches.rst | the operating-point check of every bench, the logic-level row, the power-down entry bench and the fault-draw survivors |
+| doc/network.rst | the network mapping, the noise shares, k and both feedback factors, the trim table and the integrator bench |
