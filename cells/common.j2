@@ -22,32 +22,56 @@ xmbout{{ tag }} {{ pin }} nbref{{ tag }} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 {{ name }} {{ inp }} {{ inn }} {{ outp }} {{ outn }} vcm {{ ibias }} pd vdd vss opamp
 {% endmacro %}
 
+{% macro switch(name, bank, node, bit, top) %}
+{% set sw = bank.switch %}
+{% set area = (sw.w * network.diffusion) | round(4) %}
+{% set perimeter = (2 * (sw.w + network.diffusion)) | round(4) %}
+x{{ name }} {{ node }} trimb{{ bit }} {{ top }} vdd {{ sw.model }} w={{ sw.w }} l={{ sw.l }} ad={{ area }} as={{ area }} pd={{ perimeter }} ps={{ perimeter }} m={{ 2 ** bit }}
+x{{ name }}t {{ node }} trimb{{ bit }} vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+{% endmacro %}
+
+{% macro bank(name, top, bottom, bank) %}
+{% set plate = bank.plate %}
+x{{ name }} {{ top }} {{ bottom }} {{ plate.model }} w={{ plate.w }} l={{ plate.l }} m={{ bank.full }}
+{% if bank.fraction %}
+x{{ name }}f {{ top }} {{ bottom }} {{ bank.fraction.model }} w={{ bank.fraction.w }} l={{ bank.fraction.l }}
+{% endif %}
+{% for bit in bank.bits %}
+x{{ name }}b{{ bit.index }} {{ name }}_s{{ bit.index }} {{ bottom }} {{ plate.model }} w={{ plate.w }} l={{ plate.l }} m={{ bit.plates }}
+{{ switch(name ~ "w" ~ bit.index, bank, name ~ "_s" ~ bit.index, bit.index, top) }}
+{% endfor %}
+{% endmacro %}
+
+{% macro strip(name, from, to, part) %}
+x{{ name }} {{ from }} {{ to }} vss {{ part.model }} l={ {{- part.l }}*res_scale}
+{% endmacro %}
+
 {% macro load(outp="outp", outn="outn") %}
-* next integrator's R2 into its virtual ground, and the a1 capacitor in series
-* with the rest of the summing node, drawn as one capacitor to vcm
-xr2p {{ outp }} vcm vss {{ network.load.r2.model }} l={{ network.load.r2.l }}
-xr2n {{ outn }} vcm vss {{ network.load.r2.model }} l={{ network.load.r2.l }}
-{% set summing = network.load.summing %}
-xsump {{ outp }} vcm {{ summing.model }} w={{ summing.w }} l={{ summing.l }} m={{ summing.m }}
-xsumn {{ outn }} vcm {{ summing.model }} w={{ summing.w }} l={{ summing.l }} m={{ summing.m }}
+{% set load = network.load %}
+* next integrator's R2 and the path r_x1 into their virtual grounds, held at vcm
+{{ strip("r2p", outp, "vcm", load.r2) }}
+{{ strip("r2n", outn, "vcm", load.r2) }}
+{{ strip("rx1p", outp, "vcm", load.r_x1) }}
+{{ strip("rx1n", outn, "vcm", load.r_x1) }}
+* a1 bank into the summing node, whose C4 and a0, a2, a3 banks go to vcm and
+* whose opamp input goes to vss; every bank takes the corner's code
+{% for side, out in (("p", outp), ("n", outn)) %}
+{{ bank("a1" ~ side, "sum" ~ side, out, load.a1) }}
+{{ bank("rest" ~ side, "sum" ~ side, "vcm", load.rest) }}
+{% if load.input %}
+xsumin{{ side }} sum{{ side }} vss {{ load.input.model }} w={{ load.input.w }} l={{ load.input.l }} m={{ load.input.m }}
+{% endif %}
+{% endfor %}
 {% endmacro %}
 
 {% macro r1(name, from, to) %}
-x{{ name }} {{ from }} {{ to }} vss {{ network.r1.model }} l={{ network.r1.l }}
+{{ strip(name, from, to, network.r1) }}
 {% endmacro %}
 
 {% macro c1(name, top, bottom) %}
-{% set c1 = network.c1 %}
-{% set plate = c1.plate %}
-* {{ name }}: fixed plates and the trim bank, switched at the virtual-ground side
-x{{ name }} {{ top }} {{ bottom }} {{ plate.model }} w={{ plate.w }} l={{ plate.l }} m={{ c1.full }}
-{% if c1.fraction %}
-x{{ name }}f {{ top }} {{ bottom }} {{ c1.fraction.model }} w={{ c1.fraction.w }} l={{ c1.fraction.l }}
-{% endif %}
-{% for bit in c1.bits %}
-x{{ name }}b{{ bit.index }} {{ name }}_s{{ bit.index }} {{ bottom }} {{ plate.model }} w={{ plate.w }} l={{ plate.l }} m={{ bit.plates }}
-x{{ name }}w{{ bit.index }} {{ name }}_s{{ bit.index }} trimb{{ bit.index }} {{ top }} vdd {{ c1.switch.model }} w={{ c1.switch.w }} l={{ c1.switch.l }} m={{ bit.weight }}
-{% endfor %}
+* {{ name }}: fixed plates and the trim bank, switched at the virtual-ground side,
+* each bank node tied to vcm while its bit is off
+{{ bank(name, top, bottom, network.c1) }}
 {% if network.dac_output %}
 {% set dac = network.dac_output %}
 x{{ name }}d {{ top }} vss {{ dac.model }} w={{ dac.w }} l={{ dac.l }} m={{ dac.m }}
@@ -58,9 +82,13 @@ x{{ name }}d {{ top }} vss {{ dac.model }} w={{ dac.w }} l={{ dac.l }} m={{ dac.
    so that each corner runs at the code that brings R1 C1 nearest its design
    value. A corner that names trim_force runs at that code instead; the deck's
    own .param comes after signoff's and so gives way to it. #}
+{# At the forced-code corners res_scale draws every strip of the network at the
+   length that gives, in ngspice's flat model, the kit's resistance at that
+   temperature. #}
 {% macro trim(probe_v=0.05) %}
 * trim: switch gates (a pfet is on at 0 V), forced code, replicas of R1 and one plate
 .param trim_force = -1
+.param res_scale = 1
 vtrimforce trimforce 0 {trim_force}
 {% for bit in network.c1.bits %}
 vtrimb{{ bit.index }} trimb{{ bit.index }} 0 {vdd}

@@ -49,36 +49,51 @@ def test_r1_c1_and_k_by_hand(records, receiver, mapped):
     fs, band = 80e6, 2.5e6
     figures, switch = network.opamp_figures(), switches.load()
 
-    # Budget 68 dB under the MSA tone at 125 C; the DAC share binds R1
+    # Budget 68 dB under the MSA tone at 125 C; the DAC share, with its reference
+    # strip filtered at 10 kHz, binds R1
     kt = BOLTZMANN * (125 + 273.15)
-    total = peak ** 2 / 2 / 10 ** (68 / 10)
+    signal = peak ** 2 / 2
+    total = signal / 10 ** (68 / 10)
     r1_from_r1 = 0.35 * total / (8 * kt * band)
-    r1_from_dac = 0.35 * total / (4 * kt * (2 / 3) * 3 * 4.0 * kappa * band)
+    units_noise = 4 * kt * (2 / 3) * 3 * 4.0 * kappa * band
+    reference_noise = 4 * kt / (kappa / 2) ** 2 * math.pi / 2 * 10e3 * signal
+    r1_from_dac = 0.35 * total / (units_noise + reference_noise)
     assert mapped["r1_bound_ohm"] == pytest.approx(min(r1_from_r1, r1_from_dac), rel=1e-6)
     assert r1_from_dac < r1_from_r1
 
-    # Cvg of a C1: opamp input, 15 LSB switch widths at the slow corner's Ron, DAC output
-    units = mapped["trim"]["units"]
+    # Switch capacitance of a bank at a code: LSB switch from the slow corner's Ron
+    # and the cap-high LSB, on widths at con, off widths at coff
+    trim = mapped["trim"]
+    units, fixed = trim["units"], trim["fixed_units"]
+    high = trim["plate_high"]
     ohm_um = max(switch["ron_ohm_um"].values())
 
-    def cvg(c):
-        return (figures["input_cap_f"] + filters["dac_output_ff"] * 1e-15
-                + 15 * ohm_um * (c / units) * fs * 20 * switch["coff_f_per_um"])
+    def switches_at(capacitor, code):
+        width = ohm_um * capacitor / units * high * fs * 20
+        return width * (code * switch["con_f_per_um"] + (15 - code) * switch["coff_f_per_um"])
 
-    # beta1 aim 0.62 sets the least C1; the summing opamp caps k
-    slope = cvg(1.0) - cvg(0.0)
-    c1_min = 0.62 * cvg(0.0) / (1 - 0.62 * (1 + slope))
+    # beta1 aim 0.62 at the nominal code sets the least C1
+    code = int(round(units - fixed))
+    ratio = (fixed + code) / units
+    cin = figures["input_cap_f"] + filters["dac_output_ff"] * 1e-15
+    c1_min = 0.62 * cin / (ratio * (1 - 0.62) - 0.62 * switches_at(1.0, code))
+
+    # The summing opamp caps k at its least feedback factor over codes 0, nominal and 15
     a = [coefficients[f"a{i}"] for i in range(5)]
-    c4 = filters["c4_f"]
-    k_sum = (filters["summing_gbw_hz"] / filters["summing_unity_hz"] - 1 - a[0] - a[2] - a[3]
-             - cvg(c4) / c4) / a[1]
+    c4, need = filters["c4_f"], filters["summing_unity_hz"] / filters["summing_gbw_hz"]
+    low = trim["plate_low"]
+    bounds = []
+    for at, factor in ((0, high), (code, 1.0), (15, low)):
+        share = (fixed + at) / units * factor
+        paths = (c4 * share / need - filters["summing_input_ff"] * 1e-15) / (c4 * (share + switches_at(1.0, at)))
+        bounds.append((paths - 1 - a[0] - a[2] - a[3]) / a[1])
+    k_sum = min(bounds)
     b1 = coefficients["b1"]
     assert c1_min * b1 * mapped["r1_bound_ohm"] * fs > k_sum
     assert mapped["k"] == pytest.approx(k_sum, rel=1e-6)
 
-    # C1 as drawn is C1's least value to the 10 nm of the plate's side; R1 follows from it
-    assert mapped["c1_f"] == pytest.approx(c1_min, rel=0.01)
-    assert mapped["r1_ohm"] == pytest.approx(k_sum / (c1_min * b1 * fs), rel=0.01)
+    # C1 as drawn rounds up to whole plates; R1 follows from it
+    assert c1_min * 0.995 <= mapped["c1_f"] < c1_min * 1.1
     assert mapped["coefficients"]["b1"] * mapped["r1_ohm"] * mapped["c1_f"] * fs == pytest.approx(1.0)
 
 
@@ -186,7 +201,7 @@ def test_realized_error_picks_the_largest_in_both_orders():
 
 def test_switch_meets_ts_over_20_at_both_slow_corners(mapped):
     rc = mapped["trim"]["switch"]["rc_over_ts"]
-    assert set(rc) >= {"ss_hot", "ss_cold"}
+    assert set(rc) >= {"ss_hot_nom", "ss_hot_high", "ss_cold_nom", "ss_cold_high"}
     assert max(rc.values()) < 1 / 20
 
 

@@ -19,7 +19,9 @@ from vireo_sizer.measure import MeasureError
 from operating import VCM, VDD, healthy_point, write_point, write_points
 
 ALLOWANCE = post.RAIL_ALLOWANCE_V
-POINT_FILES = [(bench, name) for bench, names in sorted(post.OPERATING_POINTS.items()) for name in names]
+# The opamp's benches; the integrator's trim bench has its own tests below
+OPAMP_BENCHES = sorted(bench for bench in post.OPERATING_POINTS if bench not in post.BENCH_CELLS)
+POINT_FILES = [(bench, name) for bench in OPAMP_BENCHES for name in post.OPERATING_POINTS[bench]]
 
 
 def run_post(bench, folder, capsys, monkeypatch):
@@ -81,7 +83,7 @@ def test_rail_margin_refuses_garbled_input():
 # Check of each bench's files
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", sorted(post.OPERATING_POINTS))
+@pytest.mark.parametrize("bench", OPAMP_BENCHES)
 def test_healthy_points_pass_with_every_node_counted(tmp_path, bench):
     write_points(tmp_path, bench)
     figures = post.operating_check(bench, tmp_path)
@@ -214,14 +216,14 @@ def test_rendered_node_list_follows_the_cell():
 
     smaller = dataclasses.replace(cell, devices=[d for d in cell.devices if d.name not in ("rsp", "rsn", "csp", "csn", "mc1")])
     assert "v(xdut.sense)" not in render.operating_point_nodes(smaller, [("xdut", replica)])
-    with pytest.raises(ValueError, match="8 nets for the 9 ports"):
+    with pytest.raises(render.RenderError, match="8 nets for the 9 ports"):
         render.operating_point_nodes(cell, [("xdut", replica[:-1])])
 
 
 def test_bench_nets_fit_the_cell():
     cell = post.load_cell()
-    for bench, instances in post.BENCH_NETS.items():
-        post.cell_nodes(cell, instances)
+    for bench in OPAMP_BENCHES:
+        post.cell_nodes(cell, post.BENCH_NETS[bench])
     short = {"xdut": post.BENCH_NETS["loop"]["xdut"][:-1]}
     with pytest.raises(MeasureError, match="8 bench nets for 9 ports"):
         post.cell_nodes(cell, short)
@@ -428,3 +430,37 @@ def test_supply_deck_forced_beyond_the_rails_fails_the_check(tmp_path, capsys, m
     assert code == 1
     assert output.out == ""
     assert "supply_pd_" in output.err and "v(outp)" in output.err and "beyond the rails" in output.err
+
+
+# ------------------------------------------------------------------------------
+# The integrator's bench
+# ------------------------------------------------------------------------------
+
+def integrator_point(network_build, changes=None):
+    integrator, opamp = post.load_cell("integrator")
+    nodes = post.cell_nodes(integrator, post.BENCH_NETS["trim"], {"opamp": opamp})
+    values = {"v(vdd)": VDD, "v(vss)": 0.0}
+    values.update((node, VCM) for node in nodes.values() if node not in values)
+    values.update(changes or {})
+    return values, nodes
+
+
+def test_trim_bench_checks_the_integrator_and_its_opamp(tmp_path, network_build):
+    values, nodes = integrator_point(network_build)
+    assert "v(xdut.xopamp.sense)" in values and "v(xdut.sb3p)" in values
+    for name in post.OPERATING_POINTS["trim"]:
+        write_point(tmp_path / name, values)
+    figures = post.operating_check("trim", tmp_path)
+    assert figures["op_nodes"] == (len(values) - 2) * len(post.OPERATING_POINTS["trim"])
+
+
+@pytest.mark.parametrize("node", ["v(xdut.xopamp.nbs)", "v(xdut.sb0n)"])
+def test_trim_bench_fails_on_a_nested_node_beyond_the_rails(tmp_path, network_build, node):
+    values, _ = integrator_point(network_build)
+    for name in post.OPERATING_POINTS["trim"]:
+        write_point(tmp_path / name, values)
+    bad = dict(values)
+    bad[node] = VDD + ALLOWANCE + 1e-3
+    write_point(tmp_path / "trim_op_7.dat", bad)
+    with pytest.raises(MeasureError, match="trim_op_7.dat"):
+        post.operating_check("trim", tmp_path)

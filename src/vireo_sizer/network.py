@@ -29,6 +29,7 @@ CAP_SIDE_MIN = 2.0
 WIDTH_R1    = 1.41
 HEAD_SHARE  = 0.01
 TRACKING_LIMIT = 0.15        # LSB; see check_table
+DIFFUSION   = switches.DIFFUSION
 OPAMP_FIGURES = "cells/opamp/figures.toml"
 REFERENCE_TABLE = "tests/fixtures/reference_table1.toml"
 
@@ -109,6 +110,16 @@ def dac_noise(r1, kt, band, units, gm_id, volts_per_unit):
     return 4.0 * kt * GAMMA * units * gm_id * volts_per_unit * r1 * band
 
 
+def reference_noise(r1, kt, volts_per_unit, corner_hz, signal):
+    """The DAC reference strip (R1 across kappa/2), filtered at corner_hz well below the band.
+
+    Its relative noise scales every unit alike, so it rides on the DAC's output; below
+    corner_hz it mixes the signal into the band only, with the filter's noise bandwidth.
+    """
+    relative = 4.0 * kt * r1 / (volts_per_unit / 2.0) ** 2
+    return relative * math.pi / 2.0 * corner_hz * signal
+
+
 def opamp_noise(density, band, r1, c1, cvg, g_over_b):
     gain = (1.0 + g_over_b) ** 2 + (2 * math.pi * band * r1 * (c1 + cvg)) ** 2 / 3.0
     return density ** 2 * band * gain
@@ -182,8 +193,11 @@ def bank(mim, plate, lsb, units, fixed, offset=0.0):
     full = int(math.floor(whole))
     rest = (whole - full) * unit
     fraction = square(mim, rest) if rest >= mim.capacitance(CAP_SIDE_MIN, CAP_SIDE_MIN) else None
-    return Bank(design=units * lsb * unit, units=units, plate=plate, lsb=lsb, full=full, fraction=fraction,
-                offset=offset)
+
+    # The design value is the bank at the exact nominal code, as drawn, so that a
+    # dropped rest moves the resistor that pairs with it and not the code
+    design = full * unit + plate_farads(mim, fraction) + offset + (units - fixed) * lsb * unit
+    return Bank(design=design, units=units, plate=plate, lsb=lsb, full=full, fraction=fraction, offset=offset)
 
 
 def bank_capacitance(mim, part, code, corner, drawn=False):
@@ -239,37 +253,70 @@ class Choice:
     lowered: bool
 
 
-def switch_junctions(capacitor, units, switch, fs):
-    """Capacitance that a bank's switches add at its virtual ground, sized at the slower corner.
+@dataclass
+class Banks:
+    """What one code means for every bank: the trim range, the plates' cap corners, the switches.
 
-    The switch of bit i carries 2^i units and is 2^i times the LSB switch wide, so the bank
-    puts 15 LSB widths on the node.
+    A bank of design value C is fixed + code LSBs, C / units each. Bit i's switch is
+    2^i LSB switches wide, each sized so that Ron times its capacitance at cap high
+    stays under SWITCH_RC Ts at the slower of ss_hot and ss_cold. An on switch puts
+    its channel and both junctions on the virtual ground, an off one its one junction.
     """
-    ohm_um = max(switch["ron_ohm_um"].values())
-    lsb_width = ohm_um * capacitor / units * fs / SWITCH_RC
-    return (CODES - 1) * lsb_width * switch["coff_f_per_um"]
+    units: float
+    fixed: float
+    high: float
+    low: float
+    switch: dict
+    fs: float
+
+    @property
+    def nominal_code(self):
+        return int(round(self.units - self.fixed))
+
+    def lsb_width(self, capacitor):
+        ohm_um = max(self.switch["ron_ohm_um"].values())
+        return ohm_um * capacitor / self.units * self.high * self.fs / SWITCH_RC
+
+    def switch_capacitance(self, capacitor, code):
+        width = self.lsb_width(capacitor)
+        return width * (code * self.switch["con_f_per_um"] + (CODES - 1 - code) * self.switch["coff_f_per_um"])
+
+    def capacitance(self, capacitor, code, corner="nom"):
+        factor = {"nom": 1.0, "high": self.high, "low": self.low}[corner]
+        return capacitor * (self.fixed + code) / self.units * factor
 
 
-def choose(loop, values, figures, switch, network, budget_, r1_bound, units):
+def choose(loop, values, figures, banks, network, budget_, r1_bound):
     fs = values["fs_hz"]
     cin = figures["input_cap_f"]
     dac_cap = network["dac_output_ff"] * 1e-15
+    code = banks.nominal_code
 
-    def cvg(c1):
-        return cin + switch_junctions(c1, units, switch, fs) + dac_cap
+    def cvg(c1, at=code):
+        return cin + dac_cap + banks.switch_capacitance(c1, at)
 
-    # beta1 = C1 / (C1 + Cvg(C1)) at its aim, Cvg linear in C1
-    slope = switch_junctions(1.0, units, switch, fs)
-    room = 1.0 - BETA1_AIM * (1.0 + slope)
-    if room <= 0:
-        raise NetworkError(f"the trim switches alone hold beta1 under {BETA1_AIM}")
-    c1_min = BETA1_AIM * (cin + dac_cap) / room
+    # beta1 at the nominal code at its aim; C1 there is ratio C1, Cvg linear in C1
+    ratio = (banks.fixed + code) / banks.units
+    slope = banks.switch_capacitance(1.0, code)
+    # Switches whose capacitance grows as fast as C1 can hold beta1 under its aim at
+    # any C1; C1 is then taken at four times the rest of Cvg, and the check of the
+    # drawn beta1 reports the miss.
+    room = ratio * (1.0 - BETA1_AIM) - BETA1_AIM * slope
+    c1_min = BETA1_AIM * (cin + dac_cap) / room if room > 0 else 4.0 * (cin + dac_cap)
 
-    # Summing opamp: beta_sum GBW at least the loop's need
+    # Summing opamp: beta_sum GBW at least the loop's need at the least beta_sum. Code 0
+    # at cap high holds C4 smallest against the opamp's input, code 15 at cap low puts
+    # every switch's channel on the node
     c4 = network["c4_f"]
     beta_sum_min = network["summing_unity_hz"] / network["summing_gbw_hz"]
-    rest = 1.0 + loop.a[0] + loop.a[2] + loop.a[3] + cvg(c4) / c4
-    k_sum = (1.0 / beta_sum_min - rest) / loop.a[1]
+    input_sum = network["summing_input_ff"] * 1e-15
+    bounds = []
+    for at, corner in ((0, "high"), (code, "nom"), (CODES - 1, "low")):
+        c4_code = banks.capacitance(c4, at, corner)
+        spread = banks.capacitance(1.0, at, corner) + banks.switch_capacitance(1.0, at)
+        paths = (c4_code / beta_sum_min - input_sum) / (spread * c4)
+        bounds.append((paths - 1.0 - loop.a[0] - loop.a[2] - loop.a[3]) / loop.a[1])
+    k_sum = min(bounds)
 
     # Second integrator's referred noise inside its share
     kt = BOLTZMANN * budget_.temperature_k
@@ -279,11 +326,10 @@ def choose(loop, values, figures, switch, network, budget_, r1_bound, units):
         return second_noise(figures["input_noise_v"], kt, band, network["r2_ohm"], loop.b1 / k, fs)
 
     k_noise = _largest(lambda k: second(k) <= budget_.allowed("second"))
-    k_max = min(k_sum, k_noise)
+    # With no k of at least 1 left, k = 1 is mapped all the same, and the summing
+    # opamp's check of the drawn parts reports the miss.
+    k_max = max(min(k_sum, k_noise), 1.0)
     limits = {"k_summing": k_sum, "k_second_noise": k_noise}
-    if k_max < 1.0:
-        raise NetworkError(f"no scale k of at least 1 meets the summing opamp (k <= {k_sum:.3g}) and the "
-                           f"second integrator's noise share (k <= {k_noise:.3g})")
 
     k_needed = c1_min * loop.b1 * r1_bound * fs
     lowered = k_needed > k_max
@@ -296,9 +342,18 @@ def choose(loop, values, figures, switch, network, budget_, r1_bound, units):
     c1 = k / (loop.b1 * r1 * fs)
     limits["k_beta1"] = k_needed
     cvg1 = cvg(c1)
-    beta_sum = 1.0 / (rest + k * loop.a[1])
-    return Choice(k=k, r1=r1, c1=c1, cvg=cvg1, beta1=c1 / (c1 + cvg1), beta_sum=beta_sum,
+    weights = (loop.a[0], k * loop.a[1], loop.a[2], loop.a[3])
+    beta_sum = min(summing_beta(c4, weights, input_sum, banks, at, corner)
+                   for at, corner in ((0, "high"), (code, "nom"), (CODES - 1, "low")))
+    return Choice(k=k, r1=r1, c1=c1, cvg=cvg1, beta1=ratio * c1 / (ratio * c1 + cvg1), beta_sum=beta_sum,
                   limits=limits, lowered=lowered)
+
+
+def summing_beta(c4, weights, input_sum, banks, code=0, corner="high"):
+    """The summing opamp's feedback factor, C4 against C4, the a capacitors, its input and the switches."""
+    total = c4 * (1.0 + sum(weights))
+    c4_code = banks.capacitance(c4, code, corner)
+    return c4_code / (banks.capacitance(total, code, corner) + input_sum + banks.switch_capacitance(total, code))
 
 
 def _largest(holds, low=1e-3, high=1e4, steps=200):
@@ -341,10 +396,12 @@ def components(loop, choice, values, network, figures, resistor, mim, units, fix
     a0, a1, a2, a3, a4 = loop.a
     unit = plate_farads(mim, plate)
 
-    # C1 rounds up, so beta1 stays at its aim; the others to the nearest plate
+    # C1 and C4 round up, so beta1 and the summing opamp's feedback factor stay at
+    # least at their aims; the others to the nearest plate
     wanted = {"integrator1": choice.c1, "integrator2": 1.0 / (c[1] * network["r2_ohm"] * fs),
               "integrator3": network["c3_f"], "integrator4": network["c4_f"]}
-    banks = {name: bank(mim, plate, plates_per_lsb(value / units, unit, name == "integrator1"), units, fixed)
+    upward = ("integrator1", "integrator4")
+    banks = {name: bank(mim, plate, plates_per_lsb(value / units, unit, name in upward), units, fixed)
              for name, value in wanted.items()}
 
     # The first opamp's finite GBW acts as 1/(R1 wGBW) more capacitance at every code,
@@ -360,6 +417,8 @@ def components(loop, choice, values, network, figures, resistor, mim, units, fix
         ohms = 1.0 / (coefficient * capacitor * fs)
         return strip(resistor, ohms, width or strip_width(resistor, ohms))
 
+    # A summation bank has a plate of its own, one per LSB, so its ratio to C4 drifts by
+    # the plates' edges over the cap corners (printed by the stage)
     def summing(weight):
         lsb = weight * c4 / units
         return bank(mim, square(mim, lsb), 1, units, fixed)
@@ -385,6 +444,7 @@ def components(loop, choice, values, network, figures, resistor, mim, units, fix
             "r_x1": coefficient_resistor(g2_y * a1, c3),
             "r_x3": coefficient_resistor(g2_y * a3, c3),
             "dac_unit_a": g2_y * a0 * kappa * c3 * fs / 2.0,
+            "dac_reference_ratio": g2_y * a0 * c3 * r1 * fs,
         },
         "integrator4": {
             "r_in": coefficient_resistor(a4 * c[3], c4),
@@ -400,13 +460,13 @@ def components(loop, choice, values, network, figures, resistor, mim, units, fix
     }
 
 
-def realized_rates(parts, resistor, mim, code, fs):
-    """Each path's coefficient from the drawn strips and plates, at nom, 27 C and one code."""
+def realized_rates(parts, resistor, mim, code, fs, res="nom", cap="nom", temp=DESIGN_TEMP):
+    """Each path's coefficient from the drawn strips and plates, at one corner and code."""
     def ohms(item):
-        return resistor.resistance(item["w"], item["l"], "nom", DESIGN_TEMP)
+        return resistor.resistance(item["w"], item["l"], res, temp)
 
     def farads(part):
-        return bank_capacitance(mim, part, code, "nom")
+        return bank_capacitance(mim, part, code, cap)
 
     def rate(item, part):
         return 1.0 / (ohms(item) * farads(part) * fs)
@@ -423,6 +483,7 @@ def realized_rates(parts, resistor, mim, code, fs):
         "a1 g2/a4": rate(three["r_x1"], three["c"]),
         "a3 g2/a4": rate(three["r_x3"], three["c"]),
         "a4 c4": rate(four["r_in"], four["c"]),
+        "a0 g2/a4": three["dac_reference_ratio"] / (ohms(parts["dac"]["reference"]) * farads(three["c"]) * fs),
         **{name: farads(part) / c4 for name, part in parts["summation"].items()},
     }
 
@@ -433,7 +494,37 @@ def intended_rates(loop):
     g2_y = g2 / a4
     return {"b1": loop.b1, "c1": loop.c[0], "g1": g1, "c2": loop.c[1], "c3 + a2 g2/a4": loop.c[2] + g2_y * a2,
             "g2/a4": g2_y, "a1 g2/a4": g2_y * a1, "a3 g2/a4": g2_y * a3, "a4 c4": a4 * loop.c[3],
+            "a0 g2/a4": g2_y * a0,
             "a0": a0, "a1": a1, "a2": a2, "a3": a3}
+
+
+DRAWN_SNDR_LIMIT_DB = 1.0
+
+
+def drawn_loop(final, realized):
+    """The CIFF loop whose coefficients are the drawn paths, the g2 side paths taken as cancelling."""
+    a4 = final.a[4]
+    g2 = realized["g2/a4"] * a4
+    c3 = realized["c3 + a2 g2/a4"] - realized["a2"] * realized["g2/a4"]
+    return replace(final, a=np.array([realized["a0"], realized["a1"], realized["a2"], realized["a3"], a4]),
+                   b1=realized["b1"],
+                   c=np.array([realized["c1"], realized["c2"], c3, realized["a4 c4"] / a4]),
+                   g=np.array([realized["g1"], g2]))
+
+
+def loop_sndr(loop, levels, osr, dbfs, points=4096):
+    """SNDR of a CT loop at one amplitude over the DT sweep's phases; None when a run is unstable."""
+    from .modulator import dtloop, sndr
+
+    tone = sndr.tone_bin(points, osr)
+    amplitude = float(dtloop.dbfs_to_amplitude(dbfs, levels))
+    values = []
+    for phase in dtloop.phases(dtloop.PHASES):
+        run = ctloop.simulate(loop, amplitude, tone, points, levels, substeps=1, settle=points // 16, phase=phase)
+        if not run.stable:
+            return None
+        values.append(sndr.measure(run.v, osr, tone, points))
+    return sndr.combine(values)
 
 
 def realized_error(realized, intended):
@@ -543,17 +634,21 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
     # R1 from the noise budget
     split = budget(noise, input_peak)
     r1_from_r1 = split.allowed("r1") / r1_noise(1.0, kt, band)
-    r1_from_dac = split.allowed("dac") / dac_noise(1.0, kt, band, units_per_cell, noise["dac_gm_id"],
-                                                   loop.volts_per_unit)
+    r1_from_dac = split.allowed("dac") / (
+        dac_noise(1.0, kt, band, units_per_cell, noise["dac_gm_id"], loop.volts_per_unit)
+        + reference_noise(1.0, kt, loop.volts_per_unit, noise["dac_reference_hz"], split.signal))
     r1_bound = min(r1_from_r1, r1_from_dac)
 
     # k and R1 against beta1 and the summing opamp, and the trim range of the plate
     # that builds the integrators' capacitors; the plate's edge sets part of the spread
     side = 20.0
-    for _ in range(4):
+    for _ in range(6):
         low, high = spread(resistor, mim, WIDTH_R1, 30.0, side)
         units, fixed = trim_units(low, high)
-        choice = choose(loop, values, figures, switch, network, split, r1_bound, units)
+        banks = Banks(units=units, fixed=fixed, switch=switch, fs=fs,
+                      high=mim.capacitance(side, side, "high") / mim.capacitance(side, side),
+                      low=mim.capacitance(side, side, "low") / mim.capacitance(side, side))
+        choice = choose(loop, values, figures, banks, network, split, r1_bound)
         final = scaled_by(loop, choice.k)
         lsbs = [choice.c1 / units, 1.0 / (final.c[1] * network["r2_ohm"] * fs) / units,
                 network["c3_f"] / units, network["c4_f"] / units]
@@ -564,28 +659,47 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
 
     # Components as drawn, then R1, C1 and Cvg from them
     parts = components(final, choice, values, network, figures, resistor, mim, units, fixed, plate)
+    dac_cap = network["dac_output_ff"] * 1e-15
+    input_sum = network["summing_input_ff"] * 1e-15
     choice.r1 = parts["integrator1"]["r_in"]["ohm"]
     choice.c1 = parts["integrator1"]["c"].design
-    choice.cvg = figures["input_cap_f"] + network["dac_output_ff"] * 1e-15 \
-        + switch_junctions(choice.c1, units, switch, fs)
-    choice.beta1 = choice.c1 / (choice.c1 + choice.cvg)
+    choice.cvg = figures["input_cap_f"] + dac_cap + banks.switch_capacitance(choice.c1, banks.nominal_code)
 
-    # Load of the first opamp beyond its own C1: R2 into the second virtual ground,
-    # and the a1 capacitor in series with the rest of the summing node, which is all
-    # that the summing node offers near the first loop's crossover
+    # The summing node: C4, the a capacitors and their switches, and its opamp's input
     summing = parts["summation"]
     c4_drawn = parts["integrator4"]["c"].design
-    rest = c4_drawn + sum(summing[name].design for name in ("a0", "a2", "a3")) \
-        + figures["input_cap_f"] + network["dac_output_ff"] * 1e-15 + switch_junctions(c4_drawn, units, switch, fs)
-    feedforward = summing["a1"].design * rest / (summing["a1"].design + rest)
-    load = {"r2": parts["integrator2"]["r_in"], "summing_f": feedforward,
-            "summing": plates(mim, feedforward), "summing_rest_f": rest}
+    weights = [summing[f"a{index}"].design / c4_drawn for index in range(4)]
+    beta_summing = {code: summing_beta(c4_drawn, weights, input_sum, banks, code, corner)
+                    for code, corner in ((0, "high"), (banks.nominal_code, "nom"), (CODES - 1, "low"))}
+    choice.beta_sum = min(beta_summing.values())
+
+    # Load of the first opamp beyond its own C1: R2 into the second virtual ground,
+    # the path r_x1 into the third, and the a1 capacitor into the summing node,
+    # whose other capacitors and input stand between it and vcm
+    others = [parts["integrator4"]["c"]] + [summing[name] for name in ("a0", "a2", "a3")]
+    rest_plate = parts["integrator4"]["c"].plate
+    rest_unit = plate_farads(mim, rest_plate)
+    rest_fixed = sum(bank_capacitance(mim, part, 0, "nom", drawn=True) for part in others)
+    rest_lsb = sum(bank_capacitance(mim, part, 1, "nom") - bank_capacitance(mim, part, 0, "nom") for part in others)
+
+    def switches_of(capacitor):
+        return {"model": switch["model"], "w": math.ceil(banks.lsb_width(capacitor) * 100) / 100, "l": switch["l"]}
+
+    load = {"r2": parts["integrator2"]["r_in"], "r_x1": parts["integrator3"]["r_x1"],
+            "a1": {"bank": summing["a1"], "switch": switches_of(summing["a1"].design)},
+            "rest": {"plate": rest_plate, "full": int(round(rest_fixed / rest_unit)),
+                     "lsb": int(round(rest_lsb / rest_unit)),
+                     "switch": switches_of(sum(part.design for part in others)),
+                     "design_f": sum(part.design for part in others)},
+            "input": plates(mim, input_sum) if input_sum > 0 else None,
+            "input_f": input_sum}
 
     # Noise shares at the final choice
     r2 = parts["integrator2"]["r_in"]["ohm"]
     shares = {
         "r1": r1_noise(choice.r1, kt, band),
-        "dac": dac_noise(choice.r1, kt, band, units_per_cell, noise["dac_gm_id"], loop.volts_per_unit),
+        "dac": dac_noise(choice.r1, kt, band, units_per_cell, noise["dac_gm_id"], loop.volts_per_unit)
+        + reference_noise(choice.r1, kt, loop.volts_per_unit, noise["dac_reference_hz"], split.signal),
         "opamp": opamp_noise(figures["input_noise_v"], band, choice.r1, choice.c1, choice.cvg,
                              final.g[0] / final.b1),
         "second": second_noise(figures["input_noise_v"], kt, band, r2, final.b1, fs),
@@ -602,13 +716,14 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
         unmet.append(f"pulse response of the mapped loop misses L1: pulse_error = {pulse:.3e}, "
                      f"limit {ctloop.PULSE_LIMIT:.0e}")
 
-    # Trim switches and tables
+    # Trim switches: the LSB switch of C1's bank, sized at cap high
     ts = 1.0 / fs
-    lsb = parts["integrator1"]["c"].design / units
-    msb = 2 ** (BITS - 1) * lsb
-    lsb_width = math.ceil(max(switch["ron_ohm_um"].values()) * lsb / (SWITCH_RC * ts) * 100) / 100
+    lsb_width = math.ceil(banks.lsb_width(choice.c1) * 100) / 100
     width = 2 ** (BITS - 1) * lsb_width
-    switch_rc = {corner: value / width * msb / ts for corner, value in switch["ron_ohm_um"].items()}
+    msb = {cap: 2 ** (BITS - 1) * banks.capacitance(choice.c1, 1, cap) - 2 ** (BITS - 1) * banks.capacitance(choice.c1, 0, cap)
+           for cap in ("nom", "high")}
+    switch_rc = {f"{corner}_{cap}": value / width * msb[cap] / ts
+                 for corner, value in switch["ron_ohm_um"].items() for cap in msb}
     table = trim_table(resistor, mim, parts)
     simulated = trim_table(resistor, mim, parts, flat=True)
     problems = check_table(table)
@@ -617,15 +732,34 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
         more = f"; and {len(problems) - 3} more of {len(table)} entries" if len(problems) > 3 else ""
         unmet.append(f"trim table: {shown}{more}")
 
-    # beta1 with the plates as drawn, at the nominal corner's code
+    # beta1 with the plates as drawn: at the nominal corner's code against the
+    # limit, and at the table's extreme codes for the record
     nominal = next(entry for entry in table
                    if entry["res"] == "nom" and entry["cap"] == "nom" and entry["temp_c"] == DESIGN_TEMP)
-    c1_drawn = bank_capacitance(mim, parts["integrator1"]["c"], nominal["code"], "nom", drawn=True)
+    first = parts["integrator1"]["c"]
+    fixed_cvg = figures["input_cap_f"] + dac_cap
+
+    def beta1_at(code, cap):
+        c1 = bank_capacitance(mim, first, code, cap, drawn=True)
+        return c1 / (c1 + fixed_cvg + banks.switch_capacitance(choice.c1, code))
+
+    beta1_codes = {"0": beta1_at(0, "high"), str(nominal["code"]): beta1_at(nominal["code"], "nom"),
+                   str(CODES - 1): beta1_at(CODES - 1, "low")}
+    c1_drawn = bank_capacitance(mim, first, nominal["code"], "nom", drawn=True)
+    cvg_nominal = fixed_cvg + banks.switch_capacitance(choice.c1, nominal["code"])
     try:
-        beta1_drawn = check_beta1(c1_drawn, choice.cvg)
+        beta1_drawn = check_beta1(c1_drawn, cvg_nominal)
     except NetworkError as error:
-        beta1_drawn = c1_drawn / (c1_drawn + choice.cvg)
+        beta1_drawn = c1_drawn / (c1_drawn + cvg_nominal)
         unmet.append(str(error).lstrip(": "))
+
+    # The summing opamp's bound with the parts as drawn, at its least
+    if choice.k > choice.limits["k_second_noise"] * (1 + 1e-9):
+        unmet.append(f"k = {choice.k:.3f} leaves the second integrator's noise over its share")
+    bound = network["summing_unity_hz"] / network["summing_gbw_hz"]
+    if choice.beta_sum < bound * (1 - 1e-9):
+        unmet.append(f"the summing opamp's feedback factor as drawn is {choice.beta_sum:.4f}, under "
+                     f"{bound:.4f} that its GBW needs")
 
     # Every path as drawn, at the nominal corner's code, within half an LSB of its coefficient
     drawn_error, drawn_path = realized_error(realized_rates(parts, resistor, mim, nominal["code"], fs),
@@ -633,6 +767,28 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
     if abs(drawn_error) > 0.5 / units:
         unmet.append(f"path {drawn_path} as drawn is {drawn_error:+.2%} off its coefficient, more than "
                      f"half an LSB ({0.5 / units:.2%})")
+
+    # The same at the cap corners, at their codes, where plates of other sizes drift apart
+    drifts = {}
+    for cap in ("low", "high"):
+        entry = next(item for item in table
+                     if item["res"] == "nom" and item["cap"] == cap and item["temp_c"] == DESIGN_TEMP)
+        drifts[cap] = realized_error(realized_rates(parts, resistor, mim, entry["code"], fs, cap=cap),
+                                     intended_rates(final))
+
+    # The loop with its drawn coefficients against the ideal one, at the MSA
+    realized = realized_rates(parts, resistor, mim, nominal["code"], fs)
+    try:
+        msa = float(record["msa_dbfs"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise NetworkError(f"{where}: loop record has no MSA: {error}") from error
+    ideal_sndr = loop_sndr(final, values["levels"], values["osr"], msa)
+    drawn_sndr = loop_sndr(drawn_loop(final, realized), values["levels"], values["osr"], msa)
+    if ideal_sndr is None or drawn_sndr is None:
+        unmet.append(f"the {'ideal' if ideal_sndr is None else 'drawn'} loop is unstable at the MSA ({msa:g} dBFS)")
+    elif abs(drawn_sndr - ideal_sndr) > DRAWN_SNDR_LIMIT_DB:
+        unmet.append(f"the drawn loop reads {drawn_sndr:.2f} dB at the MSA against {ideal_sndr:.2f} dB ideal, "
+                     f"more than {DRAWN_SNDR_LIMIT_DB} dB apart")
     try:
         first_swing = float(record["scaling"]["target_v"]) / choice.k
     except (KeyError, TypeError, ValueError) as error:
@@ -648,8 +804,10 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
         "cvg_f": choice.cvg,
         "beta1": choice.beta1,
         "beta1_nominal_code": beta1_drawn,
+        "beta1_codes": beta1_codes,
         "nominal_code": nominal["code"],
         "beta_summing": choice.beta_sum,
+        "beta_summing_codes": {str(code): value for code, value in beta_summing.items()},
         "first_swing_v": first_swing,
         "noise": {"budget_v2": split.total, "signal_v2": split.signal, "temperature_c": noise["temperature_c"],
                   "allowed_v2": {name: split.allowed(name) for name in shares}, "shares_v2": shares},
@@ -658,10 +816,13 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
         "pulse_error": pulse,
         "drawn_error": drawn_error,
         "drawn_path": drawn_path,
+        "drawn_drift": {cap: {"error": error, "path": path} for cap, (error, path) in drifts.items()},
+        "sndr_at_msa": {"dbfs": msa, "ideal_db": ideal_sndr, "drawn_db": drawn_sndr},
         "trim": {"bits": BITS, "units": units, "fixed_units": fixed, "spread": [low, high],
+                 "plate_high": banks.high, "plate_low": banks.low,
                  "switch": {"model": switch["model"], "w": width, "l": switch["l"],
                             "lsb": {"w": lsb_width, "l": switch["l"]},
-                            "msb_f": msb, "rc_over_ts": switch_rc},
+                            "msb_f": msb["nom"], "rc_over_ts": switch_rc},
                  "table": table, "simulated": simulated,
                  "identify": {
                      "r1_flat": {res: resistor.resistance(parts["integrator1"]["r_in"]["w"],
@@ -670,7 +831,7 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
                      "plate": {cap: plate_farads(mim, parts["integrator1"]["c"].plate, cap)
                                for cap in CAP_CORNERS}}},
         "parts": serialise(parts),
-        "load": load,
+        "load": serialise(load),
         "dac_output": plates(mim, network["dac_output_ff"] * 1e-15) if network["dac_output_ff"] > 0 else None,
         "input_peak_v": input_peak,
         "unmet": unmet,
@@ -690,26 +851,34 @@ def serialise(value):
 # Benches
 # ------------------------------------------------------------------------------
 
+def bank_for_bench(bank_, switch, bits):
+    weights = [2 ** bit for bit in range(bits)]
+    return {"plate": bank_["plate"], "full": bank_["full"], "fraction": bank_.get("fraction"),
+            "bits": [{"index": bit, "weight": weight, "plates": bank_["lsb"] * weight}
+                     for bit, weight in enumerate(weights)],
+            "switch": switch}
+
+
 def bench_network(record):
     """What the bench templates draw of the first integrator and its load, from network.json."""
     try:
         first = record["parts"]["integrator1"]
         bank_ = first["c"]
+        bits = record["trim"]["bits"]
         switch = record["trim"]["switch"]
         load = record["load"]
-        weights = [2 ** bit for bit in range(record["trim"]["bits"])]
         return {
             "r1": first["r_in"],
-            "c1": {
-                "plate": bank_["plate"], "full": bank_["full"], "fraction": bank_["fraction"],
-                "bits": [{"index": bit, "weight": weight, "plates": bank_["lsb"] * weight}
-                         for bit, weight in enumerate(weights)],
-                "switch": {"model": switch["model"], "w": switch["lsb"]["w"], "l": switch["lsb"]["l"]},
-            },
-            "load": {"r2": load["r2"], "summing": load["summing"]},
+            "c1": bank_for_bench(bank_, {"model": switch["model"], "w": switch["lsb"]["w"],
+                                         "l": switch["lsb"]["l"]}, bits),
+            "load": {"r2": load["r2"], "r_x1": load["r_x1"],
+                     "a1": bank_for_bench(load["a1"]["bank"], load["a1"]["switch"], bits),
+                     "rest": bank_for_bench(load["rest"], load["rest"]["switch"], bits),
+                     "input": load["input"]},
             "dac_output": record["dac_output"],
+            "diffusion": DIFFUSION,
             "trim": {"target": first["r_in"]["ohm"] * bank_["design_f"], "offset": bank_["offset_f"],
-                     "full": bank_["full"], "lsb": bank_["lsb"], "codes": 2 ** record["trim"]["bits"],
+                     "full": bank_["full"], "lsb": bank_["lsb"], "codes": 2 ** bits,
                      "fraction": bank_["fraction"]},
         }
     except (KeyError, TypeError) as error:
@@ -766,8 +935,13 @@ def print_report(result, values, reference=None):
     print(f"beta1_nominal_code = {result['beta1_nominal_code']:.4f}")
     print(f"beta_summing = {result['beta_summing']:.4f}")
     print(f"first_swing_v = {result['first_swing_v']:.4f}")
-    print(f"first_load: R2 {result['load']['r2']['ohm'] / 1e3:.2f} kOhm, a1 in series with the summing node "
-          f"{result['load']['summing_f'] * 1e12:.4f} pF")
+    load = result["load"]
+    print(f"first_load: R2 {load['r2']['ohm'] / 1e3:.2f} kOhm, r_x1 {load['r_x1']['ohm'] / 1e3:.2f} kOhm, "
+          f"a1 {load['a1']['bank']['design_f'] * 1e12:.4f} pF into the summing node's "
+          f"{(load['rest']['design_f'] + load['input_f']) * 1e12:.4f} pF")
+    print("beta1 at codes " + ", ".join(f"{code}: {value:.4f}" for code, value in result["beta1_codes"].items()))
+    print("beta_summing at codes " + ", ".join(f"{code}: {value:.4f}"
+                                              for code, value in result["beta_summing_codes"].items()))
     print("")
 
     print(f"  {'noise share':<14}{'allowed':>12}{'used':>12}{'below signal':>15}")
@@ -812,6 +986,11 @@ def print_report(result, values, reference=None):
     print(f"pulse_error = {result['pulse_error']:.3e}")
     print(f"drawn_error = {result['drawn_error']:+.4f} ({result['drawn_path']}, nominal code "
           f"{result['nominal_code']})")
+    for cap, drift in result["drawn_drift"].items():
+        print(f"  at cap {cap}: {drift['error']:+.4f} ({drift['path']})")
+    sndr_ = result["sndr_at_msa"]
+    if sndr_["ideal_db"] is not None and sndr_["drawn_db"] is not None:
+        print(f"drawn_sndr_db = {sndr_['drawn_db']:.2f} (ideal {sndr_['ideal_db']:.2f}, at {sndr_['dbfs']:g} dBFS)")
 
 
 def device_rows(parts):
@@ -831,6 +1010,8 @@ def device_rows(parts):
                 yield label, resistor(item)
             elif isinstance(item, dict) and "design_f" in item:
                 yield label, capacitor(item)
+            elif key == "dac_reference_ratio":
+                yield label, f"{item:>9.4f}     of the DAC unit, from the same reference strip"
             else:
                 yield label, f"{item * 1e6:>9.3f} uA  DAC unit current per side"
     for key, item in parts["summation"].items():

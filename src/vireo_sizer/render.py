@@ -49,9 +49,18 @@ def number(value):
     return f"{value:.6g}"
 
 
+# Switches drawn in no layout yet get the junctions of their drawn diffusion
+DIFFUSION_UM = {"pfet_01v8_lvt": 0.29}
+
+
 def params(device):
     if device.is_mos:
-        return f"w={number(device.w)} l={number(device.l)} m={device.nf}"
+        junctions = ""
+        if device.kind in DIFFUSION_UM:
+            area = number(device.w * DIFFUSION_UM[device.kind])
+            perimeter = number(2 * (device.w + DIFFUSION_UM[device.kind]))
+            junctions = f" ad={area} as={area} pd={perimeter} ps={perimeter}"
+        return f"w={number(device.w)} l={number(device.l)}{junctions} m={device.nf}"
     multiple = f" m={device.m}" if device.m > 1 else ""
     if device.kind == "res_xhigh_po":
         return f"l={number(device.l)}{multiple}"

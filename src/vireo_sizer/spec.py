@@ -77,6 +77,7 @@ SECTIONS = {
         "opamp_share":   (number, lambda v: 0 < v < 1,       "between 0 and 1"),
         "second_share":  (number, lambda v: 0 < v < 1,       "between 0 and 1"),
         "dac_gm_id":     (number, lambda v: 0 < v <= 30,     "above 0 and at most 30 /V"),
+        "dac_reference_hz": (number, positive,               "positive"),
     },
     "loop_filter": {
         "r2_ohm":           (number, positive,               "positive"),
@@ -85,6 +86,7 @@ SECTIONS = {
         "summing_gbw_hz":   (number, positive,               "positive"),
         "summing_unity_hz": (number, positive,               "positive"),
         "dac_output_ff":    (number, lambda v: v >= 0,       "0 or more"),
+        "summing_input_ff": (number, lambda v: v >= 0,       "0 or more"),
     },
 }
 

@@ -38,7 +38,7 @@ def deck(process, vdd, temp):
 .lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {process}
 .temp {temp}
 vdd vdd 0 {vdd}
-vs s 0 {VIRTUAL_V}
+vs s 0 dc {VIRTUAL_V} ac 0
 vd d 0 dc {VIRTUAL_V + 0.005} ac 1
 vg g 0 0
 xsw d g s vdd {MODEL} w={WIDTH_UM} l={LENGTH_UM} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}
@@ -46,6 +46,15 @@ xsw d g s vdd {MODEL} w={WIDTH_UM} l={LENGTH_UM} ad={area:.4g} as={area:.4g} pd=
 op
 let ron_ohm_um = 0.005 / abs(i(vd)) * {WIDTH_UM}
 print ron_ohm_um
+
+* on: both ends driven together, so the channel and both junctions load them
+alter vs ac = 1
+ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
+let con_f_per_um = abs(imag(i(vd) + i(vs))) / (2 * pi * {PROBE_HZ:g}) / {WIDTH_UM}
+print con_f_per_um
+
+* off: one end driven, the other at AC ground
+alter vs ac = 0
 alter vg dc = {vdd}
 ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
 let coff_f_per_um = abs(imag(i(vd))) / (2 * pi * {PROBE_HZ:g}) / {WIDTH_UM}
@@ -74,7 +83,7 @@ def measure(corner):
                                 text=True, timeout=300, env=os.environ | {"OMP_NUM_THREADS": "1"})
     if result.returncode != 0:
         raise SwitchError(f"ngspice failed at {corner}: {result.stderr.strip()[-400:]}")
-    return figures(result.stdout, ("ron_ohm_um", "coff_f_per_um"))
+    return figures(result.stdout, ("ron_ohm_um", "con_f_per_um", "coff_f_per_um"))
 
 
 # ------------------------------------------------------------------------------
@@ -95,10 +104,11 @@ def load(path=None):
             "l": float(data["l"]),
             "ron_ohm_um": {corner: float(data["ron_ohm_um"][corner]) for corner in ("ss_hot", "ss_cold")},
             "coff_f_per_um": float(data["coff_f_per_um"]),
+            "con_f_per_um": float(data["con_f_per_um"]),
         }
     except (KeyError, TypeError, ValueError) as error:
         raise SwitchError(f"{path}: missing or garbled entry: {error}") from error
-    if min(record["ron_ohm_um"].values()) <= 0 or record["coff_f_per_um"] <= 0:
+    if min(record["ron_ohm_um"].values()) <= 0 or min(record["coff_f_per_um"], record["con_f_per_um"]) <= 0:
         raise SwitchError(f"{path}: on-resistance and capacitance must be positive")
     return record
 
@@ -113,8 +123,10 @@ def main():
         f'model = "{MODEL}"',
         f"l     = {LENGTH_UM}",
         "",
-        f"# Off-state capacitance per um at the drain, largest of the corners, at {PROBE_HZ / 1e6:g} MHz",
+        f"# Capacitance per um at {PROBE_HZ / 1e6:g} MHz, largest of the corners: off, at one end,",
+        "# and on, both ends together",
         f"coff_f_per_um = {max(value['coff_f_per_um'] for value in measured.values()):.5g}",
+        f"con_f_per_um  = {max(value['con_f_per_um'] for value in measured.values()):.5g}",
         "",
         f"# On-resistance times width, gate at vss, body at vdd, source at {VIRTUAL_V} V",
         "[ron_ohm_um]",

@@ -20,11 +20,12 @@ vdd_min_v   = 1.62
 vcm_v       = 0.9
 
 [noise]
-sndr_db       = 62.0
-margin_db     = 6.0
-temperature_c = 125.0
-r1_share      = 0.35
-dac_share     = 0.35
-opamp_share   = 0.2
-second_share  = 0.1
-dac_gm_id     = 4.0
+sndr_db          = 62.0
+margin_db        = 6.0
+temperature_c    = 125.0
+r1_share         = 0.35
+dac_share        = 0.35
+opamp_share      = 0.2
+second_share     = 0.1
+dac_gm_id        = 4.0
+dac_reference_hz = 10.0e3

@@ -109,10 +109,12 @@ string.
 | `temperature_c` | [noise] | -55 to 150, the temperature of the budget |
 | `r1_share`, `dac_share`, `opamp_share`, `second_share` | [noise] | between 0 and 1, adding up to 1 |
 | `dac_gm_id` | [noise] | above 0 and at most 30 /V, the DAC's unit devices |
+| `dac_reference_hz` | [noise] | positive, the corner of the DAC reference's filter |
 | `r2_ohm` | [loop_filter] | positive, the second integrator's input resistor, which loads the first opamp |
 | `c3_f`, `c4_f` | [loop_filter] | positive, the third and fourth integrators' capacitors |
 | `summing_gbw_hz`, `summing_unity_hz` | [loop_filter] | positive: the summing opamp's GBW, and the feedback factor times GBW that the loop needs of it |
 | `dac_output_ff` | [loop_filter] | 0 or more, the DAC's output capacitance on each virtual ground |
+| `summing_input_ff` | [loop_filter] | 0 or more, the summing opamp's input capacitance |
 
 `network` and `run` refuse a spec without [noise] and [loop_filter], while
 `ntf`, `loop` and `snr` do not read them. `benches` needs the network stage's
