@@ -336,3 +336,16 @@ def test_gbw_offset_by_hand(mapped):
     r1 = 1.0 / (mapped["coefficients"]["b1"] * bank["design_f"] * 80e6)
     assert bank["offset_f"] == pytest.approx(1.0 / (2 * math.pi * r1 * 250e6), rel=1e-6)
     assert 30e-15 < bank["offset_f"] < 70e-15
+
+
+def test_forced_corners_follow_the_table(mapped):
+    import tomllib
+    from pathlib import Path
+    corners = {corner["name"]: corner for corner in
+               tomllib.loads(Path("signoff/integrator.toml").read_text())["corner"]}
+    for name, code in (("code0_cold", "0"), ("code15_hot", "15")):
+        forced = mapped["trim"]["forced"][code]
+        corner = corners[name]
+        assert corner["params"]["trim_force"] == int(code)
+        assert (corner["res"], corner["cap"], corner["temp"]) == (forced["res"], forced["cap"], forced["temp_c"])
+        assert corner["params"]["res_scale"] == pytest.approx(forced["res_scale"], rel=0.005)

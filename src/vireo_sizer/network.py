@@ -585,6 +585,22 @@ def check_beta1(c1, cvg, where=""):
     return beta
 
 
+def forced_corners(resistor, strip_, table):
+    """The table's extreme codes with their corners, and the length scale that gives ngspice's
+    flat strip the kit's resistance at that temperature."""
+    forced = {}
+    for code in (0, CODES - 1):
+        entries = [entry for entry in table if entry["code"] == code]
+        if not entries:
+            continue
+        entry = min(entries, key=lambda item: abs(item["exact"] - code))
+        kit_ohms = resistor.resistance(strip_["w"], strip_["l"], entry["res"], entry["temp_c"])
+        flat_ohms = resistor.resistance(strip_["w"], strip_["l"], entry["res"], entry["temp_c"], flat=True)
+        forced[str(code)] = {"res": entry["res"], "cap": entry["cap"], "temp_c": entry["temp_c"],
+                             "res_scale": kit_ohms / flat_ohms}
+    return forced
+
+
 def worst_error(first, second):
     return first if abs(first) >= abs(second) else second
 
@@ -829,7 +845,8 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
                                                          parts["integrator1"]["r_in"]["l"], res, DESIGN_TEMP,
                                                          flat=True) for res in RES_CORNERS},
                      "plate": {cap: plate_farads(mim, parts["integrator1"]["c"].plate, cap)
-                               for cap in CAP_CORNERS}}},
+                               for cap in CAP_CORNERS}},
+                 "forced": forced_corners(resistor, parts["integrator1"]["r_in"], table)},
         "parts": serialise(parts),
         "load": serialise(load),
         "dac_output": plates(mim, network["dac_output_ff"] * 1e-15) if network["dac_output_ff"] > 0 else None,
@@ -970,6 +987,9 @@ def print_report(result, values, reference=None):
           f"{trim['spread'][1]:.3f}")
     print(f"  switch {switch['model']} w={switch['w']} l={switch['l']} (MSB), Ron C_MSB / Ts = "
           + ", ".join(f"{value:.4f} at {corner}" for corner, value in switch["rc_over_ts"].items()))
+    for code, corner in trim["forced"].items():
+        print(f"  code {code} at res {corner['res']}, cap {corner['cap']}, {corner['temp_c']:g} C: strip lengths "
+              f"scaled by {corner['res_scale']:.4f} give the kit's resistance in ngspice's flat model")
     print(f"  {'res':<6}{'cap':<6}{'temp':>6}{'code':>6}{'error LSB':>11}{'worst LSB':>11}"
           f"{'tracking':>10}{'ngspice code':>14}")
     for entry, simulated in zip(trim["table"], trim["simulated"]):
