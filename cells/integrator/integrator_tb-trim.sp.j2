@@ -12,6 +12,7 @@ trim : unity-gain frequency of the integrator at every trim code
                    "trim0", "trim1", "trim2", "trim3", "vdd", "vss"] %}
 {{ common.supplies() }}
 {{ common.bias() }}
+.param res_scale = 1
 * device under test
 xdut {{ dut_nets | join(" ") }} integrator
 

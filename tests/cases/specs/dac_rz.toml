@@ -33,7 +33,7 @@ dac_reference_hz = 10.0e3
 [loop_filter]
 r2_ohm           = 60.0e3
 c3_f             = 0.25e-12
-c4_f             = 0.5e-12
+c4_f             = 0.3e-12
 summing_gbw_hz   = 2.0e9
 summing_unity_hz = 212.0e6
 dac_output_ff    = 30.0
