@@ -59,21 +59,28 @@ whose part has no code yet. Its row stands in signoff/pending.
      - high
      - A 4-bit bank for 0.65 to 1.67 of C1 and a trim table keyed on res,
        cap and temperature.
-     - not built yet (network stage).
+     - tests/test_network.py (one entry against a hand calculation, the
+       extreme codes 0 and 15, half an LSB at each entry); the trim bench
+       at every corner.
    * - R5
      - ngspice 45 drops the res_xhigh_po body temperature coefficient, so
        every bench sees flat resistors.
      - high
      - The network stage computes with the kit's coefficient, and the gap is
        written down.
-     - not built yet (network stage); a row in signoff/pending names it.
+     - the network stage's table, read from the kit's model files
+       (tests/test_network.py); tests/misses/test_res_drift.py; a row in
+       signoff/pending.
    * - R6
      - Trim switches at the virtual ground barely conduct at 1.62 V, and not
        at all at slow and cold.
      - high
-     - Switches sized from the tables at ss_hot 1.62 V, junctions counted in
-       Cvg.
-     - not built yet (integrator cell).
+     - pfet_01v8_lvt switches with the body at vdd, sized for Ron times the
+       MSB capacitance under Ts/20 at ss_hot and at ss, -40 C, 1.62 V, both
+       at cap high, their capacitance counted in Cvg.
+     - tests/test_network.py (the switch record against a fresh ngspice run,
+       Ron C / Ts at both slow corners); the trim bench; the code0_cold
+       corner (ss, -40 C, 1.62 V).
    * - R7
      - CI did not fit 60 minutes on 2 cores.
      - high
@@ -110,7 +117,8 @@ whose part has no code yet. Its row stands in signoff/pending.
      - medium
      - A complementary current-steering DAC is assumed, and R1 comes from a
        noise split that includes the DAC.
-     - not built yet (network stage).
+     - tests/test_network.py (R1 and the DAC share against a hand
+       calculation).
 
 2. Findings of the design work
 ==============================
@@ -243,8 +251,8 @@ puts the first integrator's coefficient near 0.95 (vireo-sizer loop
 specs/receiver.toml).
 With R1 = 60 kOhm at 80 MS/s that asks for C1 of about 0.22 pF, while the
 plan's network section expects 2 to 3.5 pF, a first integrator that swings
-about a tenth as far. The benches follow the network section (C1 = 2.5 pF)
-until the network stage settles the first integrator's scaling.
+about a tenth as far. The network stage now settles it by scaling the first
+state down by k (Section 8).
 
 5. Review of the design changes
 ===============================
@@ -410,8 +418,11 @@ in "Testbench checks and the power-down entry".
        beyond a rail. Such a run gives no value, so it is neither a pass nor
        a catch.
      - tests/test_opcheck.py, with the supply deck run through ngspice on the
-       opamp and on the opamp without its nulling resistors; every bench in
-       `signoff run`.
+       opamp and on the opamp held 0.7 V above vdd at one output; every
+       bench in `signoff run`. The opamp without its nulling resistors no
+       longer lands beyond the rails once the benches solve their trim
+       code's operating point first, and that case is a listed miss
+       (tests/misses/test_floating_nulling_nodes.py).
    * - F2
      - The hold NOR's pd pfet fed from zn instead of vdd left holdb at
        0.98 V with pd low, and every row passed.
@@ -433,3 +444,163 @@ in "Testbench checks and the power-down entry".
      - None, because the output holds follow pd directly and no figure of
        the specification moves.
      - signoff/pending (draw:nora_drain_on_norm).
+
+8. The network stage
+====================
+
+The revised plan's review (findings R12 to R15) named four faults that the
+network stage must answer, and a reviewer with no part in the stage then
+worked the cases N1 to N14 against the stage as first built (commit c2dd4d0),
+from the specification and the change alone. Each row gives the fix made and
+the test or run that covers it. The figures of the fixed stage are those of
+"Network mapping".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - Scaling the first state by k on some paths only breaks the loop, and
+       k moves the beta problem to the summing opamp.
+     - high
+     - b1, c1 and g1 are divided by k and c2 and a1 multiplied by it, the
+       pulse check runs again on the final coefficients, and k is bounded by
+       the summing opamp's feedback factor; where that bound stops k, R1 is
+       lowered and the cost printed.
+     - tests/test_network.py (the five paths, the pulse check failing with
+       c2 scaled alone, k, R1 and C1 against a hand calculation).
+   * - R13
+     - The C1 trim restores b1 but not the DAC path c1.
+     - high
+     - The DAC unit current is kappa/2 across a res_xhigh_po strip equal to
+       R1, so c1 follows b1 through one code. Integrator 3's DAC branch is a
+       fixed fraction of the same unit.
+     - tests/test_network.py (the reference strip equals R1; every drawn
+       path, the branch included, within half an LSB).
+   * - R14
+     - Only C1 was trimmed, so integrators 2 to 4 kept the raw RC spread.
+     - high
+     - C2, C3, C4 and the summation capacitors carry banks of the same ratios
+       on the same code. The integrators' capacitors are arrays of one plate,
+       so their R C products track over the cap corners, and the table fails
+       an entry where a later integrator strays more than 0.15 LSB from
+       R1 C1.
+     - tests/test_network.py (tracking on both sides of its limit);
+       the modulator bench that would apply each corner's factors to
+       integrators 2 to 4 is not built (signoff/pending).
+   * - R15
+     - The benches never ran the table's extreme codes.
+     - medium
+     - Two CI corners force codes 0 and 15 at the passives and temperature
+       that call for them, with the network's strips lengthened so that
+       ngspice's flat model reads the kit's resistance there.
+     - the code0_cold and code15_hot corners of signoff/integrator.toml;
+       tests/test_network.py (their parameters follow the table).
+   * - N1
+     - Cvg counted every trim switch as off. On the integrator schematic at
+       tt, code 5, Cvg was 1016 to 1063 fF against 960 fF, and beta1 0.59.
+     - high
+     - The switch record holds the on capacitance (channel and both
+       junctions, 4.0 fF/um) beside the off one, and Cvg counts the on
+       widths at the nominal code. beta1 is aimed at 0.62 there.
+     - tests/test_network.py (the hand calculation uses both figures);
+       the switch record against a fresh ngspice run.
+   * - N2
+     - beta1 at code 0 was 0.53 and neither printed nor checked.
+     - medium
+     - The stage prints beta1 at codes 0, nominal and 15. The limit of 0.6
+       holds at the nominal code, as the specification states it; code 0 is
+       run in CI at ss, -40 C, 1.62 V.
+     - the stage's printout; the code0_cold corner.
+   * - N3
+     - The summing opamp's bound used the spec's C4, not the drawn one, and
+       its Cvg reused the first opamp's input and left out the banks'
+       switches.
+     - medium
+     - The bound is taken at its least over code 0 at cap high, the nominal
+       code and code 15 at cap low, with C4 drawn upward, every bank's
+       switches and the summing opamp's own input (summing_input_ff).
+     - tests/test_network.py (k against the hand calculation of all three).
+   * - N4
+     - Drawn as a capacitor on the summing node, the direct path a0 passes
+       through the summing opamp's pole. In the reviewer's own loop model
+       the loop was unstable at every amplitude unless a0 and integrator 3's
+       DAC branch were switched 0.25 to 0.5 clock early.
+     - high
+     - None in this stage. The direct path's drive belongs to the DAC and
+       summing opamp cells of the next release, and the bound of 212 MHz
+       was derived with the direct path ideal.
+     - signoff/pending (plan:loop:direct_path), with the reviewer's figures.
+   * - N5
+     - The benches drew the a1 capacitor at its design value, left out
+       r_x1, and ran the forced codes with ngspice's flat R1. With all four
+       the code-15 phase margin read 44.8 deg against 46.9 deg.
+     - medium
+     - The benches draw the a1 bank and the rest of the summing node as
+       banks on the corner's code with their switches, add r_x1, and scale
+       the strips at the forced corners.
+     - every bench in `signoff run`; the forced corners.
+   * - N6
+     - The table's GBW offset assumes 250 MHz; at the corners' 191 to
+       307 MHz six entries passed half an LSB.
+     - medium
+     - The trim bench runs at every corner, so its row judges each code
+       with that corner's opamp.
+     - the trim_ugf row at every corner.
+   * - N7
+     - An off bit's bank node floated and, with the integrator's swing,
+       reached the point where the off switch conducts, pumping up to
+       149 fC into the virtual ground.
+     - medium
+     - An nfet (0.42/0.15) ties each bank node to vcm while its bit is off.
+     - the integrator's description; every bench's bank.
+   * - N8
+     - Ron C_MSB / Ts was met at cap nom only: 0.059 at ss, -40 C, cap high.
+     - low
+     - The switches are sized with the cap-high LSB.
+     - tests/test_network.py (Ron C / Ts under 1/20 at both slow corners
+       and both caps).
+   * - N9
+     - The DAC reference strip's noise was outside the split: 53.5 nV/rtHz
+       unfiltered.
+     - medium
+     - The reference is filtered at dac_reference_hz (10 kHz), and its
+       noise, mixed onto the signal by the DAC, is counted in the DAC share.
+     - tests/test_network.py (the DAC share by hand, reference included).
+   * - N10
+     - Integrator 3's DAC branch was a fixed current that no check saw.
+     - low
+     - The branch is a fraction of the DAC unit from the same reference,
+       and the drawn-path check holds it.
+     - tests/test_network.py (every drawn path within half an LSB).
+   * - N11
+     - The summation capacitors' plates differ from C4's, so their ratios
+       drift by up to 3.9% over the cap corners.
+     - low
+     - Printed at both cap corners. A bank built of C4's plate would round
+       its LSB to whole plates, which for a3 costs more than the drift. The
+       reviewer's model read 70.4 to 71.0 dB at those corners.
+     - the stage's printout (drawn_error at cap low and high).
+   * - N12
+     - The 212 MHz bound did not hold -5 dBFS at one of 8 start phases in
+       the reviewer's model; -4.5 dBFS held.
+     - medium
+     - None in this stage; the summing opamp is a cell of the next release.
+     - signoff/pending (plan:loop:direct_path).
+   * - N13
+     - The drawn network was never run as a loop.
+     - low
+     - The stage simulates the loop with its drawn coefficients at the MSA
+       and fails it when its SNDR lies more than 1 dB from the ideal loop's.
+     - the stage's drawn_sndr_db; tests/test_network.py.
+   * - N14
+     - The benches' switches had no junctions (ad and as of 0).
+     - low
+     - The trim switches carry the junctions of their 0.29 um diffusion, in
+       the integrator's netlist and in the benches.
+     - the rendered integrator netlist and benches.

@@ -349,3 +349,21 @@ def test_forced_corners_follow_the_table(mapped):
         assert corner["params"]["trim_force"] == int(code)
         assert (corner["res"], corner["cap"], corner["temp"]) == (forced["res"], forced["cap"], forced["temp_c"])
         assert corner["params"]["res_scale"] == pytest.approx(forced["res_scale"], rel=0.005)
+
+
+def test_drawn_loop_round_trip(records, mapped):
+    loop = network.scaled_by(ctloop.CiffLoop.from_dict(records["loop"]["scaled"]), mapped["k"])
+    rebuilt = network.drawn_loop(loop, network.intended_rates(loop))
+    for name, value in loop.coefficients().items():
+        assert rebuilt.coefficients()[name] == pytest.approx(value, rel=1e-12)
+
+
+def test_a_drawn_loop_far_off_reads_apart(records, mapped):
+    loop = network.scaled_by(ctloop.CiffLoop.from_dict(records["loop"]["scaled"]), mapped["k"])
+    rates = network.intended_rates(loop)
+    ideal = network.loop_sndr(loop, 4, 16.0, -5.0)
+    assert mapped["sndr_at_msa"]["drawn_db"] == pytest.approx(ideal, abs=1.0)
+    # g1 three times too large moves the resonator's zero out of place
+    rates["g1"] *= 3
+    far = network.loop_sndr(network.drawn_loop(loop, rates), 4, 16.0, -5.0)
+    assert far is None or abs(far - ideal) > 1.0
