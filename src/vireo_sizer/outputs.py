@@ -20,6 +20,7 @@ PATHS = {
     "mag":     "layout/{cell}.mag",
     "gds":     "gds/{cell}.gds",
     "bench":   "bench/{bench}.sp",
+    "lut":     "lut/{corner}-{key}.npz",
 }
 
 
