@@ -7,14 +7,14 @@ import json
 import sys
 from pathlib import Path
 
-from . import design, layout, network, printed_path, project_path, render, root, spec
+from . import design, layout, lut, network, printed_path, project_path, render, root, spec
 from .modulator import stages
 from .outputs import Outputs
 
 DESCRIPTION = Path("cells/opamp/opamp.toml")
 INTEGRATOR  = Path("cells/integrator/integrator.toml")
 EXPECTED = (spec.SpecError, design.DesignError, stages.StageError, layout.LayoutError,
-            render.RenderError, network.NetworkError, OSError)
+            render.RenderError, network.NetworkError, lut.LutError, OSError)
 
 
 # ------------------------------------------------------------------------------
@@ -93,6 +93,23 @@ def stage_network(args, outputs):
     network.stage(args.spec, outputs)
 
 
+def stage_lut(args, outputs):
+    chosen = lut.select(args.corner, args.crossings)
+    grid = lut.GRIDS[args.grid]
+    tables = lut.build(chosen, grid, outputs, jobs=args.jobs)
+    for table in tables:
+        worst = table.worst()
+        loaded = table.meta.get("loaded_s")
+        how = f"loaded in {loaded:.2f} s" if loaded is not None else f"swept in {table.meta['seconds']:.0f} s"
+        print(f"lut {table.corner.name}: {table.meta['points']} points, {how}; worst of "
+              f"{len(table.meta['check'])} checks against ngspice {100 * worst['error']:.2f}% "
+              f"({worst['flavour']} {worst['quantity']} at L = {worst['l']:g} um)")
+    if args.report:
+        opamp = design.load(root() / args.design)
+        vcm = spec.load(args.spec)["supply"]["vcm_v"]
+        print(lut.format_report(*lut.report(chosen, tables, outputs, opamp, vcm, jobs=args.jobs)))
+
+
 def stage_run(args, outputs):
     # Checks first, so a bad spec or a missing tool fails before any stage runs
     spec.load(args.spec, need=("noise", "loop_filter"))
@@ -121,6 +138,7 @@ HANDLERS = {
     "loop": stage_loop,
     "snr": stage_snr,
     "network": stage_network,
+    "lut": stage_lut,
 }
 
 
@@ -145,6 +163,15 @@ def parser():
     snr = commands.add_parser("snr", help="DT simulation, peak SNDR and MSA")
     snr.add_argument("spec")
     snr.add_argument("--points", type=int, default=None, help="record length (default 4096)")
+    tables = commands.add_parser("lut", help="gm/ID tables of nfet_01v8 and pfet_01v8 from ngspice")
+    tables.add_argument("--corner", action="append", help="a corner to build (default: every corner of "
+                        f"{lut.LIMITS}, and of the crossings file when given)")
+    tables.add_argument("--crossings", nargs="?", const=str(lut.CROSSINGS), default=None, metavar="FILE",
+                        help=f"also the corners of a crossings file (default {lut.CROSSINGS})")
+    tables.add_argument("--grid", choices=sorted(lut.GRIDS), default="full", help="bias grid (default full)")
+    tables.add_argument("--jobs", type=int, default=lut.JOBS, help=f"ngspice runs at once (default {lut.JOBS})")
+    tables.add_argument("--report", action="store_true", help="operating point of the opamp's core devices")
+    tables.add_argument("--spec", default="specs/receiver.toml", help="spec whose vcm the report uses")
     return top
 
 
