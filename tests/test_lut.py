@@ -1,0 +1,380 @@
+# ------------------------------------------------------------------------------
+# test_lut.py : gm/ID tables, lookup, cache and the opamp's report
+# ------------------------------------------------------------------------------
+
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from vireo_sizer import cli, design, lut, root
+from vireo_sizer.outputs import Outputs
+
+TINY = lut.Grid(lengths=(0.5, 1.0), vgs=lut.Axis(0.6, 0.9, 0.03), vds=lut.Axis(0.6, 0.75, 0.03),
+                vsb=lut.Axis(0.0, 0.1, 0.1))
+INSIDE = {"L": 0.7, "VGS": 0.75, "VDS": 0.68, "VSB": 0.05}
+EDGES = {"L": (0.5, 1.0), "VGS": (0.6, 0.9), "VDS": (0.6, 0.75), "VSB": (0.0, 0.1)}
+CROSSINGS = "tests/cases/lut/crossings.toml"
+UT_27 = lut.BOLTZMANN * 300.15 / lut.CHARGE
+
+
+def quiet(text):
+    pass
+
+
+@pytest.fixture(scope="module")
+def tiny(tmp_path_factory):
+    """The tt table on a small grid, swept once by ngspice."""
+    folder = tmp_path_factory.mktemp("lut")
+    with Outputs(folder) as outputs:
+        table, = lut.build(lut.select(["tt"]), TINY, outputs, echo=quiet)
+    return table
+
+
+def look(table, flavour="nfet_01v8", name="GM_ID", **bias):
+    point = INSIDE | bias
+    return table.look_up(flavour, name, point["L"], VGS=point["VGS"], VDS=point["VDS"], VSB=point["VSB"])
+
+
+def synthetic(grid, n_factor, corner=None):
+    """Weak-inversion devices with ID = I0 exp(VGS / n UT) (1 - exp(-VDS / UT)) / L at 27 C."""
+    lengths, vgs, vds, vsb = np.meshgrid(np.asarray(grid.lengths, float), grid.vgs.values, grid.vds.values,
+                                         grid.vsb.values, indexing="ij")
+    arrays = {}
+    for flavour in lut.FLAVOURS:
+        slope = 1.0 / (n_factor[flavour] * UT_27)
+        current = 1e-12 * np.exp(slope * (vgs - 0.2 * vsb)) * (1 - np.exp(-vds / UT_27)) / lengths
+        arrays[flavour] = {name: np.ones(grid.shape) for name in lut.QUANTITIES}
+        arrays[flavour]["id"] = current
+        arrays[flavour]["gm"] = slope * current
+    return lut.Table(corner=corner or lut.select(["tt"])[0], grid=grid, arrays=arrays, meta={})
+
+
+# ------------------------------------------------------------------------------
+# Grid edges
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("axis", sorted(EDGES))
+def test_grid_edges_just_inside_are_looked_up(tiny, axis):
+    low, high = EDGES[axis]
+    inside = (low * 1.001, high * 0.999) if axis == "L" else (low + 1e-3, high - 1e-3)
+    for value in inside + (low, high):
+        assert math.isfinite(look(tiny, **{axis: value}))
+
+
+@pytest.mark.parametrize("axis", sorted(EDGES))
+def test_grid_edges_just_past_fail_naming_the_axis(tiny, axis):
+    low, high = EDGES[axis]
+    past = (low * 0.999, high * 1.001) if axis == "L" else (low - 1e-3, high + 1e-3)
+    for value in past:
+        with pytest.raises(lut.LutError, match=rf"^{axis} = .* is outside the table's"):
+            look(tiny, **{axis: value})
+
+
+def test_a_bad_grid_is_refused():
+    with pytest.raises(lut.LutError, match="whole number"):
+        lut.Grid(lengths=(0.5, 1.0), vgs=lut.Axis(0.0, 1.0, 0.3), vds=TINY.vds, vsb=TINY.vsb).check()
+    with pytest.raises(lut.LutError, match="rising"):
+        lut.Grid(lengths=(1.0, 0.5), vgs=TINY.vgs, vds=TINY.vds, vsb=TINY.vsb).check()
+
+
+# ------------------------------------------------------------------------------
+# Interpolation
+# ------------------------------------------------------------------------------
+
+def test_between_two_points_the_lookup_agrees_with_a_direct_operating_point(tiny):
+    rows = tiny.meta["check"]
+    assert len(rows) == len(lut.CHECK_FRACTIONS) * len(TINY.lengths) * len(lut.FLAVOURS) * len(lut.CHECKED)
+    for row in rows:
+        grid_vgs = TINY.vgs.values
+        assert np.abs(grid_vgs - row["vgs"]).min() == pytest.approx(TINY.vgs.step / 2)
+        assert row["error"] <= lut.TOLERANCE, row
+
+
+def test_on_a_grid_point_the_lookup_is_the_stored_value(tiny):
+    stored = tiny.arrays["pfet_01v8"]["id"][1, 4, 2, 1]
+    value = tiny.look_up("pfet_01v8", "ID_W", 1.0, VGS=0.72, VDS=0.66, VSB=0.1)
+    assert value == pytest.approx(stored, rel=1e-12)
+
+
+def test_an_exponential_is_interpolated_exactly_between_vgs_points():
+    table = synthetic(TINY, {"nfet_01v8": 1.4, "pfet_01v8": 1.5})
+    for vgs in (0.615, 0.7, 0.885):
+        exact = 1e-12 * math.exp((vgs - 0.01) / (1.4 * UT_27)) * (1 - math.exp(-0.66 / UT_27)) / 0.5
+        assert table.look_up("nfet_01v8", "ID_W", 0.5, VGS=vgs, VDS=0.66, VSB=0.05) == pytest.approx(exact, rel=1e-9)
+
+
+def test_gm_id_input_finds_its_vgs(tiny):
+    vgs = tiny.vgs_at("nfet_01v8", 15.0, 1.0, 0.7, 0.0)
+    assert tiny.look_up("nfet_01v8", "GM_ID", 1.0, VGS=vgs, VDS=0.7) == pytest.approx(15.0, rel=1e-3)
+    by_ratio = tiny.look_up("nfet_01v8", "ID_W", 1.0, GM_ID=15.0, VDS=0.7)
+    assert by_ratio == pytest.approx(tiny.look_up("nfet_01v8", "ID_W", 1.0, VGS=vgs, VDS=0.7), rel=1e-9)
+    with pytest.raises(lut.LutError, match="GM_ID = 40 /V is outside"):
+        tiny.look_up("nfet_01v8", "ID_W", 1.0, GM_ID=40.0, VDS=0.7)
+
+
+def test_ratios_and_transit_frequency(tiny):
+    gm, current, cgg = (look(tiny, name=name) for name in ("GM_W", "ID_W", "CGG_W"))
+    assert look(tiny, name="GM_ID") == pytest.approx(gm / current)
+    assert look(tiny, name="FT") == pytest.approx(gm / (2 * math.pi * cgg))
+    assert 1 < look(tiny, name="GM_GDS") < 1000
+
+
+def test_unknown_quantities_and_incomplete_biases_fail(tiny):
+    with pytest.raises(lut.LutError, match="no quantity GAIN"):
+        look(tiny, name="GAIN")
+    with pytest.raises(lut.LutError, match="exactly one of VGS and GM_ID"):
+        tiny.look_up("nfet_01v8", "ID_W", 1.0, VGS=0.7, GM_ID=10, VDS=0.7)
+    with pytest.raises(lut.LutError, match="no flavour"):
+        look(tiny, flavour="nfet_g5v0d10v5")
+
+
+# ------------------------------------------------------------------------------
+# Check against ngspice and by hand
+# ------------------------------------------------------------------------------
+
+def planted(tiny, error):
+    """The tiny table with its first direct drain current moved so that the check reads `error`."""
+    table = copy.deepcopy(tiny)
+    first = table.meta["direct"][0]
+    value = float(table.value(first["flavour"], "ID_W", first["l"], first["vgs"], first["vds"], first["vsb"]))
+    first["id_w"] = value / (1 + error)
+    table.meta["check"] = table.check()
+    table.meta["slope"] = table.slope()
+    return table
+
+
+@pytest.mark.parametrize("error, passes", [(0.019, True), (0.021, False)])
+def test_the_build_fails_a_table_past_two_percent(tiny, monkeypatch, tmp_path, error, passes):
+    monkeypatch.setattr(lut, "sweep", lambda corner, grid, digest, files: planted(tiny, error))
+    with Outputs(tmp_path) as outputs:
+        if passes:
+            lut.build(lut.select(["tt"]), TINY, outputs, echo=quiet)
+        else:
+            with pytest.raises(lut.LutError, match=r"check against ngspice failed: tt: .*ID_W.*2\.10%"):
+                lut.build(lut.select(["tt"]), TINY, outputs, echo=quiet)
+
+
+def test_worst_row_is_found_in_either_order(tiny):
+    rows = [{"error": 0.004, "quantity": "ID_W"}, {"error": 0.011, "quantity": "GM_ID"}]
+    for order in (rows, rows[::-1]):
+        table = copy.deepcopy(tiny)
+        table.meta["check"] = order
+        assert table.worst()["quantity"] == "GM_ID"
+
+
+def test_weak_inversion_slope_by_hand(tiny):
+    # pfet, L = 1 um, VDS 0.69 V, VSB 0, 27 C, about 0.4 V under threshold.
+    # ID/W is 22.6 pA/um at VGS 0.60 V and 119.3 pA/um at 0.66 V, 5.28 times
+    # more, so gm/ID = ln 5.28 / 0.06 V = 27.7 /V and n = 1 / (27.7 x 25.86 mV)
+    # = 1.40, inside 1 to 1.8. Half or twice the gm would read 13.9 or 55.5 /V.
+    current = tiny.arrays["pfet_01v8"]["id"][1, :, 3, 0]
+    assert current[0] == pytest.approx(22.6e-12, rel=0.01) and current[2] == pytest.approx(119.3e-12, rel=0.01)
+    assert math.log(current[2] / current[0]) / 0.06 == pytest.approx(27.7, rel=0.01)
+    slope = tiny.meta["slope"]
+    assert (slope["flavour"], slope["l"], slope["vgs"], slope["vds"]) == ("pfet_01v8", 1.0, 0.63, 0.69)
+    assert slope["gm_id"] == pytest.approx(27.7, rel=0.01) and slope["passed"]
+    assert 1.0 / (slope["gm_id"] * 0.02586) == pytest.approx(1.40, abs=0.01)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_slope_check_catches_a_factor_of_two_in_gm(tiny, factor):
+    table = copy.deepcopy(tiny)
+    for flavour in lut.FLAVOURS:
+        table.arrays[flavour]["gm"] *= factor
+    assert not table.slope()["passed"]
+
+
+def test_slope_check_takes_the_flavour_deeper_in_weak_inversion():
+    assert synthetic(TINY, {"nfet_01v8": 1.3, "pfet_01v8": 1.5}).slope()["flavour"] == "nfet_01v8"
+    assert synthetic(TINY, {"nfet_01v8": 1.5, "pfet_01v8": 1.3}).slope()["flavour"] == "pfet_01v8"
+    slope = synthetic(TINY, {"nfet_01v8": 1.3, "pfet_01v8": 1.5}).slope()
+    assert slope["n"] == pytest.approx(1.3) and slope["passed"]
+
+
+def test_slope_check_bounds_n():
+    assert not synthetic(TINY, {"nfet_01v8": 1.85, "pfet_01v8": 1.9}).slope()["passed"]
+    assert synthetic(TINY, {"nfet_01v8": 1.75, "pfet_01v8": 1.9}).slope()["passed"]
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def test_the_locked_corners_are_the_default():
+    assert [(item.name, item.process, item.vdd, item.temp) for item in lut.select()] == \
+        [("tt", "tt", 1.8, 27.0), ("ss_hot", "ss", 1.62, 125.0), ("ff_cold", "ff", 1.98, -40.0)]
+
+
+def test_a_corner_outside_the_locked_table_is_refused(capsys):
+    with pytest.raises(lut.LutError, match=r"corner nokit_hot is not in the locked table .*\(tt, ss_hot, ff_cold\)"):
+        lut.select(["nokit_hot"])
+    with pytest.raises(lut.LutError, match="ss_cold_high is not in the locked table.*--crossings"):
+        lut.select(["ss_cold_high"])
+    assert cli.main(["lut", "--corner", "nokit_hot"]) == 2
+    assert "corner nokit_hot is not in the locked table" in capsys.readouterr().err
+
+
+def test_a_crossing_is_taken_on_request():
+    chosen, = lut.select(["ss_cold_high"], crossings=CROSSINGS)
+    assert (chosen.process, chosen.vdd, chosen.temp, chosen.res) == ("ss", 1.62, -40.0, "high")
+    assert [item.name for item in lut.select(crossings=CROSSINGS)] == ["tt", "ss_hot", "ff_cold", "ss_cold_high"]
+
+
+def test_a_crossings_file_may_not_redefine_a_locked_corner():
+    with pytest.raises(lut.LutError, match="corner tt differs"):
+        lut.select(crossings="tests/cases/lut/crossings_conflict.toml")
+
+
+def test_a_missing_crossings_file_fails():
+    with pytest.raises(lut.LutError, match="cannot read corner table"):
+        lut.select(crossings="tests/cases/lut/none.toml")
+
+
+# ------------------------------------------------------------------------------
+# Storage and cache
+# ------------------------------------------------------------------------------
+
+def test_a_saved_table_loads_as_it_was(tiny, tmp_path):
+    lut.save(tiny, tmp_path / "tt.npz")
+    table = lut.load(tmp_path / "tt.npz")
+    assert table.grid == TINY and table.corner == tiny.corner
+    assert look(table) == pytest.approx(look(tiny), rel=1e-6)
+
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(lut.LutError, match="no such table"):
+        lut.load(tmp_path / "tt-000000000000.npz")
+
+
+@pytest.mark.parametrize("damage", ["text", "truncated", "no_array"])
+def test_a_garbled_table_fails(tiny, tmp_path, damage):
+    path = tmp_path / "tt.npz"
+    lut.save(tiny, path)
+    if damage == "text":
+        path.write_text("not a table\n")
+    elif damage == "truncated":
+        path.write_bytes(path.read_bytes()[:len(path.read_bytes()) // 2])
+    else:
+        arrays = dict(np.load(path))
+        del arrays["nfet_01v8.gm"]
+        np.savez_compressed(path, **arrays)
+    with pytest.raises(lut.LutError, match="garbled table"):
+        lut.load(path)
+
+
+def test_a_garbled_cached_table_fails_the_command(tiny, monkeypatch, tmp_path):
+    model = tmp_path / "models.spice"
+    model.write_text("* models\n")
+    monkeypatch.setattr(lut, "model_files", lambda item: [model])
+    corner = lut.select(["tt"])[0]
+    name = lut.key(corner, TINY, lut.model_digest([model]))
+    (tmp_path / "build" / "lut").mkdir(parents=True)
+    (tmp_path / "build" / "lut" / f"tt-{name}.npz").write_text("garbled\n")
+    with pytest.raises(lut.LutError, match="garbled table"):
+        with Outputs(tmp_path / "build") as outputs:
+            lut.build([corner], TINY, outputs, echo=quiet)
+
+
+def test_a_changed_model_file_rebuilds_the_table(tiny, monkeypatch, tmp_path):
+    model = tmp_path / "models.spice"
+    model.write_text(".param first = 1\n")
+    monkeypatch.setattr(lut, "model_files", lambda item: [model])
+    sweeps = []
+
+    def sweep(corner, grid, digest, files):
+        sweeps.append(digest)
+        table = copy.deepcopy(tiny)
+        table.meta.update(key=lut.key(corner, grid, digest), models=digest)
+        return table
+
+    monkeypatch.setattr(lut, "sweep", sweep)
+
+    def build():
+        with Outputs(tmp_path / "build") as outputs:
+            return lut.build(lut.select(["tt"]), TINY, outputs, echo=quiet)[0]
+
+    build()
+    assert len(sweeps) == 1
+    assert "loaded_s" in build().meta and len(sweeps) == 1
+    model.write_text(".param first = 2\n")
+    build()
+    assert len(sweeps) == 2 and sweeps[0] != sweeps[1]
+    assert len(list((tmp_path / "build" / "lut").glob("tt-*.npz"))) == 2
+
+
+def test_the_model_files_follow_the_kit_includes():
+    files = lut.model_files(lut.select(["ss_hot"])[0])
+    names = [path.name for path in files]
+    assert names[0] == "sky130.lib.spice"
+    assert {"parameters_fet_ss.spice", "parameters_res_high.spice", "parameters_cap_high.spice",
+            "models_fet.spice", "res_high__cap_high.spice"} <= set(names)
+    assert any("libs.ref" in str(path) for path in files)
+
+
+def test_the_digest_follows_the_bytes(tmp_path):
+    model = tmp_path / "models.spice"
+    model.write_text("* a\n")
+    first = lut.model_digest([model])
+    model.write_text("* b\n")
+    assert lut.model_digest([model]) != first
+
+
+# ------------------------------------------------------------------------------
+# Operating-point report
+# ------------------------------------------------------------------------------
+
+def test_the_report_reads_the_opamp_at_its_operating_point(tiny, network_build):
+    assert cli.main(["render"]) == 0
+    opamp = design.load(root() / "cells/opamp/opamp.toml")
+    chosen = lut.select(["tt"])
+    with Outputs(network_build) as outputs:
+        run, corners = lut.report(chosen, [tiny], outputs, opamp, 0.9)
+    assert "b09fc08" in run
+    entry, = corners
+    rows = {row["device"]: row for row in entry["rows"]}
+    assert set(rows) == set(lut.CORE)
+    assert rows["m1"]["id_ua"] == pytest.approx(rows["m2"]["id_ua"], rel=1e-3)
+    assert rows["mtail"]["id_ua"] == pytest.approx(rows["m1"]["id_ua"] + rows["m2"]["id_ua"], rel=1e-3)
+    for row in rows.values():
+        assert 1 < row["gm_id"] < 1 / UT_27 and row["ft_ghz"] > 0
+    assert entry["gbw_mhz"] == pytest.approx(entry["gm1"] / (2 * math.pi * entry["cc"]) / 1e6)
+    assert entry["measured_mhz"] == 380.3
+    assert "GBW from gm1" in lut.format_report(run, corners)
+
+
+def test_the_report_needs_the_schematic(tiny, tmp_path):
+    opamp = design.load(root() / "cells/opamp/opamp.toml")
+    with Outputs(tmp_path) as outputs:
+        with pytest.raises(lut.LutError, match="run vireo-sizer render first"):
+            lut.report(lut.select(["tt"]), [tiny], outputs, opamp, 0.9)
+
+
+@pytest.mark.parametrize("name, match", [("none.toml", "cannot read"), ("measured_gbw_garbled.toml", "garbled"),
+                                         ("measured_gbw_no_run.toml", "missing or garbled entry")])
+def test_measured_gbw_must_be_readable(name, match):
+    with pytest.raises(lut.LutError, match=match):
+        lut.measured_gbw(f"tests/cases/lut/{name}")
+
+
+@pytest.mark.parametrize("offset, passes", [(0.019, True), (0.021, False)])
+def test_outputs_off_vcm_fail_the_report(offset, passes):
+    corner = lut.select(["tt"])[0]
+    voltages = {"v(vdd)": 1.8, "v(vss)": 0.0, "v(outp)": 0.9 + offset, "v(outn)": 0.9}
+    if passes:
+        lut.check_operating_point(corner, voltages, 0.9)
+    else:
+        with pytest.raises(lut.LutError, match="v\\(outp\\) = 0.921 V, not within 20 mV"):
+            lut.check_operating_point(corner, voltages, 0.9)
+
+
+@pytest.mark.parametrize("node, passes", [(1.899, True), (1.901, False), (-0.099, True), (-0.101, False)])
+def test_a_node_beyond_the_rails_fails_the_report(node, passes):
+    corner = lut.select(["tt"])[0]
+    voltages = {"v(vdd)": 1.8, "v(vss)": 0.0, "v(outp)": 0.9, "v(outn)": 0.9, "v(xdut.tail)": node}
+    if passes:
+        lut.check_operating_point(corner, voltages, 0.9)
+    else:
+        with pytest.raises(lut.LutError, match="xdut.tail"):
+            lut.check_operating_point(corner, voltages, 0.9)
