@@ -118,7 +118,10 @@ class Grid:
 
 FULL = Grid(lengths=(0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0),
             vgs=Axis(0.0, 1.98, 0.03), vds=Axis(0.0, 1.98, 0.03), vsb=Axis(0.0, 0.6, 0.1))
-GRIDS = {"full": FULL}
+
+# Every second VDS point of the full grid, built in CI
+REDUCED = Grid(lengths=FULL.lengths, vgs=FULL.vgs, vds=Axis(0.0, 1.98, 0.06), vsb=FULL.vsb)
+GRIDS = {"full": FULL, "reduced": REDUCED}
 
 
 # ------------------------------------------------------------------------------
