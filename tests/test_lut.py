@@ -79,6 +79,18 @@ def test_a_bad_grid_is_refused():
         lut.Grid(lengths=(1.0, 0.5), vgs=TINY.vgs, vds=TINY.vds, vsb=TINY.vsb).check()
 
 
+def test_the_reduced_grid_is_the_full_grid_at_every_second_vds():
+    full, reduced = lut.GRIDS["full"].check(), lut.GRIDS["reduced"].check()
+    assert (reduced.lengths, reduced.vgs, reduced.vsb) == (full.lengths, full.vgs, full.vsb)
+    assert np.allclose(reduced.vds.values, full.vds.values[::2])
+    assert reduced.points < full.points
+
+
+def test_each_grid_has_its_own_table():
+    corner = lut.select(["tt"])[0]
+    assert lut.key(corner, lut.FULL, "0" * 64) != lut.key(corner, lut.REDUCED, "0" * 64)
+
+
 # ------------------------------------------------------------------------------
 # Interpolation
 # ------------------------------------------------------------------------------
@@ -154,6 +166,45 @@ def test_the_build_fails_a_table_past_two_percent(tiny, monkeypatch, tmp_path, e
         else:
             with pytest.raises(lut.LutError, match=r"check against ngspice failed: tt: .*ID_W.*2\.10%"):
                 lut.build(lut.select(["tt"]), TINY, outputs, echo=quiet)
+
+
+NOISE_DECK = """noise readout : one device per flavour, drain current through a CCVS
+{models}
+.temp 27
+vg g 0 dc {vgs} ac 1
+vd d 0 dc {vds}
+vgp gp 0 dc -{vgs}
+vdp dp 0 dc -{vds}
+xn d g 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length}
+xp dp gp 0 0 sky130_fd_pr__pfet_01v8 w={width} l={length}
+hread read 0 poly(2) vd vdp 0 1 1
+.control
+noise v(read) vg dec 1 1e6 1e6 1
+print {vectors}
+.endc
+.end
+"""
+
+
+def test_drain_noise_matches_a_ccvs_readout(tiny, tmp_path):
+    # The tables read each device's contribution through a behavioural source
+    # summing the drain currents; this deck reads both drains through a CCVS.
+    length, vgs, vds = 1.0, 0.9, 0.75
+    names = {flavour: f"onoise.m.x{flavour[0]}.msky130_fd_pr__{flavour}" for flavour in lut.FLAVOURS}
+    vectors = " ".join(f"{name} {name}.1overf" for name in names.values())
+    deck = NOISE_DECK.format(models=lut.corner_models(tiny.corner)[0], vgs=vgs, vds=vds, width=lut.WIDTH_UM,
+                             length=length, vectors=vectors)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset norefvalue\n")
+    (tmp_path / "noise.sp").write_text(deck)
+    log = lut.run_ngspice(tmp_path, "noise.sp")
+    printed = {match.group(1).lower(): float(match.group(2)) for match in lut.PRINTED.finditer(log)}
+    for flavour, name in names.items():
+        total, flicker = printed[name.lower()] ** 2, printed[f"{name}.1overf".lower()] ** 2
+        assert total > flicker > 0
+        thermal = tiny.look_up(flavour, "STH_W", length, VGS=vgs, VDS=vds) * lut.WIDTH_UM
+        assert thermal == pytest.approx(total - flicker, rel=1e-3)
+        assert tiny.look_up(flavour, "SFL_W", length, VGS=vgs, VDS=vds) * lut.WIDTH_UM == \
+            pytest.approx(flicker, rel=1e-3)
 
 
 def test_worst_row_is_found_in_either_order(tiny):
