@@ -16,7 +16,7 @@ define step
 	@echo "== $(1) end $$(date -u +%H:%M:%S)"
 endef
 
-.PHONY: all venv netlist layout benches build fault-patches test sndr-16k clean
+.PHONY: all venv netlist layout benches build fault-patches lut test sndr-16k clean
 
 all: venv
 	$(VIREO) run $(SPEC)
@@ -57,6 +57,9 @@ fault-patches: | $(PYTHON)
 sndr-16k: venv
 	$(VIREO) snr specs/paper.toml --points 16384
 
+lut: | $(PYTHON)
+	$(VIREO) lut
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -65,6 +68,7 @@ test: venv
 	$(call step,misses,$(PYTHON) -m pytest -q -rf tests/misses/test_*.py || echo "listed misses: failures above are recorded in tests/misses/README.md")
 	$(call step,pytest,$(PYTHON) -m pytest -q)
 	$(call step,build,$(MAKE) --no-print-directory build)
+	$(call step,lut,$(VIREO) lut --grid reduced --report)
 	$(call step,signoff,$(SIGNOFF); status=$$?; echo "== pending"; cat signoff/pending; exit $$status)
 	$(call step,cmstep,signoff sim signoff/integrator.toml cmstep)
 	$(call step,pdentry,signoff sim signoff/integrator.toml pdentry)

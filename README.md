@@ -72,6 +72,13 @@ The commands and their outputs are listed below.
 | `vireo-sizer layout` | build/gds/opamp.gds through Magic, from the opamp's description |
 | `vireo-sizer benches SPEC` | build/bench/*.sp, the testbenches, loaded by the network of build/network.json |
 | `vireo-sizer run SPEC` | every stage above, in the order ntf, loop, snr, network, render, layout, benches |
+| `vireo-sizer lut` | build/lut/CORNER-KEY.npz, gm/ID tables of nfet_01v8 and pfet_01v8 at the corners of signoff/integrator.limits.toml (`--crossings` adds the crossings' corners), checked against ngspice (`--grid full`, the default, or `--grid reduced`); `--report` prints the opamp's operating point from build/netlist/opamp.spice |
+
+`run` does not build the tables. CI builds the reduced grid, which is the full
+grid at every second VDS point, for the three corners and prints the report
+(`make test`), since the full grid takes more than 5 minutes on the two cores
+of CI. `make lut` builds the full grid. A table is swept again only when its
+corner, its grid or a kit model file it reads has changed.
 
 The Makefile runs the same commands as
 `PYTHONPATH=src .venv/bin/python -m vireo_sizer`, so that a copy of the
@@ -133,3 +140,4 @@ below.
 | doc/ci_budget.rst | measured time of each CI step |
 | doc/benches.rst | the operating-point check of every bench, the logic-level row, the power-down entry bench and the fault-draw survivors |
 | doc/network.rst | the network mapping, the noise shares, k and both feedback factors, the trim table and the integrator bench |
+| doc/lut.rst | the gm/ID tables, their lookup and check against ngspice, their cost, and the opamp's operating point |
