@@ -54,6 +54,32 @@ shared with other workers) it took 47 s. A whole CI run with this step has not
 been timed yet.
 
 The whole run stays far inside the 60-minute limit on two cores. The
-estimates also counted the gm/ID tables, the offset bench, the modulator bench
-and four layout faults, none of which is built yet. The step named misses, the
-listed-miss suite, came after runs A and B and adds about 5 s.
+estimates also counted the offset bench, the modulator bench and four layout
+faults, none of which is built yet, and the gm/ID tables, which Section 3
+times. The step named misses, the listed-miss suite, came after runs A and B
+and adds about 5 s.
+
+3. gm/ID tables
+===============
+
+The step named lut builds the gm/ID tables of tt, ss_hot and ff_cold and
+prints the opamp's operating-point report (gm/ID tables, Sections 5 and 6).
+CI allows this step about 5 minutes on its two cores. The step was timed
+alone as `taskset -c 0,1 vireo-sizer lut` from an empty build/lut, two
+ngspice runs at a time, on both grids. Other workers loaded the machine
+(load average 7 to 17 on eight cores), so the wall times are upper bounds.
+
+=====  ========  =======  ===========  ========
+run    grid      commit   wall time    CPU time
+=====  ========  =======  ===========  ========
+C      full      12a8e00  12 min 35 s  567 s
+D      reduced   bc2d0dd  6 min 4 s    287 s
+=====  ========  =======  ===========  ========
+
+The full grid takes longer than the step is allowed, so `make test` builds the
+reduced grid (`vireo-sizer lut --grid reduced --report`), and `make lut`
+builds the full grid. From the CPU times of single-corner runs (gm/ID
+tables, Section 5), two idle cores would sweep the three corners in about 6
+minutes on the full grid and about 3 minutes on the reduced grid, since tt
+and ff_cold run one after the other beside ss_hot. A second call with the
+tables in place loads each table in about 0.3 s.
