@@ -81,29 +81,30 @@ every device's @m.X.msky130_fd_pr__FLAVOUR[PARAMETER] vector saved.
 
 The drain noise comes from one `noise` analysis at 1 MHz per bias point. The
 output of each analysis is a behavioural voltage source equal to the sum of
-the currents of the nfet and pfet drain sources (1 V/A). Every gate and
-drain is held by an ideal source, so each device's drain noise current flows
-whole through its drain source, and ngspice's contribution vector
-onoise.m.X.msky130_fd_pr__FLAVOUR is that device's drain noise in A/rtHz.
-sfl is the square of its 1overf part, and sth is the square of the total less
-sfl, so sth holds the channel's thermal noise together with the small noise
-of the device's series and body resistances. The test
+the currents of the nfet and pfet drain sources (1 V/A). Every gate and drain
+is held by an ideal source, so each device's drain noise current flows whole
+through its drain source, and ngspice's contribution vector
+onoise.m.X.msky130_fd_pr__FLAVOUR is that device's drain noise in A/rtHz. sfl
+is the square of its 1overf part, and sth is the squared total less sfl, so
+sth holds the channel's thermal noise together with the small noise of the
+device's series and body resistances. The test
 test_drain_noise_matches_a_ccvs_readout reads both flavours at one point
 through a current-controlled voltage source in a deck of its own and requires
 the table to agree within 0.1% in sth and sfl.
 
 Each corner runs in one ngspice process with one thread (`set num_threads=1`
 and OMP_NUM_THREADS=1) in a temporary folder of its own, and at most two
-corners run at once (`--jobs`, default 2). A corner that the locked table
-does not hold is refused with its name and the corners that are held.
-`--crossings FILE` adds the corners of a crossings file, which may not
+corners run at once (`--jobs`, default 2). A corner that the locked table does
+not hold is refused with its name and the corners that are held.
+`--crossings FILE` adds the corners of a crossings file
+(signoff/integrator-crossings.toml when FILE is left out), which may not
 redefine a locked corner.
 
 A table is stored as build/lut/CORNER-KEY.npz, compressed, in 32-bit floats.
-KEY is a hash of the corner's process, supply, temperature, res and cap, the
-grid, the width, the noise frequency, the file format and the SHA-256 of every
-model file the deck reads (the library and each file it includes, 119 files
-per corner). A second call with nothing changed loads the table, while a
+KEY is a hash of the corner (name, process, supply, temperature, res and cap),
+the grid, the width, the noise frequency, the file format and the SHA-256 of
+every model file the deck reads (the library and each file it includes, 119
+files per corner). A second call with nothing changed loads the table, while a
 changed model file, grid or corner gives a new key and the table is swept
 again. A missing, garbled or incomplete table file fails the command.
 
@@ -135,7 +136,7 @@ peak by bisection through the same interpolation, so the value found gives
 GM_ID back.
 
 A length or bias outside the grid fails with the axis, the value and the
-table's range, for example:
+table's range, for example::
 
   VGS = 2.1 is outside the table's 0 to 1.98 at tt
 
@@ -175,11 +176,11 @@ On the reduced grid the VDS of the checked points moves to 0.51, 0.87 and
 1.41 V, and the worst deviations are 0.73% at tt, 0.51% at ss_hot and 1.13%
 at ff_cold, all in ID/W (`vireo-sizer lut --grid reduced` at commit bc2d0dd).
 
-The hand check uses the weak-inversion slope, in which gm/ID equals the slope
-of ln ID over VGS and lies between 1/(1.8 UT) and 1/UT. From the full tt
-table, an nfet of L = 1 um at VDS = 0.99 V and VSB = 0 carries 0.2377 nA/um
-at VGS = 0.30 V and 1.1825 nA/um at 0.36 V, 4.975 times more. The slope is
-ln 4.975 / 0.06 V = 26.74 /V, and the table's gm/ID at 0.33 V is 26.76 /V.
+The hand check uses the weak-inversion slope. gm/ID is the slope of ln ID over
+VGS, and in weak inversion it is 1/(n UT) with n between 1 and 1.8. From the
+full tt table, an nfet of L = 1 um at VDS = 0.99 V and VSB = 0 carries 0.2377
+nA/um at VGS = 0.30 V and 1.1825 nA/um at 0.36 V, 4.975 times more. The slope
+is ln 4.975 / 0.06 V = 26.74 /V, and the table's gm/ID at 0.33 V is 26.76 /V.
 With UT = 25.86 mV at 27 C, n = 1 / (26.76 x 0.02586) = 1.44. A gm half or
 twice as large would read 13.4 or 53.5 /V, against a slope of 26.74 /V, and
 give n = 2.89 or 0.72, outside 1 to 1.8.
@@ -201,7 +202,7 @@ ff_cold   0.03 V    38.71 /V  38.71 /V  1.286
 ============
 
 This benchmark is not a timed test. The machine has eight cores shared with
-other workers, and its load average stood between 10 and 17 during the runs
+other workers, and its load average stood between 7 and 17 during the runs
 below, so the wall times are upper bounds. The CPU times (user and system)
 depend far less on the load.
 
@@ -246,12 +247,12 @@ trial    VGS       VDS       VSB       points   CPU at    check at tt         ch
 A        60 mV     60 mV     200 mV    64 736   22 s      1.67, 3.26, 0.66%
 B        30 mV     60 mV     200 mV    127 568  43 s      0.89, 1.87, 0.51%
 C        30 mV     30 mV     300 mV    188 538  62 s      1.86, 4.09, 0.99%
-F        30 mV     60 mV     150 mV    159 460  53 s      0.67, 0.91, 0.23%   0.56, 1.51, 0.44%
+D        30 mV     60 mV     150 mV    159 460  53 s      0.67, 0.91, 0.23%   0.56, 1.51, 0.44%
 reduced  30 mV     60 mV     100 mV    223 244  75 s      0.46, 0.73, 0.14%   0.42, 1.13, 0.30%
 =======  ========  ========  ========  =======  ========  ==================  ==================
 
-At ff_cold, F took 65 s of CPU time and the reduced grid 94 s. A and C fail
-the 2% check, and B and F pass it with less margin than the reduced grid,
+At ff_cold, D took 65 s of CPU time and the reduced grid 94 s. A and C fail
+the 2% check, and B and D pass it with less margin than the reduced grid,
 whose worst deviation stays at the full grid's (1.13% against 1.12% at
 ff_cold).
 
