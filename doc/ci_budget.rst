@@ -64,17 +64,19 @@ and adds about 5 s.
 
 The step named lut builds the gm/ID tables of tt, ss_hot and ff_cold and
 prints the opamp's operating-point report (gm/ID tables, Sections 5 and 6).
-CI allows this step about 5 minutes on its two cores. The step was timed
-alone as `taskset -c 0,1 vireo-sizer lut` from an empty build/lut, two
-ngspice runs at a time, on both grids. Other workers loaded the machine
-(load average 7 to 17 on eight cores), so the wall times are upper bounds.
+CI allows this step about 5 minutes on its two cores. Runs C and D timed
+the step alone as `taskset -c 0,1 vireo-sizer lut` from an empty build/lut,
+two ngspice runs at a time, and run E is the step inside a whole `.ci/run`
+(below). Other workers loaded the machine (load average 4 to 17 on eight
+cores), so the wall times are upper bounds.
 
-=====  ========  =======  ===========  ========
+=====  ========  =======  ===========  ============
 run    grid      commit   wall time    CPU time
-=====  ========  =======  ===========  ========
+=====  ========  =======  ===========  ============
 C      full      12a8e00  12 min 35 s  567 s
 D      reduced   bc2d0dd  6 min 4 s    287 s
-=====  ========  =======  ===========  ========
+E      reduced   d6b303f  3 min 46 s   not measured
+=====  ========  =======  ===========  ============
 
 The full grid takes longer than the step is allowed, so `make test` builds the
 reduced grid (`vireo-sizer lut --grid reduced --report`), and `make lut`
@@ -83,3 +85,29 @@ tables, Section 5), two idle cores would sweep the three corners in about 6
 minutes on the full grid and about 3 minutes on the reduced grid, since tt
 and ff_cold run one after the other beside ss_hot. A second call with the
 tables in place loads each table in about 0.3 s.
+
+Run E was a whole `.ci/run` under `taskset -c 0,1` in a fresh clone at
+commit d6b303f, with an empty HOME and a copy of the shared folder beside it,
+while the load average stood between 4 and 10. It exited with 0 (SIGNOFF
+OPEN, every open item on the pending list) after 49 min 24 s, about 11
+minutes inside the limit. With the full grid's 12 min 35 s (run C) in place
+of its lut step, it would have come to about 58 minutes. Its steps took the
+times listed below.
+
+=======================  ===========
+step                     run E
+=======================  ===========
+apt-get                  6 s
+tool check               2 s
+make                     59 s
+misses                   43 s
+pytest (700 tests)       2 min 43 s
+build                    12 s
+lut (reduced grid)       3 min 46 s
+signoff                  27 min 12 s
+cmstep                   4 min 45 s
+pdentry                  8 min 56 s
+whole run                49 min 24 s
+=======================  ===========
+
+Within signoff, spec took 585 s and faults 1045 s.
