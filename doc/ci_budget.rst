@@ -50,14 +50,15 @@ pytest 22 s, signoff 108 s (spec 32 s, faults 74 s), cmstep 22 s.
 `make test`, and has no virtual-environment step of its own. The first `make`
 builds the environment, installs the package and runs every stage on the
 default spec. In a fresh clone at commit 2864772 on this machine (eight cores,
-shared with other workers) it took 47 s. A whole CI run with this step has not
-been timed yet.
+shared with other workers) it took 47 s. Run E of Section 3 is a whole CI run
+with this step.
 
-The whole run stays far inside the 60-minute limit on two cores. The
-estimates also counted the offset bench, the modulator bench and four layout
-faults, none of which is built yet, and the gm/ID tables, which Section 3
-times. The step named misses, the listed-miss suite, came after runs A and B
-and adds about 5 s.
+Runs A and B stayed far inside the 60-minute limit on two cores, while run E
+of Section 3, with the benches, corners and faults of its commit, took 49
+minutes. The estimates also counted the offset bench, the modulator bench and
+four layout faults, none of which is built yet, and the gm/ID tables, which
+Section 3 times. The step named misses, the listed-miss suite, came after runs
+A and B and adds about 5 s.
 
 3. gm/ID tables
 ===============
@@ -67,7 +68,7 @@ prints the opamp's operating-point report (gm/ID tables, Sections 5 and 6).
 CI allows this step about 5 minutes on its two cores. Runs C and D timed
 the step alone as `taskset -c 0,1 vireo-sizer lut` from an empty build/lut,
 two ngspice runs at a time, and run E is the step inside a whole `.ci/run`
-(below). Other workers loaded the machine (load average 4 to 17 on eight
+(below). Other jobs loaded the machine (load average 4 to 17 on eight
 cores), so the wall times are upper bounds.
 
 =====  ========  =======  ===========  ============
