@@ -2,10 +2,9 @@
 # network.py : scaled CT loop mapped to R and C on sky130A
 # ------------------------------------------------------------------------------
 
-import json
 import math
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -31,7 +30,6 @@ HEAD_SHARE  = 0.01
 TRACKING_LIMIT = 0.15        # LSB; see check_table
 DIFFUSION   = switches.DIFFUSION
 OPAMP_FIGURES = "cells/opamp/figures.toml"
-REFERENCE_TABLE = "tests/fixtures/reference_table1.toml"
 
 
 class NetworkError(ValueError):
