@@ -15,7 +15,7 @@ define step
 	@echo "== $(1) end $$(date -u +%H:%M:%S)"
 endef
 
-.PHONY: all venv netlist layout benches build fault-patches test sndr-16k clean
+.PHONY: all venv netlist layout benches build fault-patches test crossings sndr-16k clean
 
 all: venv
 	$(VIREO) run $(SPEC)
@@ -58,6 +58,10 @@ test: venv
 	$(call step,build,$(MAKE) --no-print-directory build)
 	$(call step,signoff,$(SIGNOFF); status=$$?; echo "== pending"; cat signoff/pending; exit $$status)
 	$(call step,cmstep,signoff sim signoff/integrator.toml cmstep)
+
+# Outside CI: every bench at the crossings as well as the table's corners
+crossings: venv build
+	signoff run signoff/integrator-crossings.toml --only spec
 
 clean:
 	rm -rf build
