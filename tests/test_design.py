@@ -49,6 +49,22 @@ def test_topology_as_planned():
     assert opamp.device("mrel").pins["d"] == "ibias"
 
 
+@pytest.mark.parametrize("kind, length, message", [
+    ("nfet_01v8", 0.15, None),
+    ("nfet_01v8", 0.14, "below 0.15 um"),
+    ("pfet_01v8_lvt", 0.35, None),
+    ("pfet_01v8_lvt", 0.34, "below 0.35 um"),
+    ("pfet_01v8_lvt", 0.15, "below 0.35 um"),
+])
+def test_shortest_channel_of_each_kind(kind, length, message):
+    entry = {"kind": kind, "pins": {"d": "a", "g": "b", "s": "c", "b": "vdd"}, "w": 1.0, "l": length}
+    if message is None:
+        assert design._device("case", "mx", entry).model == f"sky130_fd_pr__{kind}"
+    else:
+        with pytest.raises(design.DesignError, match=message):
+            design._device("case", "mx", entry)
+
+
 @pytest.mark.parametrize("case, message", [
     ("garbled_design.toml", "cannot read"),
     ("bad_width_design.toml", "not one of"),

@@ -7,11 +7,15 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 PINS = {
-    "nfet_01v8":    ("d", "g", "s", "b"),
-    "pfet_01v8":    ("d", "g", "s", "b"),
-    "res_xhigh_po": ("p", "n", "b"),
-    "cap_mim_m3_1": ("top", "bot"),
+    "nfet_01v8":     ("d", "g", "s", "b"),
+    "pfet_01v8":     ("d", "g", "s", "b"),
+    "pfet_01v8_lvt": ("d", "g", "s", "b"),
+    "res_xhigh_po":  ("p", "n", "b"),
+    "cap_mim_m3_1":  ("top", "bot"),
 }
+
+# Shortest channel of each MOS kind, um
+MIN_LENGTH = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "pfet_01v8_lvt": 0.35}
 
 RES_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
@@ -36,7 +40,7 @@ class Device:
 
     @property
     def is_mos(self):
-        return self.kind in ("nfet_01v8", "pfet_01v8")
+        return self.kind in MIN_LENGTH
 
     @property
     def model(self):
@@ -111,8 +115,8 @@ def _device(path, name, entry):
         raise DesignError(f"{path}: device {name}: sizes must be positive")
     if kind == "res_xhigh_po" and w not in RES_WIDTHS:
         raise DesignError(f"{path}: device {name}: res_xhigh_po width {w} is not one of {sorted(RES_WIDTHS)}")
-    if kind in ("nfet_01v8", "pfet_01v8") and l < 0.15:
-        raise DesignError(f"{path}: device {name}: length {l} is below 0.15 um")
+    if kind in MIN_LENGTH and l < MIN_LENGTH[kind]:
+        raise DesignError(f"{path}: device {name}: length {l} is below {MIN_LENGTH[kind]} um")
 
     return Device(name=name, kind=kind, pins=dict(pins), w=w, l=l, nf=nf, role=entry.get("role", ""))
 

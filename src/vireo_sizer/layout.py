@@ -44,7 +44,8 @@ CAP_MARGIN   = 1860    # bottom plate beyond the MIM, mostly its via3 strip
 CAP_LIFT     = 600     # keeps the MIM 1.34 um off the channel's metal3 (capm.11)
 
 CAP_RANGE = (2.0, 30.0)
-MOS_KINDS = {"nfet_01v8": "n", "pfet_01v8": "p"}
+MOS_KINDS = {"nfet_01v8": "n", "pfet_01v8": "p", "pfet_01v8_lvt": "p"}
+LOW_VT = {"pfet_01v8_lvt": "pfetlvt"}
 
 
 def nm(value_um):
@@ -190,6 +191,13 @@ class Transistor:
             gx = x + self.region_x(i) + SD
             canvas.rect("poly", gx, y + DIFF_Y - 150, gx + self.l, y + self.gate_bar + 350)
             last_gate = gx + self.l
+
+        # Magic reads poly over diffusion as a standard-Vt channel, so a
+        # low-Vt channel is painted over it by name.
+        if self.device.kind in LOW_VT:
+            for i in range(self.nf):
+                gx = x + self.region_x(i) + SD
+                canvas.rect(LOW_VT[self.device.kind], gx, y + DIFF_Y, gx + self.l, top)
 
         # gate bar and pads
         yc = y + self.gate_bar + 175
@@ -756,6 +764,9 @@ def measure(name, rects):
     caps = [r for r in rects if r.layer == "mimcap"]
     if diffs:
         kind = "nfet_01v8" if diffs[0].layer == "ndiff" else "pfet_01v8"
+        channels = {r.layer for r in rects if r.layer in LOW_VT.values()}
+        if channels:
+            kind = one({name for name, layer in LOW_VT.items() if layer in channels})
         widths, lengths, fingers = set(), set(), 0
         for diff in diffs:
             widths.add(um(diff.y1 - diff.y0))
