@@ -42,7 +42,7 @@ def test_schematic_ports_in_order(tmp_path):
 def test_topology_as_planned():
     opamp = design.load(DESCRIPTION)
     kinds = {device.kind for device in opamp.devices}
-    assert kinds == {"nfet_01v8", "pfet_01v8", "cap_mim_m3_1", "res_xhigh_po"}
+    assert kinds == {"nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "cap_mim_m3_1", "res_xhigh_po"}
     for name in ("m1", "m2"):
         assert opamp.device(name).kind == "nfet_01v8"
         assert opamp.device(name).l >= 1.0
