@@ -46,6 +46,13 @@ A later run (commit "Review table: ratio range", eight cores) with five
 faults, the listed-miss step and the common-mode step bench took 3 min 5 s:
 pytest 22 s, signoff 108 s (spec 32 s, faults 74 s), cmstep 22 s.
 
+Commit 6238b44 made five mended crossings corners of
+signoff/integrator.toml, eight corners in all. Its `signoff run
+signoff/integrator.toml` took 15 min 16 s on eight cores while a
+`make crossings` run and other workers' simulations shared the machine (load
+average about 12): spec 215 s, faults 698 s. The wakeup deck took 156 to
+167 s of that at each corner, against 26 s for one wakeup run started alone.
+
 The whole run stays far inside the 60-minute limit on two cores. The plan's
 estimate also counted the gm/ID tables, the offset bench, the modulator bench
 and four layout faults, none of which is built yet. The step named misses, the

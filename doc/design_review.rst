@@ -52,8 +52,9 @@ whose part has no code yet. Its row stands in signoff/pending.
      - Transmission gates hold outp, outn, inp and inn at vcm during
        power-down and for a short delay after it (finding D4). Mirror lengths
        stay at 0.5 um.
-     - wakeup bench at tt, ss_hot and ff_cold, printing vg_settle_ns. The
-       slow-and-cold crossing is not run yet and stands in signoff/pending.
+     - wakeup bench at the corners of signoff/integrator.toml, printing
+       vg_settle_ns. Since the crossings were run, these include ss, -40 C,
+       1.62 V with res and cap low (Opamp at the crossing corners).
    * - R4
      - A 3-bit bank of +-25% misses the kit's R1 C1 spread of 0.60 to 1.53.
      - high
@@ -304,8 +305,10 @@ runs named there were made on the extracted netlist with those crossings.
      - medium
      - The release switch is a transmission gate, and the input holds'
        pfets are 20/0.15.
-     - wakeup at ss, -40 C, 1.62 V: 71 ns with res and cap high. With res
-       and cap low it reads 296 ns, unmet and listed in signoff/pending.
+     - wakeup at ss, -40 C, 1.62 V: 71 ns with res and cap high and 296 ns
+       with them low. The low case was mended with low-Vt input-hold pfets
+       and is a corner of signoff/integrator.toml (Opamp at the crossing
+       corners, Section 5).
    * - V5
      - The half_input_pair fault is caught by only 4.5 MHz at ss_hot
        extracted (195.5 MHz), because the 160/1 pair runs near weak inversion
@@ -314,7 +317,8 @@ runs named there were made on the extracted netlist with those crossings.
      - None in this issue. The pair is sized for the tail's headroom and for
        noise, and its current sets GBW with about 10% margin. A smaller
        margin would make the row itself fragile.
-     - the half_input_pair fault in `signoff run`.
+     - the half_input_pair fault in `signoff run`. After the crossings were
+       mended it reads 186.3 MHz at ss_hot, with the design at 219.4 MHz.
    * - V6
      - The common-mode loop was poorly damped (damping ratio 0.22 to 0.37,
        phase margin 22 to 35 deg by a probe at the CMFB pair's gate on a copy
@@ -327,8 +331,12 @@ runs named there were made on the extracted netlist with those crossings.
      - At ff, 125 C, 1.98 V the power-down current is 5.3 uA, mostly m6's
        leakage through the output holds into vcm.
      - low
-     - None: the row is a stretch row, and the crossing is no signoff corner.
-     - supply bench at the signoff corners.
+     - None at first, the row being a stretch row. The crossings mend gave
+       the second-stage drivers a 0.18 um length and the pd inverter's pfet
+       a 0.18 um length, which brought it to 0.68 uA (Opamp at the crossing
+       corners, Section 5).
+     - supply bench at the corners of signoff/integrator.toml, ff, 125 C,
+       1.98 V among them.
    * - V8
      - The benches leave out the trim bank's and the DAC's capacitance at the
        virtual grounds. 0.2 pF per side costs 2.4% of GBW at ss_hot.

@@ -17,7 +17,9 @@ On a fresh machine, from the project root:
 `make` builds the virtual environment and runs every built stage on the
 default spec, the receiver case (specs/receiver.toml). `make test` runs the
 unit tests, builds every netlist and layout from source, runs the sign-off and
-prints the pending list.
+prints the pending list. `make crossings` runs every bench at the crossing
+corners as well, with wire resistance in the extraction. It takes far longer
+and is not part of CI.
 
 ## 2. Tools
 
@@ -75,3 +77,5 @@ doc/opamp_hand_calculation.rst.
 | doc/modulator.rst | NTF synthesis, DT simulation, SNDR function, CT conversion and scaling |
 | doc/design_review.rst | review findings, fixes, and the test or run that covers each |
 | doc/ci_budget.rst | measured time of each CI step |
+| doc/crossings.rst | the crossing corners, the figures before and after their mend, and the attempts |
+| doc/extraction.rst | the shift of each row with wire resistance in the extraction |
