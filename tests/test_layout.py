@@ -67,18 +67,18 @@ def test_size_differences_fail(name, sizes, key):
     assert any(f": {key} " in line for line in differences)
 
 
-def test_low_vt_device_is_drawn_and_measured_as_such(tmp_path):
+def test_low_vt_device_is_drawn_and_measured_as_such():
     small = design.load(SMALL)
     low_vt = resized(small, "mp", kind="pfet_01v8_lvt", l=0.35)
     drawn = layout.drawn_devices(layout.script(low_vt))
     assert drawn["mp"]["model"] == "sky130_fd_pr__pfet_01v8_lvt"
-    assert layout.compare_devices(schematic(low_vt, tmp_path), drawn) == []
+    assert layout.compare_devices(schematic(low_vt), drawn) == []
 
 
-def test_low_vt_kind_differing_from_the_schematic_fails(tmp_path):
+def test_low_vt_kind_differing_from_the_schematic_fails():
     small = design.load(SMALL)
     drawn = layout.drawn_devices(layout.script(resized(small, "mp", kind="pfet_01v8_lvt", l=0.35)))
-    differences = layout.compare_devices(schematic(resized(small, "mp", l=0.35), tmp_path), drawn)
+    differences = layout.compare_devices(schematic(resized(small, "mp", l=0.35)), drawn)
     assert differences == ["mp: model sky130_fd_pr__pfet_01v8 in the schematic, sky130_fd_pr__pfet_01v8_lvt in the layout"]
 
 
@@ -161,7 +161,8 @@ def test_build_writes_a_clean_gds(tmp_path):
 
 
 def test_low_vt_device_passes_magic_drc(tmp_path):
-    gds = layout.build(resized(design.load(SMALL), "mp", kind="pfet_01v8_lvt", l=0.35), tmp_path)
+    with Outputs(tmp_path) as outputs:
+        gds = layout.build(resized(design.load(SMALL), "mp", kind="pfet_01v8_lvt", l=0.35), outputs)
     assert gds.stat().st_size > 0
     assert "pfetlvt" in (tmp_path / "layout" / "small.tcl").read_text()
 
