@@ -50,10 +50,15 @@ pytest 22 s, signoff 108 s (spec 32 s, faults 74 s), cmstep 22 s.
 `make test`, and has no virtual-environment step of its own. The first `make`
 builds the environment, installs the package and runs every stage on the
 default spec. In a fresh clone at commit 2864772 on this machine (eight cores,
-shared with other workers) it took 47 s. A whole CI run with this step has not
-been timed yet.
+shared with other workers) it took 47 s.
 
-The whole run stays far inside the 60-minute limit on two cores. The
-estimates also counted the gm/ID tables, the offset bench, the modulator bench
+Commit 6238b44 made five mended crossings corners of
+signoff/integrator.toml, eight corners in all. Its `signoff run
+signoff/integrator.toml` took 15 min 16 s on eight cores while a
+`make crossings` run and other workers' simulations shared the machine (load
+average about 12): spec 215 s, faults 698 s. The wakeup deck took 156 to
+167 s of that at each corner, against 26 s for one wakeup run started alone.
+
+The estimates also counted the gm/ID tables, the offset bench, the modulator bench
 and four layout faults, none of which is built yet. The step named misses, the
 listed-miss suite, came after runs A and B and adds about 5 s.

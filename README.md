@@ -19,7 +19,9 @@ On a fresh machine, from the project root:
 (editable, so it runs the code under src/) and runs every built stage on the
 default spec, the receiver case (specs/receiver.toml). `make test` runs the
 unit tests, builds every netlist and layout from source, runs the sign-off and
-prints the pending list.
+prints the pending list. `make crossings` runs every bench at the crossing
+corners as well, with wire resistance in the extraction. It takes far longer
+and is not part of CI.
 
 The `vireo-sizer` command of Section 3 is .venv/bin/vireo-sizer, which
 `. .venv/bin/activate` puts on PATH. It can be run from any folder. The
@@ -132,4 +134,6 @@ below.
 | doc/design_review.rst | review findings, fixes, and the test or run that covers each |
 | doc/ci_budget.rst | measured time of each CI step |
 | doc/benches.rst | the operating-point check of every bench, the logic-level row, the power-down entry bench and the fault-draw survivors |
+| doc/crossings.rst | the crossing corners, the figures before and after their mend, and the attempts |
+| doc/extraction.rst | the shift of each row with wire resistance in the extraction |
 | doc/network.rst | the network mapping, the noise shares, k and both feedback factors, the trim table and the integrator bench |
