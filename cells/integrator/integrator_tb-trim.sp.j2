@@ -28,9 +28,11 @@ xdacp vgp vss {{ dac.model }} w={{ dac.w }} l={{ dac.l }} m={{ dac.m }}
 xdacn vgn vss {{ dac.model }} w={{ dac.w }} l={{ dac.l }} m={{ dac.m }}
 {% endif %}
 
-* trim code, a bit high switches its bank in
+* trim code, a bit high switches its bank in; the load's banks take the
+* same code on their own gates, low for a bit that is in
 {% for bit in network.c1.bits %}
 vtrim{{ bit.index }} trim{{ bit.index }} 0 0
+vtrimb{{ bit.index }} trimb{{ bit.index }} 0 {vdd}
 {% endfor %}
 
 * replicas of R1 and of one plate and the rest plate
@@ -69,8 +71,9 @@ wrdata trim_replica.dat trim_r1_ohm trim_plate trim_rest
 
 * code {{ code }}
 {% for bit in network.c1.bits %}
-{% set level = "$trim_vdd_text" if (code // bit.weight) % 2 else "0" %}
-alter vtrim{{ bit.index }} dc = {{ level }}
+{% set on = (code // bit.weight) % 2 %}
+alter vtrim{{ bit.index }} dc = {{ "$trim_vdd_text" if on else "0" }}
+alter vtrimb{{ bit.index }} dc = {{ "0" if on else "$trim_vdd_text" }}
 {% endfor %}
 ac dec 50 1meg 100meg
 let trim_gain = mag(v(outp, outn) / v(vinp, vinn))
