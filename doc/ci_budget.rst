@@ -29,7 +29,7 @@ The steps below are those that `.ci/run` and `make test` time. Run B has one
 bench more than run A.
 
 =============================  ==========  ==========  ===============
-step                           run A       run B       plan estimate
+step                           run A       run B       estimate
 =============================  ==========  ==========  ===============
 apt-get                        4 s         3 s
 tool check                     2 s         1 s

@@ -6,10 +6,11 @@
 Design review table
 ====================
 
-1. Findings of the plan's review
-================================
+1. Findings of the architecture's review
+========================================
 
-The plan's design review found the cases below before design work began.
+The architecture's design review (Design review of the plan) found the
+cases below before design work began.
 Each is kept with the case that fails, its severity, the fix or the reason
 for none, and the test or run that covers it. "Not built yet" marks a finding
 whose part has no code yet. Its row stands in signoff/pending.
@@ -185,17 +186,17 @@ the extracted netlist in `signoff run`.
    * - D5
      - With the release switch deleted, the pd-low operating current is that
        of an unbiased opamp, so "90% of the pd-low value" holds at once and
-       the three conditions of the plan can pass a dead opamp.
+       the three conditions of the architecture can pass a dead opamp.
      - medium
      - settle_ns also requires the current into ibias to reach 90% of the
        bench's 20 uA reference.
      - tests/test_measure.py; the no_release_switch fault.
 
-3. Cases from the second review of the plan
-===========================================
+3. Cases from the second review of the architecture
+====================================================
 
-The three cases below were raised by reading the plan. Each held for the plan
-as written.
+The three cases below were raised by reading vireo-sizer architecture.
+Each held for the architecture as written.
 
 .. list-table::
    :header-rows: 1
@@ -236,9 +237,9 @@ as written.
 4. Open questions for the network stage
 =======================================
 
-The modulator chain of the plan (NTF, DT simulation, CT conversion with
-excess-loop delay, scaling) was found sound in the plan's review, and its
-code is covered by tests/test_ntf.py, tests/test_sndr.py and
+The modulator chain of the architecture (NTF, DT simulation, CT conversion
+with excess-loop delay, scaling) was found sound in the architecture's
+review, and its code is covered by tests/test_ntf.py, tests/test_sndr.py and
 tests/test_loop.py and by the flip_feedforward fault. Two results of
 `vireo-sizer loop specs/paper.toml` bear on later stages.
 
@@ -251,7 +252,7 @@ Second, the loop stage scales every state to 0.8 of the allowed swing, which
 puts the first integrator's coefficient near 0.95 (vireo-sizer loop
 specs/receiver.toml).
 With R1 = 60 kOhm at 80 MS/s that asks for C1 of about 0.22 pF, while the
-plan's network section expects 2 to 3.5 pF, a first integrator that swings
+architecture's network section expects 2 to 3.5 pF, a first integrator that swings
 about a tenth as far. The network stage now settles it by scaling the first
 state down by k (Section 8).
 
@@ -259,7 +260,7 @@ state down by k (Section 8).
 ===============================
 
 The changes of Section 2 and the new wakeup rule were handed to a reviewer who
-had no part in them, with the plan, the specification table and the change.
+had no part in them, with the architecture, the specification table and the change.
 The reviewer ran the benches on a copy of the project at the three signoff
 corners and at seven crossings (ss, tt and ff at 1.62 to 1.98 V, -40 and
 125 C, res and cap high and low). The rows below give each case, and the
@@ -322,7 +323,7 @@ runs named there were made on the extracted netlist with those crossings.
        extracted (195.5 MHz), because the 160/1 pair runs near weak inversion
        and halving its width cuts gm by only 12%.
      - medium
-     - None in this issue. The pair is sized for the tail's headroom and for
+     - None. The pair is sized for the tail's headroom and for
        noise, and its current sets GBW with about 10% margin. A smaller
        margin would make the row itself fragile.
      - the half_input_pair fault in `signoff run`. After the crossings were
@@ -456,7 +457,7 @@ in "Testbench checks and the power-down entry".
 8. The network stage
 ====================
 
-The revised plan's review (findings R12 to R15) named four faults that the
+The revised architecture's review (findings R12 to R15) named four faults that the
 network stage must answer, and a reviewer with no part in the stage then
 worked the cases N1 to N14 against the stage as first built (commit c2dd4d0),
 from the specification and the change alone. Each row gives the fix made and
@@ -579,7 +580,7 @@ the test or run that covers it. The figures of the fixed stage are those of
      - medium
      - The reference is filtered at dac_reference_hz (10 kHz), and its
        noise, mixed onto the signal by the DAC, is counted in the DAC share.
-     - tests/test_network.py (the DAC share by hand, reference included).
+     - tests/test_network.py (the DAC share against a hand calculation, reference included).
    * - N10
      - Integrator 3's DAC branch was a fixed current that no check saw.
      - low
@@ -612,3 +613,91 @@ the test or run that covers it. The figures of the fixed stage are those of
      - The trim switches carry the junctions of their 0.29 um diffusion, in
        the integrator's netlist and in the benches.
      - the rendered integrator netlist and benches.
+
+9. Repairs after the first full review
+======================================
+
+A review ran the project as a new user would, fed it bad specs, drew random
+device faults and read the crossings. Its findings, the two of the revised
+architecture's review that concern the crossings and CI (R16 and R17), and the fix
+of each are listed below. The random draw's own rows are those of Section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - `make` on a fresh clone ran the system python3 and stopped on a
+       missing scipy, because the Makefile chose its interpreter before the
+       virtual environment existed. CI hid it by calling `make venv` first.
+     - high
+     - The interpreter is always .venv/bin/python, built by a rule on first
+       use, and the package is installed editable so that `vireo-sizer` is
+       on the virtual environment's path.
+     - .ci/run, which runs `make` and then `make test` on its checkout with
+       no other step before them.
+   * - S2
+     - Bad specs gave tracebacks, were accepted silently or were refused
+       only after earlier stages had rewritten build/.
+     - high
+     - The whole spec is read against a schema before any stage writes.
+       Every problem is named with the spec's path, and each stage writes
+       under temporary names that are renamed into place only when it ends
+       without an error.
+     - tests/test_spec.py and tests/test_cli.py, with the inputs in
+       tests/cases/specs/.
+   * - S3
+     - The tool read its templates and cell descriptions from the current
+       folder, so `benches` run elsewhere wrote nothing and exited 0.
+     - medium
+     - The project's root is found from the package, and build/ is written
+       under it.
+     - tests/test_cli.py (commands run from another folder).
+   * - S4
+     - Magic missing from PATH deleted the last good layout.
+     - medium
+     - The layout stage writes through the same staged outputs.
+     - tests/test_layout.py and tests/cases/failing_magic.
+   * - R16
+     - A crossing mended outside CI could regress while CI stays green.
+     - medium
+     - The five crossings that failed and were mended (ss_cold_low,
+       ss_hot_low, tt_cold_low, ff_hot, ff_hot_low_supply) are corners of
+       signoff/integrator.toml. The two that never failed stay in
+       signoff/integrator-crossings.toml, run by `make crossings`.
+     - `signoff run signoff/integrator.toml` in CI, and the tables of
+       "Opamp at the crossing corners".
+   * - R17
+     - The test command could be run twice in CI.
+     - low
+     - .ci/run runs `make` and then `make test` once.
+     - .ci/run.
+   * - S5
+     - The opamp was extracted with capacitance only, so series resistance
+       in the Miller path, the nulling resistors and the virtual grounds
+       was never seen.
+     - medium
+     - The crossings configuration extracts with wire resistance, and the
+       shift of every row is tabled. CI keeps capacitance only because one
+       run with resistance exceeds the CI budget.
+     - `make crossings`; "Wire resistance in the opamp extraction";
+       signoff/pending (plan:parasitics:rc).
+   * - S6
+     - The trim bench left the gates of the load's bank switches (the a1
+       and summing banks) on top-level nets that no source drove, because
+       the integrator's own inverters sit inside the cell. Every operating
+       point of the bench then fell back to ngspice's transient start, and
+       at ss_cold_low one code settled with the nulling node at 412 kV,
+       which the bench's operating-point check refused (`signoff run
+       signoff/integrator.toml` at commit 10c52fe).
+     - medium
+     - The bench drives those gates with the code of each run. Every
+       operating point of the bench now converges by Newton iteration at
+       all ten corners.
+     - tests/test_benches_driven.py, which renders every bench and fails on
+       a top-level net that reaches transistor gates only.

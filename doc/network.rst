@@ -15,7 +15,7 @@ build/ntf.json, prints the mapping and writes build/network.json, from which
 the integrator's netlist and every testbench are rendered.
 
 Every figure below comes from `vireo-sizer network specs/receiver.toml` at
-commit b09fc08 unless another run is named.
+commit 463c6aa unless another run is named.
 
 1. Paths of the loop
 ====================
@@ -49,7 +49,7 @@ sees -g2 x4 alone.
 The pulse-response check of the loop stage runs again on the final
 coefficients (pulse_error = 1.447e-11), and the drawn network is simulated
 as a loop at the MSA, its paths read back from the drawn strips and plates
-at the nominal code: 70.60 dB against 70.09 dB for the ideal loop at
+at the nominal code: 70.47 dB against 70.09 dB for the ideal loop at
 -5 dBFS. The stage fails when the two lie more than 1 dB apart.
 
 2. Noise budget and R1
@@ -63,11 +63,11 @@ the band and in dB below the signal.
 =======================  =========  ======  =================
 share                    allowed    used    below the signal
 =======================  =========  ======  =================
-R1, 8 k T R1             54.20 nV   23.68   79.75 dB
-DAC                      54.20 nV   26.34   78.83 dB
-first opamp              40.97 nV   11.95   85.69 dB
-second integrator        28.97 nV   11.30   86.18 dB
-total                    91.61 nV   39.05   75.41 dB
+R1, 8 k T R1             54.20 nV   23.69   79.75 dB
+DAC                      54.20 nV   26.36   78.82 dB
+first opamp              40.97 nV   12.39   85.37 dB
+second integrator        28.97 nV   11.32   86.16 dB
+total                    91.61 nV   39.21   75.37 dB
 =======================  =========  ======  =================
 
 The DAC share holds the unit devices of a complementary current-steering
@@ -99,8 +99,8 @@ k. Three limits bound k:
   summing opamp's input (200 fF).
 
 At the noise bound beta1 would need k of 7.25, the summing opamp allows
-1.717 and the second integrator 4.62. k is therefore 1.717, and R1 is
-lowered to 12.75 kOhm so that C1 reaches the beta1 aim. The cost is C1's
+1.717 and the second integrator 4.61. k is therefore 1.717, and R1 is
+lowered to 12.76 kOhm so that C1 reaches the beta1 aim. The cost is C1's
 area and a DAC full scale of 35.9 uA per side. The figures of the choice
 are listed below.
 
@@ -108,8 +108,8 @@ are listed below.
 figure                     value
 =========================  =======================================
 k                          1.7170
-R1                         12.75 kOhm (2.85 x 17.83 um strip)
-C1                         1.773 pF
+R1                         12.76 kOhm (2.85 x 17.85 um strip)
+C1                         1.771 pF
 Cvg at the nominal code    1.085 pF
 beta1                      0.560 at code 0, 0.613 at code 5,
                            0.662 at code 15
@@ -137,9 +137,9 @@ below.
 ==================  ============  ===============================================
 part                value         kit device
 ==================  ============  ===============================================
-R1                  12.75 kOhm    res_xhigh_po 2.85 x 17.83 um
-C1                  1.773 pF      67 plates + one of 2.51 um, 9 plates per LSB
-g1 resistor         1515 kOhm     res_xhigh_po 0.35 x 206.45 um
+R1                  12.76 kOhm    res_xhigh_po 2.85 x 17.85 um
+C1                  1.771 pF      68 plates, 9 plates per LSB
+g1 resistor         1516 kOhm     res_xhigh_po 0.35 x 206.64 um
 R2                  66.25 kOhm    res_xhigh_po 0.35 x 9.06 um
 C2                  0.197 pF      7 plates + one of 2.53 um, 1 per LSB
 R3                  64.09 kOhm    res_xhigh_po 0.35 x 8.76 um
@@ -150,7 +150,7 @@ x3 side path        199.4 kOhm    res_xhigh_po 0.35 x 27.19 um
 R4                  390.0 kOhm    res_xhigh_po 0.35 x 53.17 um
 C4                  0.394 pF      15 plates + one of 2.44 um, 2 per LSB
 a0 to a3            0.528, 1.213, 0.591, 0.356 pF, plates of 4.37 to 6.7 um
-DAC unit            11.96 uA      per side, reference 0.1525 V across R1's strip
+DAC unit            11.95 uA      per side, reference 0.1525 V across R1's strip
 ==================  ============  ===============================================
 
 5. Trim
@@ -165,12 +165,12 @@ edge from the cap corners), and the bank's range puts the two extremes on
 codes 0 and 15.
 
 The first opamp's finite GBW adds 1/(2 pi R1 GBW) to C1 at every code,
-54 fF or 0.39 LSB with the 231 MHz that the integrator sees at tt, so C1's
+51 fF or 0.37 LSB with the 243 MHz that the integrator sees at tt, so C1's
 fixed part is drawn that much smaller.
 
 The switches are pfet_01v8_lvt (0.35 um) at the virtual-ground side with the
-body at vdd, bit i being 2^i LSB switches of 6.43 um. Ron times the MSB
-capacitance is 0.0327 Ts at ss, 125 C, 1.62 V and 0.0499 Ts at ss, -40 C,
+body at vdd, bit i being 2^i LSB switches of 6.42 um. Ron times the MSB
+capacitance is 0.0327 Ts at ss, 125 C, 1.62 V and 0.04998 Ts at ss, -40 C,
 1.62 V, both at cap high, under Ts/20. An nfet ties each bank node to vcm
 while its bit is off.
 
@@ -182,33 +182,33 @@ column is how far the worst later integrator's R C lies from R1 C1's, in LSB
 =====  =====  ======  ====  =========  =========  ========  ============
 res    cap    temp C  code  error LSB  worst LSB  tracking  ngspice code
 =====  =====  ======  ====  =========  =========  ========  ============
-low    low    -40     8     -0.309     -0.309     +0.075    10
-low    low    27      10    +0.302     +0.388     +0.086    10
-low    low    125     15    -0.086     -0.086     +0.092    10
-low    nom    -40     5     +0.097     +0.097     -0.012    7
-low    nom    27      7     +0.263     +0.266     +0.003    7
-low    nom    125     11    +0.090     +0.099     +0.008    7
-low    high   -40     3     +0.050     +0.050     -0.075    5
-low    high   27      5     -0.134     -0.198     -0.064    5
-low    high   125     8     +0.074     +0.074     -0.061    5
-nom    low    -40     5     +0.226     +0.300     +0.074    8
-nom    low    27      8     -0.439     -0.439     +0.083    8
-nom    low    125     12    -0.150     -0.150     +0.090    8
-nom    nom    -40     3     +0.051     +0.051     -0.012    5
+low    low    -40     8     -0.308     -0.308     +0.074    10
+low    low    27      10    +0.301     +0.388     +0.087    10
+low    low    125     15    -0.091     -0.091     +0.097    10
+low    nom    -40     5     +0.096     +0.096     -0.012    7
+low    nom    27      7     +0.261     +0.266     +0.005    7
+low    nom    125     11    +0.085     +0.099     +0.014    7
+low    high   -40     3     +0.049     +0.049     -0.074    5
+low    high   27      5     -0.136     -0.198     -0.061    5
+low    high   125     8     +0.068     +0.068     -0.055    5
+nom    low    -40     5     +0.229     +0.300     +0.071    8
+nom    low    27      8     -0.437     -0.437     +0.081    8
+nom    low    125     12    -0.152     -0.152     +0.092    8
+nom    nom    -40     3     +0.053     +0.053     -0.014    5
 nom    nom    27      5     -0.011     -0.011     -0.000    5
-nom    nom    125     9     -0.452     -0.452     +0.006    5
-nom    high   -40     1     +0.336     +0.336     -0.075    3
-nom    high   27      3     -0.040     -0.105     -0.066    3
-nom    high   125     6     -0.057     -0.119     -0.062    3
-high   low    -40     3     +0.405     +0.479     +0.074    6
-high   low    27      6     -0.465     -0.465     +0.081    6
-high   low    125     10    -0.403     -0.403     +0.088    6
-high   nom    -40     2     -0.460     -0.472     -0.012    3
-high   nom    27      3     +0.308     +0.308     -0.002    3
-high   nom    125     7     -0.321     -0.321     +0.005    3
-high   high   -40     0     +0.069     +0.069     -0.075    2
+nom    nom    125     9     -0.455     -0.455     +0.009    5
+nom    high   -40     1     +0.336     +0.336     -0.076    3
+nom    high   27      3     -0.041     -0.105     -0.065    3
+nom    high   125     6     -0.061     -0.119     -0.059    3
+high   low    -40     3     +0.410     +0.479     +0.069    6
+high   low    27      6     -0.462     -0.462     +0.078    6
+high   low    125     10    -0.403     -0.403     +0.089    6
+high   nom    -40     2     -0.457     -0.472     -0.015    3
+high   nom    27      3     +0.310     +0.310     -0.003    3
+high   nom    125     7     -0.323     -0.323     +0.007    3
+high   high   -40     0     +0.071     +0.071     -0.077    2
 high   high   27      2     -0.449     -0.516     -0.067    2
-high   high   125     4     +0.376     +0.376     -0.063    2
+high   high   125     4     +0.374     +0.374     -0.061    2
 =====  =====  ======  ====  =========  =========  ========  ============
 
 ngspice 45 drops the body temperature coefficient of res_xhigh_po, so its
@@ -232,25 +232,27 @@ at that code, adds the GBW offset and reports the largest error in LSB
 layout yet, so the row is met on the schematic and stands in
 signoff/pending until the layout is built.
 
-The figures of `signoff run signoff/integrator.toml` at commit b09fc08 are
+The figures of `signoff run signoff/integrator.toml` at commit 463c6aa are
 listed below. gbw_seen is the GBW that the code-independent offset of the
 unity-gain frequencies points to.
 
-==============  ===============  ==========  ===============
-corner          trim_error_lsb   worst code  GBW seen, MHz
-==============  ===============  ==========  ===============
-tt              0.006            15          231.2
-ss_hot          0.041            15          182.0
-ff_cold         0.025            15          264.2
-code0_cold      0.058            3           240.6
-code15_hot      0.087            0           235.3
-ss_cold_low     0.068            5           314.0
-ss_hot_low      0.085            0           236.3
-ff_hot          0.151            15          174.4
-==============  ===============  ==========  ===============
+==================  ===============  ==========  ===============
+corner              trim_error_lsb   worst code  GBW seen, MHz
+==================  ===============  ==========  ===============
+tt                  0.014            0           242.7
+ss_hot              0.064            0           178.2
+ff_cold             0.049            8           318.5
+code0_cold          0.039            5           239.1
+code15_hot          0.134            0           229.0
+ss_cold_low         0.038            8           308.4
+ss_hot_low          0.131            0           230.0
+tt_cold_low         0.034            8           306.5
+ff_hot              0.071            15          207.2
+ff_hot_low_supply   0.097            0           198.9
+==================  ===============  ==========  ===============
 
-The table's offset assumes the 231 MHz seen at tt; the corners' 174 to
-314 MHz move the codes by at most 0.15 LSB.
+The table's offset assumes the 243 MHz seen at tt; the corners' 178 to
+319 MHz move the codes by at most 0.13 LSB.
 
 7. The reference's case
 =======================
@@ -265,11 +267,11 @@ comparison is printed and never gated.
 part      vireo-sizer    reference
 ========  =============  ===========
 R1        0.44 kOhm      10.93 kOhm
-C1        3.705 pF       1.78 pF
+C1        3.703 pF       1.78 pF
 ========  =============  ===========
 
 At 640 MS/s the trim switches sized for Ts/20 outweigh C1, the summing
-opamp allows no k above 1, and the first opamp's 231 MHz of GBW is a
+opamp allows no k above 1, and the first opamp's 243 MHz of GBW is a
 fraction of the clock, so the stage prints the mapping and then fails on
 its own checks (beta1, the summing opamp's bound, the later integrators'
 tracking). The project's opamp does not serve the reference's case.
@@ -282,46 +284,62 @@ first cut (R1 = 60 kOhm, C1 = 2.5 pF, R2 = 120 kOhm, 0.2 pF into an ideal
 summing node) raised its load from about 0.9 pF to about 1.9 pF, with R2 and
 the x1 side path (29 kOhm together) in place of 120 kOhm. The first cut then
 missed the GBW row at ff_hot and code15_hot and the phase margin at
-code15_hot, ss_cold_low and ss_hot_low. The second stage was widened from 20
-to 28 fingers (400 to 560 uA per side), the tail from 14 to 16 mirror
-fingers with the loads to match, the Miller capacitor from 17 to 18.5 um and
-the nulling resistor from 1.8 to 2.5 um (doc/opamp_hand_calculation.rst).
+code15_hot, ss_cold_low and ss_hot_low. The opamp as mended for the
+crossings (a second stage of 29 fingers of 5/0.18 and Cc of 18.4 um) still
+missed the GBW row at four corners and the phase margin at code15_hot. The
+second stage was widened again to 34 fingers with 56 load fingers (560 uA
+per side), the nulling resistor lengthened from 1.8 to 2.5 um and the
+Miller capacitor grown to 18.5 um (Opamp first cut: hand calculation,
+Section 8).
 
-The binding rows at each CI corner are listed below: the first cut on the
-hand network (`signoff run signoff/integrator.toml` at commit ccc95e5), the
-first cut on the mapped network (`signoff run signoff/integrator.toml --only
-spec` on a copy of commit b09fc08 with the first cut's description), and
-the resized opamp on the mapped network (`signoff run
-signoff/integrator.toml` at commit b09fc08). The first run has the three
-specification corners only.
+The binding rows at each CI corner are listed below for four runs:
 
-=============  ===========  =====================  =====================  =====================
-row            corner       first cut, hand        first cut, mapped      resized, mapped
-=============  ===========  =====================  =====================  =====================
-gbw, MHz       tt           297.7                  248.1                  380.3
-               ss_hot       219.4                  195.6                  303.2
-               ff_cold      360.6                  267.3                  359.9
-               code0_cold                          344.9                  742.5
-               code15_hot                          188.3                  223.1
-               ss_cold_low                         292.3                  411.8
-               ss_hot_low                          200.4                  238.8
-               ff_hot                              169.4                  208.3
-dc_gain, dB    least        55.11 (ff_cold)        51.21 (ff_hot)         51.36 (ff_hot)
-phase margin   tt           63.1                   62.3                   79.1
-deg            ss_hot       63.9                   66.0                   83.7
-               ff_cold      62.1                   57.8                   73.2
-               code0_cold                          75.4                   92.7
-               code15_hot                          45.0                   59.9
-               ss_cold_low                         49.6                   65.9
-               ss_hot_low                          49.1                   64.4
-               ff_hot                              64.8                   78.8
-supply, mA     largest      0.992 (ff_cold)        1.010 (ff_hot)         1.356 (ff_hot)
-wakeup, ns     largest      62.8 (ss_hot)          80.0 (ss_cold_low)     87.3 (code0_cold)
-noise, nV      largest      13.6 (ss_hot)          11.8 (code15_hot)      11.3 (code15_hot)
-=============  ===========  =====================  =====================  =====================
+- first cut, hand: `signoff run signoff/integrator.toml` at commit ccc95e5,
+  three corners.
+- first cut, mapped: `signoff run signoff/integrator.toml --only spec` on a
+  copy of commit b09fc08 holding the first cut's description.
+- mended, mapped: `signoff sim signoff/integrator.toml openloop` and `loop`
+  on a copy of commit 10c52fe holding the description as mended for the
+  crossings (commit 6238b44), so only GBW, gain and phase margin.
+- resized, mapped: `signoff run signoff/integrator.toml` at commit 463c6aa.
+
+==============  ==================  ============  ============  ============  ============
+row             corner              first cut,    first cut,    mended,       resized,
+                                    hand          mapped        mapped        mapped
+==============  ==================  ============  ============  ============  ============
+gbw, MHz        tt                  297.7         248.1         260.3         369.7
+                ss_hot              219.4         195.6         196.6         278.3
+                ff_cold             360.6         267.3         292.7         378.7
+                code0_cold                        344.9         394.7         673.9
+                code15_hot                        188.3         187.5         209.4
+                ss_cold_low                       292.3         294.8         377.5
+                ss_hot_low                        200.4         198.6         223.7
+                tt_cold_low                                     301.6         389.5
+                ff_hot                            169.4         183.1         219.8
+                ff_hot_low_supply                               201.0         246.9
+dc_gain, dB     least               55.11         51.21         60.69         60.87
+phase margin,   tt                  63.1          62.3          68.7          76.9
+deg             ss_hot              63.9          66.0          73.7          82.8
+                ff_cold             62.1          57.8          61.6          69.0
+                code0_cold                        75.4          82.7          91.2
+                code15_hot                        45.0          52.2          59.3
+                ss_cold_low                       49.6          56.7          64.0
+                ss_hot_low                        49.1          56.5          63.7
+                tt_cold_low                                     58.6          65.9
+                ff_hot                            64.8          69.2          76.9
+                ff_hot_low_supply                               67.4          75.6
+supply, mA      largest             0.992         1.010                       1.336
+wakeup, ns      largest             62.8          80.0                        85.8
+noise, nV       largest             13.6          11.8                        11.8
+==============  ==================  ============  ============  ============  ============
+
+The least gain lies at ff_cold, ff_hot, ff_hot_low_supply and
+ff_hot_low_supply in the four runs, the largest supply current at ff_cold,
+ff_hot and ff_hot, the longest wake-up at ss_hot, ss_cold_low and
+code0_cold, and the largest noise at ss_hot, code15_hot and code15_hot.
 
 The GBW figure is the last falling 0 dB crossing of the open-loop gain. With
-the larger nulling resistor its zero flattens the gain near 0 dB at the
-fast and cold corners, so the crossing there lies far out (742 MHz at
-code0_cold). The row binds at ff_hot and code15_hot, where it lies at 208
-and 223 MHz.
+the longer nulling resistor its zero flattens the gain near 0 dB at the
+fast and cold corners, so the crossing there lies far out (674 MHz at
+code0_cold). The row binds at code15_hot and ff_hot, where it lies at 209
+and 220 MHz.

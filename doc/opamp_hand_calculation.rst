@@ -11,7 +11,7 @@ Opamp first cut: hand calculation
 
 The opamp drives the first integrator of the receiver case (fs = 80 MS/s,
 2.5 MHz band). Until the network stage is built, R1 = 60 kOhm and C1 = 2.5 pF
-are taken from the noise split of the plan (R1 of 45 to 75 kOhm, C1 of 2 to
+are taken from the noise split of vireo-sizer architecture (R1 of 45 to 75 kOhm, C1 of 2 to
 3.5 pF), which gives a first coefficient 1/(R1 C1 fs) of 0.083. The next
 integrator's R2 = 120 kOhm and a 0.2 pF feedforward capacitor complete the
 load.
@@ -164,3 +164,55 @@ wake-up            ss_hot              72.9 ns      250 max
 input noise        ss_hot_low          13.7 nV      15 max
 power-down         ff_hot              0.683 uA     1 max
 =================  ==================  ===========  ===========
+
+8. Resize for the mapped network
+================================
+
+The network stage loads the opamp with C1 = 1.77 pF in series with
+Cvg = 1.09 pF, R2 = 66 kOhm and a 59 kOhm path into the third integrator,
+and the a1 capacitor (1.21 pF) into the summing node, whose other
+capacitors add 2.07 pF. The load on each output is about 1.9 pF with
+29 kOhm to a virtual ground, twice the hand network's of Section 1. At
+code 15 (ss, 125 C, 1.62 V, res and cap low) C1 is largest and 61% of it
+sits behind the trim switches (Network mapping, Section 5).
+
+On this load the opamp of Section 7 missed the GBW row at four corners and
+the phase margin at code 15 (`signoff sim signoff/integrator.toml openloop`
+and `loop` on a copy of commit 10c52fe holding the description of Section 7).
+
+=============  ==============  =============
+corner         GBW, MHz        PM, deg
+=============  ==============  =============
+ss_hot         196.6           73.7
+code15_hot     187.5           52.2
+ss_hot_low     198.6           56.5
+ff_hot         183.1           69.2
+=============  ==============  =============
+
+The second pole is moved up by a wider second stage, 34 fingers of 5/0.18
+(170 um) with 56 load fingers of 2/0.5 (560 uA per side). The nulling
+resistor grows from 1.8 to 2.5 um (about 900 Ohm), which lowers the zero
+towards the crossover and adds phase there, and the Miller capacitor grows
+from 18.4 to 18.5 um on a side. The first stage, the input pair and the
+common-mode loop are those of Section 7, so the noise and the input
+capacitance stay as measured there.
+
+The figures of the resized opamp, extracted, on the mapped network, at the
+ten CI corners, are those of `signoff run signoff/integrator.toml` at commit
+10c52fe. The worst corner of each row is listed below.
+
+=================  ==================  ===========  ===========
+figure             worst corner        measured     limit
+=================  ==================  ===========  ===========
+GBW                code15_hot          209.4 MHz    200 min
+DC gain            ff_hot_low_supply   60.9 dB      50 min
+phase margin       code15_hot          59.3 deg     55 min
+supply current     ff_hot              1.34 mA      1.5 max
+wake-up            code0_cold          85.8 ns      250 max
+input noise        code15_hot          11.8 nV      15 max
+power-down         ff_hot              0.699 uA     1 max
+=================  ==================  ===========  ===========
+
+The supply current rises by the second stage's 2 x 80 uA. Halving the input
+pair's width lowers the GBW to 187.7 MHz at ff_hot (the half_input_pair
+fault in the same run), so the planted fault is caught there by 12 MHz.
