@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_benches_driven.py : every transistor gate of a bench is driven
+# test_benches_driven.py : gates driven and starting guesses in every bench
 # ------------------------------------------------------------------------------
 
 from pathlib import Path
@@ -69,3 +69,14 @@ def test_every_gate_of_every_bench_is_driven(network_build):
     assert len(decks) >= 8
     for deck in decks:
         assert undriven_gates(deck.read_text()) == [], deck.name
+
+
+def test_every_bench_guesses_the_first_stage_and_miller_nodes(network_build):
+    assert cli.main(["render"]) == 0
+    assert cli.main(["benches", str(RECEIVER)]) == 0
+    for deck in sorted((network_build / "bench").glob("*.sp")):
+        text = deck.read_text()
+        instance = "xdut.xopamp" if deck.name == "trim.sp" else "xdut"
+        guesses = " ".join(line for line in text.splitlines() if line.startswith(".nodeset"))
+        for net in ("o1p", "o1n", "zp", "zn"):
+            assert f"v({instance}.{net})=" in guesses, (deck.name, net)
