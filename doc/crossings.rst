@@ -305,3 +305,41 @@ ff_cold_high        --        --      --      --     --      --       1316
 Run A0's spec check took 215 s and its faults 698 s, 15 min 16 s in all.
 Run A1 took 40 min 49 s. The wakeup deck dominates both, at 156 to 167 s a
 corner with c and about 17 min with rc.
+
+8. Figures on the mapped network
+================================
+
+The network stage replaced the hand network of the benches, the opamp was
+resized for it (Opamp first cut: hand calculation, Section 8), and two
+forced-code corners (code0_cold and code15_hot, Network mapping, Section 5)
+joined signoff/integrator.toml. The table below gives every row at the
+twelve corners with wire resistance, from `signoff run
+signoff/integrator-crossings.toml --only spec` on a copy of commit 10c52fe
+(run M1). It shared the machine with other runs at a load average of 10 to
+16.
+
+==================  ========  ========  =======  =======  ===========  =========  ==========
+corner              GBW MHz   gain dB   PM deg   idd mA   wake-up ns   noise nV   ipd uA
+==================  ========  ========  =======  =======  ===========  =========  ==========
+tt                  332.2     64.0      73.1     1.232    --           9.73       0.00070
+ss_hot              258.0     62.3      79.9     1.243    --           11.87      0.02
+ff_cold             336.7     64.4      64.6     1.222    --           8.48       0.00036
+code0_cold          569.0     64.2      86.5     1.185    --           8.43       0.00018
+code15_hot          197.7 *   61.6      56.1     1.243    --           11.95      0.02
+ss_cold_low         342.0     63.8      59.6     1.185    --           8.48       0.00018
+ss_hot_low          211.9     61.9      60.7     1.243    --           11.91      0.02
+tt_cold_low         350.6     63.3      61.2     1.194    --           8.48       0.00018
+ff_hot              205.5     61.9      74.4     1.264    70.4         11.82      0.70
+ff_hot_low_supply   232.5     60.7      72.6     1.252    --           11.84      0.39
+ss_cold_high        516.8     64.1      79.9     1.185    82.7         8.45       0.00018
+ff_cold_high        494.0     64.7      86.4     1.222    82.6         8.45       0.00036
+==================  ========  ========  =======  =======  ===========  =========  ==========
+
+The GBW at code15_hot, marked, misses the 200 MHz row by 2.3 MHz with wire
+resistance, while the same corner reads 209.4 MHz with capacitance only, so
+the wire resistance costs 5.6% there, as it cost 3.3% at ss_hot before the
+resize. The row stands in signoff/pending under the crossings
+configuration's name. Nine of the twelve wakeup runs passed signoff's
+30 min time-out on the loaded machine and gave no value. The supply deck
+at ss_cold_high now settles at a physical point (1.185 mA), so the row that
+listed its non-physical point is closed.
