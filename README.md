@@ -86,7 +86,10 @@ cells/opamp/opamp.toml, which both the schematic renderer and the layout
 generator read. Its first cut comes from the hand calculation in
 doc/opamp_hand_calculation.rst. The integrator's description,
 cells/integrator/integrator.toml, holds the opamp as a subcell and takes the
-sizes of R1, C1, its trim bank and switches from the network stage. The stages
+sizes of R1, C1, its trim bank and switches from the network stage, which
+reads the opamp's measured noise, input capacitance and GBW from
+cells/opamp/figures.toml (measure them again after a change of the opamp or
+the network, then run the network stage). The stages
 name their outputs through one registry (src/vireo_sizer/outputs.py).
 
 ## 4. Spec
