@@ -159,12 +159,13 @@ ldcfbp{{ tag }} dcfbp{{ tag }} {{ vgp }} 1e6
 
 {# Virtual grounds that the DC loop's inductors tie to a controlled source get
    no guess: one there fought the source, and the extracted noise bench at
-   ff_cold then settled with the sense node at 119 V. The first-stage outputs
-   and the Miller nodes get one because, with a fault on the hold NOR, the
-   supply deck at ff, 125 C settled with zn at -4.6 kV without it. #}
-{% set guessed = ["sense", "o1p", "o1n", "zp", "zn"] %}
+   ff_cold then settled with the sense node at 119 V. The Miller nodes get
+   one because, with a fault on the hold NOR, the supply deck at ff, 125 C
+   settled with zn at -4.6 kV without it. The first-stage outputs get none:
+   a guess there sent the healthy supply deck at code0_cold to outn = 3.9 V. #}
+{% set guessed = ["sense", "zp", "zn"] %}
 {% macro nodeset(outputs=("outp", "outn"), grounds=(), instances=("xdut",), logic=true) %}
-* starting guesses: outputs{{ ", virtual grounds" if grounds else "" }}, sense node, first stage and Miller nodes at vcm
+* starting guesses: outputs{{ ", virtual grounds" if grounds else "" }}, sense node and Miller nodes at vcm
 .nodeset{% for net in outputs + grounds %} v({{ net }})={{ vcm }}{% endfor %}{% for name in instances %}{% for net in guessed if net in cell.nets %} v({{ name }}.{{ net }})={{ vcm }}{% endfor %}{% endfor %}
 
 {% if logic %}

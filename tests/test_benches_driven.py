@@ -71,12 +71,14 @@ def test_every_gate_of_every_bench_is_driven(network_build):
         assert undriven_gates(deck.read_text()) == [], deck.name
 
 
-def test_every_bench_guesses_the_first_stage_and_miller_nodes(network_build):
+def test_every_bench_guesses_the_miller_nodes_and_not_the_first_stage(network_build):
     assert cli.main(["render"]) == 0
     assert cli.main(["benches", str(RECEIVER)]) == 0
     for deck in sorted((network_build / "bench").glob("*.sp")):
         text = deck.read_text()
         instance = "xdut.xopamp" if deck.name == "trim.sp" else "xdut"
         guesses = " ".join(line for line in text.splitlines() if line.startswith(".nodeset"))
-        for net in ("o1p", "o1n", "zp", "zn"):
+        for net in ("zp", "zn"):
             assert f"v({instance}.{net})=" in guesses, (deck.name, net)
+        for net in ("o1p", "o1n"):
+            assert f"v({instance}.{net})=" not in guesses, (deck.name, net)
