@@ -701,3 +701,15 @@ of each are listed below. The random draw's own rows are those of Section 7.
        all ten corners.
      - tests/test_benches_driven.py, which renders every bench and fails on
        a top-level net that reaches transistor gates only.
+   * - S7
+     - With the hold NOR's pd pfet fed from zn (the norc_source_on_zn
+       fault), the supply deck at ff_hot settled with zn at -4.6 kV. The
+       operating-point check refused the run, so the logic-level row gave
+       no value there and the fault counted as not caught.
+     - medium
+     - Every bench starts the Miller nodes at vcm. A start for the
+       first-stage outputs was tried as well and sent the healthy supply
+       deck at code0_cold to outn = 3.9 V, so it was left out.
+     - the norc_source_on_zn fault in `signoff run
+       signoff/integrator.toml`; tests/test_benches_driven.py (the starting
+       guesses of every bench).

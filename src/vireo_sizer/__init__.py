@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import tomllib
 from pathlib import Path
 
 __version__ = "0.1.0"
@@ -31,3 +32,13 @@ def printed_path(path):
     """A path as printed: relative to the current folder when inside it."""
     path = Path(path).resolve()
     return path.relative_to(Path.cwd()) if path.is_relative_to(Path.cwd()) else path
+
+
+def read_toml(path, error, what):
+    """A TOML file's tables; an unreadable or garbled file raises `error` naming it."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as reason:
+        raise error(f"{path}: cannot read {what}: {reason.strerror or reason}") from reason
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as reason:
+        raise error(f"{path}: garbled: {reason}") from reason

@@ -3,12 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import math
-import tomllib
 from dataclasses import dataclass, replace
 
 import numpy as np
 
-from . import kit, printed_path, root, spec, switches
+from . import kit, printed_path, read_toml, root, spec, switches
 from .modulator import ctloop
 from .modulator.ntf import Ntf, NtfError
 
@@ -42,12 +41,7 @@ class NetworkError(ValueError):
 
 def opamp_figures(path=None):
     path = root() / (path or OPAMP_FIGURES)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise NetworkError(f"{path}: cannot read the opamp's figures: {error.strerror or error}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise NetworkError(f"{path}: garbled: {error}") from error
+    data = read_toml(path, NetworkError, "the opamp's figures")
     try:
         figures = {"input_noise_v": float(data["input_noise_nv"]) * 1e-9,
                    "input_cap_f": float(data["input_cap_ff"]) * 1e-15,

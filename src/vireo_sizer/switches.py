@@ -7,10 +7,9 @@ import re
 import subprocess
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
-from . import root
+from . import read_toml, root
 from .spec import pdk_root
 
 MODEL      = "sky130_fd_pr__pfet_01v8_lvt"
@@ -92,12 +91,7 @@ def measure(corner):
 
 def load(path=None):
     path = root() / (path or RECORD)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SwitchError(f"{path}: cannot read: {error.strerror or error}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise SwitchError(f"{path}: garbled: {error}") from error
+    data = read_toml(path, SwitchError, "the switch record")
     try:
         record = {
             "model": str(data["model"]),
