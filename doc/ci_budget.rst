@@ -29,7 +29,7 @@ The steps below are those that `.ci/run` and `make test` time. Run B has one
 bench more than run A.
 
 =============================  ==========  ==========  ===============
-step                           run A       run B       plan estimate
+step                           run A       run B       estimate
 =============================  ==========  ==========  ===============
 apt-get                        4 s         3 s
 tool check                     2 s         1 s
@@ -52,6 +52,13 @@ builds the environment, installs the package and runs every stage on the
 default spec. In a fresh clone at commit 2864772 on this machine (eight cores,
 shared with other workers) it took 47 s. Run E of Section 3 is a whole CI run
 with this step.
+
+Commit 6238b44 made five mended crossings corners of
+signoff/integrator.toml, eight corners in all. Its `signoff run
+signoff/integrator.toml` took 15 min 16 s on eight cores while a
+`make crossings` run and other workers' simulations shared the machine (load
+average about 12): spec 215 s, faults 698 s. The wakeup deck took 156 to
+167 s of that at each corner, against 26 s for one wakeup run started alone.
 
 Runs A and B stayed far inside the 60-minute limit on two cores, while run E
 of Section 3, with the benches, corners and faults of its commit, took 49

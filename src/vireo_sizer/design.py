@@ -10,13 +10,15 @@ PINS = {
     "nfet_01v8":     ("d", "g", "s", "b"),
     "pfet_01v8":     ("d", "g", "s", "b"),
     "pfet_01v8_lvt": ("d", "g", "s", "b"),
-    "res_xhigh_po": ("p", "n", "b"),
-    "cap_mim_m3_1": ("top", "bot"),
+    "res_xhigh_po":  ("p", "n", "b"),
+    "cap_mim_m3_1":  ("top", "bot"),
 }
 
+# Shortest channel of each MOS kind, um
+MIN_LENGTH = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "pfet_01v8_lvt": 0.35}
+
 RES_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
-MOS_KINDS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
-LEAST_LENGTH = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "pfet_01v8_lvt": 0.35}
+MOS_KINDS = tuple(MIN_LENGTH)
 
 
 class DesignError(ValueError):
@@ -138,8 +140,8 @@ def _device(path, name, entry):
         raise DesignError(f"{path}: device {name}: sizes must be positive")
     if kind == "res_xhigh_po" and w not in RES_WIDTHS:
         raise DesignError(f"{path}: device {name}: res_xhigh_po width {w} is not one of {sorted(RES_WIDTHS)}")
-    if kind in LEAST_LENGTH and l < LEAST_LENGTH[kind]:
-        raise DesignError(f"{path}: device {name}: length {l} is below {LEAST_LENGTH[kind]} um")
+    if kind in MIN_LENGTH and l < MIN_LENGTH[kind]:
+        raise DesignError(f"{path}: device {name}: length {l} is below {MIN_LENGTH[kind]} um")
 
     return Device(name=name, kind=kind, pins=dict(pins), w=w, l=l, nf=nf, m=m, role=entry.get("role", ""))
 
