@@ -9,6 +9,9 @@ PIP     := $(VENV)/bin/pip --quiet --disable-pip-version-check
 VIREO   := PYTHONPATH=src $(PYTHON) -m vireo_sizer
 SIGNOFF := signoff run signoff/integrator.toml
 
+# The specification's corners, where CI runs the benches that no row reads
+TABLE_CORNERS := tt,ss_hot,ff_cold
+
 # Each CI step prints its start and end, so the budget is measured.
 define step
 	@echo "== $(1) start $$(date -u +%H:%M:%S)"
@@ -70,12 +73,13 @@ test: venv
 	$(call step,build,$(MAKE) --no-print-directory build)
 	$(call step,lut,$(VIREO) lut --grid reduced --report)
 	$(call step,signoff,$(SIGNOFF); status=$$?; echo "== pending"; cat signoff/pending; exit $$status)
-	$(call step,cmstep,signoff sim signoff/integrator.toml cmstep)
-	$(call step,pdentry,signoff sim signoff/integrator.toml pdentry)
+	$(call step,cmstep pdentry,signoff sim signoff/integrator.toml cmstep pdentry --corner $(TABLE_CORNERS))
 
-# Outside CI: every bench at the crossings as well as the table's corners
+# Outside CI: every bench at the crossings as well as the table's corners, and
+# the benches that no row reads at every corner of both configurations
 crossings: venv build
 	signoff run signoff/integrator-crossings.toml --only spec
+	signoff sim signoff/integrator-crossings.toml cmstep pdentry --out build/signoff/crossings-benches
 
 clean:
 	rm -rf build

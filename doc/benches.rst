@@ -133,6 +133,10 @@ entry_held_mv     largest distance of outp or outn from v(vcm) at the last sampl
 hold_ns           from pd rising through half its final level to hold doing so
 ================  ================================================================
 
+No row reads pdentry or cmstep. `make test` runs both at the specification's
+three corners, where CI has room for them, and `make crossings` runs them at
+every corner of the crossings configuration.
+
 An earlier form of the bench set the outputs apart by an offset in the DC
 loop. Its DC solution proved fragile. In `signoff sim signoff/integrator.toml
 pdentry --corner ff_cold` on a copy of commit c9157b7 without mhopn, the
