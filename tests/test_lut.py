@@ -4,6 +4,7 @@
 
 import copy
 import math
+import tomllib
 
 import numpy as np
 import pytest
@@ -382,7 +383,7 @@ def test_the_report_reads_the_opamp_at_its_operating_point(tiny, network_build):
     chosen = lut.select(["tt"])
     with Outputs(network_build) as outputs:
         run, corners = lut.report(chosen, [tiny], outputs, opamp, 0.9)
-    assert "b09fc08" in run
+    assert run.startswith("signoff run signoff/integrator.toml at commit ")
     entry, = corners
     rows = {row["device"]: row for row in entry["rows"]}
     assert set(rows) == set(lut.CORE)
@@ -391,7 +392,8 @@ def test_the_report_reads_the_opamp_at_its_operating_point(tiny, network_build):
     for row in rows.values():
         assert 1 < row["gm_id"] < 1 / UT_27 and row["ft_ghz"] > 0
     assert entry["gbw_mhz"] == pytest.approx(entry["gm1"] / (2 * math.pi * entry["cc"]) / 1e6)
-    assert entry["measured_mhz"] == 380.3
+    measured = tomllib.loads((root() / "cells/opamp/measured_gbw.toml").read_text())
+    assert entry["measured_mhz"] == measured["gbw_mhz"]["tt"]
     assert "GBW from gm1" in lut.format_report(run, corners)
 
 
