@@ -144,7 +144,7 @@ def test_unknown_quantities_and_incomplete_biases_fail(tiny):
 
 
 # ------------------------------------------------------------------------------
-# Check against ngspice and by hand
+# Check against ngspice and against a hand calculation
 # ------------------------------------------------------------------------------
 
 def planted(tiny, error):
