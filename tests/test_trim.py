@@ -133,6 +133,16 @@ def test_worst_code_in_both_orders(tmp_path, first, second, worst):
     assert post.trim(tmp_path, bank_record())["trim_worst_code"] == worst
 
 
+def test_each_code_reports_its_signed_error(tmp_path):
+    write_trim_bench(tmp_path, {2: 0.3, 12: -0.4})
+    figures = post.trim(tmp_path, bank_record())
+    assert figures["trim_error_lsb_2"] == pytest.approx(0.3, abs=2e-3)
+    assert figures["trim_error_lsb_12"] == pytest.approx(-0.4, abs=2e-3)
+    assert figures["trim_error_lsb_5"] == pytest.approx(0.0, abs=2e-3)
+    assert "trim_error_lsb_16" not in figures
+    assert figures["trim_unity_mhz_12"] < figures["trim_unity_mhz_2"]
+
+
 def test_gain_that_never_reaches_one_fails(tmp_path):
     write_trim_bench(tmp_path)
     write_gain(tmp_path / "trim_4.dat", 0.5e6)

@@ -460,16 +460,23 @@ def trim(folder, record=None):
     if not (r1 > 0 and plate > 0 and rest >= 0):
         raise MeasureError(f"{path}: replica values {r1:g} ohm, {plate:g} F, {rest:g} F")
 
-    errors, offsets = [], []
+    errors, offsets, unities = [], [], []
     for code in range(codes):
         unity = unity_crossing(folder / f"trim_{code}.dat")
+        unities.append(unity)
         seen = 1.0 / (2 * np.pi * r1 * unity)
         drawn = (full + code * lsb) * plate + rest
         errors.append((seen - drawn - offset) / (lsb * plate))
         offsets.append(seen - drawn)
     worst = max(errors, key=abs)
-    return {"trim_error_lsb": abs(worst), "trim_worst_code": errors.index(worst), "trim_codes": codes,
-            "gbw_seen_mhz": 1.0 / (2 * np.pi * r1 * np.mean(offsets)) / 1e6}
+    figures = {"trim_error_lsb": abs(worst), "trim_worst_code": errors.index(worst), "trim_codes": codes,
+               "gbw_seen_mhz": 1.0 / (2 * np.pi * r1 * np.mean(offsets)) / 1e6}
+
+    # each code's unity-gain frequency and signed error, for the datasheet's table
+    for code, (unity, error) in enumerate(zip(unities, errors)):
+        figures[f"trim_unity_mhz_{code}"] = unity / 1e6
+        figures[f"trim_error_lsb_{code}"] = error
+    return figures
 
 
 # ------------------------------------------------------------------------------
