@@ -254,6 +254,31 @@ ff_hot_low_supply   0.097            0           198.9
 The table's offset assumes the 243 MHz seen at tt; the corners' 178 to
 319 MHz move the codes by at most 0.13 LSB.
 
+At tt each code's unity-gain frequency and its error against the table are
+listed below, from `signoff sim signoff/integrator.toml trim --corner tt` at
+commit 435691f. Every code lies within 0.014 LSB of the table.
+
+====  ===============  =========
+code  unity-gain, MHz  error LSB
+====  ===============  =========
+0     11.401           +0.0138
+1     10.132           +0.0088
+2     9.116            +0.0047
+3     8.283            +0.0028
+4     7.591            -0.0005
+5     7.004            -0.0011
+6     6.502            -0.0018
+7     6.066            -0.0017
+8     5.686            -0.0043
+9     5.350            -0.0039
+10    5.052            -0.0037
+11    4.785            -0.0032
+12    4.545            -0.0038
+13    4.327            -0.0030
+14    4.130            -0.0025
+15    3.950            -0.0018
+====  ===============  =========
+
 7. The reference's case
 =======================
 
