@@ -35,7 +35,7 @@ apt-get                        4 s         3 s
 tool check                     2 s         1 s
 virtual environment            18 s        19 s
 pytest (168 and 178 tests)     21 s        22 s        3 min
-build (netlist, layout, decks) 3 s         2 s         2 min
+build                          3 s         2 s         2 min
 signoff: drc, lvs, pex         20 s        13 s        6 min
 signoff: spec, 3 corners       36 s        65 s        8 min
 signoff: faults, 4             57 s        94 s        12 min
@@ -119,3 +119,34 @@ whole run                49 min 24 s
 =======================  ===========
 
 Within signoff, spec took 585 s and faults 1045 s.
+
+4. Ten corners
+==============
+
+The mapped network added the two forced-code corners to the eight of commit
+6238b44, and `make test` runs cmstep and pdentry, which no row reads, at the
+specification's three corners only. Run F was a whole `.ci/run` under
+`taskset -c 0,1` in a fresh clone of main at commit 7b8d38b, with an empty
+HOME and the shared folder beside it, on a machine otherwise nearly idle
+(other jobs ran on other cores). It exited with 0 (SIGNOFF OPEN, the trim
+row's schematic item on the pending list) after 50 min 37 s, about 9 minutes
+inside the limit. Its steps took the times listed below.
+
+=========================  ===========
+step                       run F
+=========================  ===========
+apt-get                    4 s
+tool check                 3 s
+make                       57 s
+misses                     50 s
+pytest (713 tests)         2 min 5 s
+build                      11 s
+lut (reduced grid)         3 min 9 s
+signoff                    36 min 45 s
+cmstep and pdentry         6 min 17 s
+whole run                  50 min 37 s
+=========================  ===========
+
+Within signoff, spec took 843 s and faults 1360 s. The faults dominate, as
+each of the six runs its row at all ten corners, and the two wake-up faults
+run the longest deck at every corner.

@@ -18,10 +18,12 @@ On a fresh machine, from the project root:
 `make` builds the virtual environment in .venv, installs vireo-sizer into it
 (editable, so it runs the code under src/) and runs every built stage on the
 default spec, the receiver case (specs/receiver.toml). `make test` runs the
-unit tests, builds every netlist and layout from source, runs the sign-off and
-prints the pending list. `make crossings` runs every bench at the crossing
-corners as well, with wire resistance in the extraction. It takes far longer
-and is not part of CI.
+unit tests, builds every netlist and layout from source and the reduced gm/ID
+tables, runs the sign-off, prints the pending list, and runs the common-mode
+step and power-down entry benches, which no row reads, at the specification's
+three corners. It takes about 50 minutes on two cores. `make crossings` runs
+every bench at the crossing corners as well, with wire resistance in the
+extraction. It takes far longer and is not part of CI.
 
 The `vireo-sizer` command of Section 3 is .venv/bin/vireo-sizer, which
 `. .venv/bin/activate` puts on PATH. It can be run from any folder. The
