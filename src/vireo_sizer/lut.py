@@ -10,7 +10,6 @@ import re
 import subprocess
 import tempfile
 import time
-import tomllib
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
@@ -18,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import root
+from . import read_toml, root
 from .spec import pdk_root
 
 LIBRARY    = Path("sky130A/libs.tech/combined/sky130.lib.spice")
@@ -138,20 +137,11 @@ class Corner:
     cap: str = "nom"
 
 
-def read_toml(path, what):
-    try:
-        return tomllib.loads(path.read_text())
-    except OSError as error:
-        raise LutError(f"{path}: cannot read {what}: {error.strerror or error}") from error
-    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise LutError(f"{path}: garbled {what}: {error}") from error
-
-
 def corner_entries(path, seen=()):
     """[[corner]] entries of a signoff file and of the files it includes."""
     if path in seen:
         raise LutError(f"{path}: includes itself")
-    data = read_toml(path, "corner table")
+    data = read_toml(path, LutError, "corner table")
     entries = []
     include = data.get("include")
     if include is not None:
@@ -539,6 +529,7 @@ ERROR_LINE = re.compile(r"^\s*(error|.*\berror:)", re.I)
 
 
 def run_ngspice(folder, name):
+    (folder / ".spiceinit").write_text("set num_threads=1\nset norefvalue\n")
     env = os.environ | {"OMP_NUM_THREADS": "1"}
     try:
         with open(folder / "ngspice.log", "w") as log:
@@ -558,7 +549,6 @@ def sweep(corner, grid, digest, files):
     """One corner's tables, swept by one ngspice process in a folder of its own."""
     with tempfile.TemporaryDirectory(prefix=f"lut-{corner.name}-") as name:
         folder = Path(name)
-        (folder / ".spiceinit").write_text("set num_threads=1\nset norefvalue\n")
         (folder / "lut.sp").write_text(deck(corner, grid))
         started = time.monotonic()
         try:
@@ -876,7 +866,7 @@ OUTPUT_BAND_V = 0.02
 OP_PARAMETERS = ("id", "gm", "gds", "vdsat", "vds", "vgs", "vbs", "cgg", "cgso", "cgdo", "cgbo")
 def measured_gbw(path=None):
     path = root() / (path or MEASURED)
-    data = read_toml(path, "measured GBW")
+    data = read_toml(path, LutError, "measured GBW")
     try:
         run = str(data["run"])
         figures = {str(name): float(value) for name, value in data["gbw_mhz"].items()}
@@ -937,7 +927,6 @@ def operating_point(item, netlist, opamp, vcm):
     text, nodes = opamp_deck(item, netlist, opamp, vcm)
     with tempfile.TemporaryDirectory(prefix=f"lut-op-{item.name}-") as name:
         folder = Path(name)
-        (folder / ".spiceinit").write_text("set num_threads=1\nset norefvalue\n")
         (folder / "op.sp").write_text(text)
         try:
             log = run_ngspice(folder, "op.sp")
