@@ -480,7 +480,7 @@ def write_wrdata(path, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
-PROBE_AT = 1.35e-6
+PROBE_AT = 400e-9
 PROBE_V  = 10e-3
 R1C1     = 150e-9
 WAKE_END = PROBE_AT + 150e-9
@@ -490,9 +490,9 @@ def wakeup_case(folder, alive=True, end=WAKE_END, op_current=IDD_ON, ramp=1.0, p
     times = np.arange(0.0, end + STEP / 2, STEP)
     pd = np.where(times < START, 1.8, 0.0)
     if alive:
-        output = approach(times, 0.2, VCM, 60e-9, START + 50e-9)
+        output = approach(times, 0.2, VCM, 15e-9, START + 50e-9)
         output[times < START + 50e-9] = VCM
-        ground = approach(times, 0.4, VCM, 100e-9, START + 50e-9)
+        ground = approach(times, 0.4, VCM, 25e-9, START + 50e-9)
         ground[times < START + 50e-9] = VCM
         supply = approach(times, 0.0, IDD_ON, 20e-9)
         bias = np.where(times < START, 0.0, IBIAS)
@@ -524,7 +524,7 @@ def test_wakeup_post_on_a_live_trace(tmp_path):
     wakeup_case(tmp_path)
     figures = post.wakeup(tmp_path)
 
-    ground_entry = 50e-9 + entry_time(0.4, VCM, VCM * 0.99, 100e-9)
+    ground_entry = 50e-9 + entry_time(0.4, VCM, VCM * 0.99, 25e-9)
     assert figures["vg_settle_ns"] == pytest.approx(ground_entry * 1e9, abs=1.0)
     assert figures["settle_ns"] == pytest.approx(figures["vg_settle_ns"], abs=1.0)
     assert figures["idd_on_ma"] == pytest.approx(IDD_ON * 1e3)
@@ -540,9 +540,22 @@ def test_wakeup_post_on_a_dead_opamp_reads_window_end(tmp_path):
 
 
 def test_wakeup_post_needs_a_long_window(tmp_path):
-    wakeup_case(tmp_path, probe_at=1.25e-6, end=1.25e-6 + 150e-9)
+    short = START + post.WAKEUP_WINDOW_S - 1e-9
+    wakeup_case(tmp_path, probe_at=short, end=short + 150e-9)
     with pytest.raises(MeasureError, match="window"):
         post.wakeup(tmp_path)
+
+
+def test_wakeup_window_just_long_enough(tmp_path):
+    probe_at = START + post.WAKEUP_WINDOW_S
+    wakeup_case(tmp_path, probe_at=probe_at, end=probe_at + 150e-9)
+    assert post.wakeup(tmp_path)["settle_ns"] < 250
+
+
+def test_wakeup_window_outlasts_the_row():
+    # A live cell that never settles reads the window's length, which must
+    # fail the 250 ns row by itself.
+    assert post.WAKEUP_WINDOW_S > 250e-9
 
 
 def test_wakeup_post_needs_the_probe_ramp(tmp_path):

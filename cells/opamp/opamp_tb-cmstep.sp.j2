@@ -21,6 +21,10 @@ gstepn 0 outn step 0 {{ cm_step_a }}
 {{ common.trim() }}
 {{ common.nodeset() }}
 
+* KLU, because the default sparse solver takes minutes per transient on the
+* opamp extracted with wire resistance (about 10,900 resistors).
+.option klu
+
 .control
 set wr_vecnames
 set wr_singlescale

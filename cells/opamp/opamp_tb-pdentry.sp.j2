@@ -25,6 +25,10 @@ vdrn drn vcm dc 0 pwl(0 0 {{ entry_ramp_at }} 0 {{ entry_ramp_at + 1e-9 }} {{ -e
 {{ common.trim() }}
 {{ common.nodeset() }}
 
+* KLU, because the default sparse solver takes minutes per transient on the
+* opamp extracted with wire resistance (about 10,900 resistors).
+.option klu
+
 .control
 set wr_vecnames
 set wr_singlescale

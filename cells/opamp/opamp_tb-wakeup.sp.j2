@@ -44,6 +44,10 @@ erefn routn vcm vcm rgp 1e4
 {{ common.trim() }}
 {{ common.nodeset(grounds=("vgp", "vgn"), logic=false) }}
 
+* KLU, because the default sparse solver takes minutes per transient on the
+* opamp extracted with wire resistance (about 10,900 resistors).
+.option klu
+
 .control
 set wr_vecnames
 set wr_singlescale

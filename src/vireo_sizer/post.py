@@ -17,7 +17,7 @@ INTEGRATOR  = Path("cells/integrator/integrator.toml")
 
 SETTLE_BAND      = 0.01
 CURRENT_FRACTION = 0.9
-WAKEUP_WINDOW_S  = 1.2e-6
+WAKEUP_WINDOW_S  = 300e-9
 PROBE_START_S    = 20e-9
 PROBE_STOP_S     = 120e-9
 PROBE_BEFORE_S   = 100e-9
