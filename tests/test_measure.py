@@ -480,7 +480,7 @@ def write_wrdata(path, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
-PROBE_AT = 400e-9
+PROBE_AT = 410e-9
 PROBE_V  = 10e-3
 R1C1     = 150e-9
 WAKE_END = PROBE_AT + 150e-9

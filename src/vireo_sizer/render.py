@@ -117,7 +117,7 @@ def benches(spec, spec_name, cells, record):
         "vcm": spec["supply"]["vcm_v"],
         "ibias_a": 20e-6,
         "cm_step_a": 20e-6,
-        "probe_at": 400e-9,
+        "probe_at": 410e-9,
         "probe_v": 10e-3,
         "entry_ramp_at": 20e-9,
         "entry_at": 120e-9,
