@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -486,9 +487,20 @@ R1C1     = 150e-9
 WAKE_END = PROBE_AT + 150e-9
 
 
-def wakeup_case(folder, alive=True, end=WAKE_END, op_current=IDD_ON, ramp=1.0, probe_at=PROBE_AT, drift=0.0):
-    times = np.arange(0.0, end + STEP / 2, STEP)
-    pd = np.where(times < START, 1.8, 0.0)
+PD_EDGE  = 0.1e-9
+RELEASED = START + PD_EDGE / 2
+
+
+def wakeup_case(folder, alive=True, end=WAKE_END, op_current=IDD_ON, ramp=1.0, probe_at=PROBE_AT, drift=0.0,
+                hold_at=START + 60e-9, output_shift=None, point=None):
+    """Wake-up files of the deck's form, pd falling from START over the deck's 0.1 ns edge.
+
+    hold_at is when the input holds let go (None: never), output_shift a pair
+    (instant, volts) moving the output common mode from then on, and point
+    changes to the operating-point files by file.
+    """
+    times = np.union1d(np.arange(0.0, end + STEP / 2, STEP), [START + PD_EDGE])
+    pd = np.interp(times, [0.0, START, START + PD_EDGE, end], [1.8, 1.8, 0.0, 0.0])
     if alive:
         output = approach(times, 0.2, VCM, 15e-9, START + 50e-9)
         output[times < START + 50e-9] = VCM
@@ -501,6 +513,9 @@ def wakeup_case(folder, alive=True, end=WAKE_END, op_current=IDD_ON, ramp=1.0, p
         ground = np.full(times.shape, VCM)
         supply = np.full(times.shape, 2e-9)
         bias = np.zeros(times.shape)
+    hold = np.full(times.shape, 1.8) if hold_at is None else np.where(times < hold_at, 1.8, 0.0)
+    if output_shift:
+        output = output + np.where(times >= output_shift[0], output_shift[1], 0.0)
 
     # differential ramps after the probe step: the reference integrator's, and
     # the cell's at ramp times it, on top of an offset drift from the window on
@@ -510,14 +525,18 @@ def wakeup_case(folder, alive=True, end=WAKE_END, op_current=IDD_ON, ramp=1.0, p
         "time": times, "v(pd)": pd, "v(vcm)": np.full(times.shape, VCM),
         "v(outp)": output + differential / 2, "v(outn)": output - differential / 2,
         "v(vgp)": ground, "v(vgn)": ground, "i(vidd)": supply, "i(vibias)": bias,
-        "v(routp)": VCM + reference / 2, "v(routn)": VCM - reference / 2,
+        "v(routp)": VCM + reference / 2, "v(routn)": VCM - reference / 2, "v(xdut.hold)": hold,
     })
-    write_wrdata(folder / "wakeup_op.dat", {
-        "vdd": [1.8], "i(vidd)": [op_current], "i(vibias)": [IBIAS if alive else 0.0], "ibias_ref": [IBIAS],
-        "probe_at": [probe_at],
-    })
-    write_points(folder, "wakeup")
+    operating = {"vdd": [1.8], "i(vidd)": [op_current], "i(vibias)": [IBIAS if alive else 0.0],
+                 "ibias_ref": [IBIAS], "probe_at": [probe_at]}
+    operating.update((point or {}).pop("wakeup_op.dat", {}))
+    write_wrdata(folder / "wakeup_op.dat", operating)
+    write_points(folder, "wakeup", point)
     return times
+
+
+def trace_length(times):
+    return (times[-1] - RELEASED) * 1e9
 
 
 def test_wakeup_post_on_a_live_trace(tmp_path):
@@ -532,30 +551,92 @@ def test_wakeup_post_on_a_live_trace(tmp_path):
 
 def test_wakeup_post_on_a_dead_opamp_reads_window_end(tmp_path):
     times = wakeup_case(tmp_path, alive=False, op_current=1e-9, ramp=0.0)
-    released = measure.falling_edge(times, np.where(times < START, 1.8, 0.0), 0.9)
-    window_end = times[times < PROBE_AT][-1]
     figures = post.wakeup(tmp_path)
-    assert figures["settle_ns"] == pytest.approx((window_end - released) * 1e9)
-    assert figures["vg_settle_ns"] == pytest.approx((window_end - released) * 1e9)
+    assert figures["settle_ns"] == pytest.approx(trace_length(times))
+    assert figures["vg_settle_ns"] == pytest.approx(trace_length(times))
 
 
 def test_wakeup_post_needs_a_long_window(tmp_path):
-    short = START + post.WAKEUP_WINDOW_S - 1e-9
+    short = RELEASED + post.WAKEUP_WINDOW_S - 0.5e-9
     wakeup_case(tmp_path, probe_at=short, end=short + 150e-9)
     with pytest.raises(MeasureError, match="window"):
         post.wakeup(tmp_path)
 
 
 def test_wakeup_window_just_long_enough(tmp_path):
-    probe_at = START + post.WAKEUP_WINDOW_S
+    probe_at = RELEASED + post.WAKEUP_WINDOW_S + 0.5e-9
     wakeup_case(tmp_path, probe_at=probe_at, end=probe_at + 150e-9)
     assert post.wakeup(tmp_path)["settle_ns"] < 250
 
 
+def wakeup_row_limit():
+    limits = tomllib.loads(Path("signoff/integrator.limits.toml").read_text())
+    (row,) = [row for row in limits["spec"] if row["name"] == "wakeup"]
+    return row["max"]
+
+
 def test_wakeup_window_outlasts_the_row():
-    # A live cell that never settles reads the window's length, which must
-    # fail the 250 ns row by itself.
-    assert post.WAKEUP_WINDOW_S > 250e-9
+    # A live cell that never settles reads at least the window's length,
+    # which must fail the row by itself.
+    assert post.WAKEUP_WINDOW_S * 1e9 > wakeup_row_limit()
+
+
+def test_wakeup_waits_for_the_input_holds(tmp_path):
+    wakeup_case(tmp_path, hold_at=RELEASED + 330e-9)
+    figures = post.wakeup(tmp_path)
+    assert figures["settle_ns"] == pytest.approx(330.0, abs=1.0)
+    assert figures["settle_ns"] > wakeup_row_limit()
+
+
+def test_wakeup_holds_that_never_let_go_read_the_trace(tmp_path):
+    times = wakeup_case(tmp_path, hold_at=None)
+    assert post.wakeup(tmp_path)["settle_ns"] == pytest.approx(trace_length(times))
+
+
+@pytest.mark.parametrize("shift, settled", [(8.9e-3, True), (9.1e-3, False), (-9.1e-3, False)])
+def test_wakeup_reads_the_common_mode_to_the_trace_end(tmp_path, shift, settled):
+    # the output common mode leaves vcm after the probe step, by just inside
+    # and just past the 1% band
+    times = wakeup_case(tmp_path, output_shift=(PROBE_AT + 60e-9, shift))
+    figures = post.wakeup(tmp_path)
+    assert bool(figures["settle_ns"] < 250) is settled
+    if not settled:
+        assert figures["settle_ns"] == pytest.approx(trace_length(times))
+
+
+@pytest.mark.parametrize("node", ["v(outp)", "v(vgn)"])
+@pytest.mark.parametrize("offset, steady", [(17.5e-3, True), (18.5e-3, False), (-18.5e-3, False)])
+def test_wakeup_steady_point_must_meet_the_bands(tmp_path, node, offset, steady):
+    # one node of a pair moves its common mode by half the offset, so 18 mV
+    # on one node is the 9 mV band on the pair
+    times = wakeup_case(tmp_path, point={"wakeup_pd_low.dat": {node: VCM + offset}})
+    figures = post.wakeup(tmp_path)
+    assert figures["steady"] == int(steady)
+    assert bool(figures["settle_ns"] < trace_length(times) - 1.0) is steady
+
+
+@pytest.mark.parametrize("fraction, steady", [(0.91, True), (0.89, False)])
+def test_wakeup_steady_bias_current(tmp_path, fraction, steady):
+    wakeup_case(tmp_path, point={"wakeup_op.dat": {"i(vibias)": [fraction * IBIAS]}})
+    assert post.wakeup(tmp_path)["steady"] == int(steady)
+
+
+def test_wakeup_without_the_hold_trace_fails(tmp_path):
+    wakeup_case(tmp_path)
+    text = (tmp_path / "wakeup.dat").read_text().splitlines()
+    header = text[0].split()
+    column = header.index("v(xdut.hold)")
+    rows = [" ".join(word for k, word in enumerate(line.split()) if k != column) for line in text]
+    (tmp_path / "wakeup.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError, match="hold"):
+        post.wakeup(tmp_path)
+
+
+def test_wakeup_with_a_garbled_steady_point_fails(tmp_path):
+    wakeup_case(tmp_path)
+    (tmp_path / "wakeup_pd_low.dat").write_text("v(vdd) v(outp)\n1.8 not-a-number\n")
+    with pytest.raises(MeasureError):
+        post.wakeup(tmp_path)
 
 
 def test_wakeup_post_needs_the_probe_ramp(tmp_path):
@@ -569,9 +650,7 @@ def test_wakeup_post_needs_the_probe_ramp(tmp_path):
 def test_wakeup_reads_window_end_unless_the_integrator_ramps(tmp_path, ramp, alive):
     times = wakeup_case(tmp_path, ramp=ramp)
     figures = post.wakeup(tmp_path)
-    released = measure.falling_edge(times, np.where(times < START, 1.8, 0.0), 0.9)
-    window_end = (times[times < PROBE_AT][-1] - released) * 1e9
-    assert bool(figures["settle_ns"] < window_end - 1.0) is alive
+    assert bool(figures["settle_ns"] < trace_length(times) - 1.0) is alive
     assert figures["ramp_ratio"] == pytest.approx(ramp, abs=1e-3)
 
 

@@ -33,6 +33,10 @@ vxmn jn outn 0
 
 .option keepopinfo
 
+* KLU, which gave the default solver's phase margin to every printed digit
+* on the opamp extracted with wire resistance, in half the time.
+.option klu
+
 .control
 set wr_vecnames
 set wr_singlescale

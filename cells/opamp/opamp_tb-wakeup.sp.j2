@@ -2,12 +2,13 @@
 wakeup : release from power-down, opamp in its integrator
 * Rendered by vireo-sizer from cells/{{ template }} for {{ spec_name }}.
 * pd is high at the start and falls at 100 ns. The operating point with pd low
-* gives the running vdd current. The post script reads both runs and prints
-* the settling time of the output and virtual-ground common modes, the vdd
-* current and the current drawn from the bias mirror. After the window, a
-* differential step at the R1 inputs must make the opamp's integrator ramp as
-* fast as a reference integrator built of the same R1 and C1, so that a cell
-* whose hold switches never let go cannot pass.
+* gives the running vdd current and the point the cell must settle to. The
+* post script reads both runs and prints the time until the output and
+* virtual-ground common modes, the vdd current, the current drawn from the
+* bias mirror and the input holds have all come right. After a 310 ns window,
+* a differential step at the R1 inputs must make the opamp's integrator ramp
+* as fast as a reference integrator built of the same R1 and C1, so that a
+* cell whose hold switches never let go cannot pass.
 {% set dut_nets = ["vgp", "vgn", "outp", "outn", "vcm", "ibias_dut", "pd", "vdd_dut", "vss"] %}
 {{ common.supplies("dc 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)") }}
 {{ common.bias() }}
@@ -62,7 +63,7 @@ wrdata wakeup_op.dat i(vidd) i(vibias) ibias_ref probe_at
 
 * release at 100 ns, window until the differential step
 tran 0.2n {{ probe_at + 150e-9 }} 0 0.2n
-wrdata wakeup.dat v(pd) v(vcm) v(outp) v(outn) v(vgp) v(vgn) i(vidd) i(vibias) v(routp) v(routn)
+wrdata wakeup.dat v(pd) v(vcm) v(outp) v(outn) v(vgp) v(vgn) i(vidd) i(vibias) v(routp) v(routn) v(xdut.hold)
 {{ common.write_start("wakeup_start.dat", [("xdut", dut_nets)]) }}
 .endc
 .end

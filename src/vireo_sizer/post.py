@@ -226,7 +226,8 @@ def loop(folder):
 # ------------------------------------------------------------------------------
 
 WAKEUP_VECTORS = ["time", "v(pd)", "v(vcm)", "v(outp)", "v(outn)", "v(vgp)", "v(vgn)", "i(vidd)", "i(vibias)",
-                  "v(routp)", "v(routn)"]
+                  "v(routp)", "v(routn)", "v(xdut.hold)"]
+STEADY_NODES   = ["v(vcm)", "v(outp)", "v(outn)", "v(vgp)", "v(vgn)"]
 
 
 def operating_value(path, name):
@@ -237,12 +238,26 @@ def operating_value(path, name):
     return float(np.real(values[0]))
 
 
+def steady_state(folder, bias_reference):
+    """True when the pd-low operating point itself meets the bands and the bias floor.
+
+    That point is where the released cell must end up, so a cell whose own DC
+    point lies outside a band drifts out of it after the trace has ended.
+    """
+    point = operating_point(folder / "wakeup_pd_low.dat", STEADY_NODES)
+    vcm = point["v(vcm)"]
+    output = abs((point["v(outp)"] + point["v(outn)"]) / 2 - vcm) <= SETTLE_BAND * abs(vcm)
+    ground = abs((point["v(vgp)"] + point["v(vgn)"]) / 2 - vcm) <= SETTLE_BAND * abs(vcm)
+    bias = operating_value(folder / "wakeup_op.dat", "i(vibias)") >= CURRENT_FRACTION * bias_reference
+    return output and ground and bias
+
+
 def wakeup(folder):
     path = folder / "wakeup.dat"
     scale, vectors = read_wrdata(path)
     if scale != "time":
         raise MeasureError(f"{path}: scale is {scale}, not time")
-    time, pd, vcm, outp, outn, vgp, vgn, idd, ibias, routp, routn = (
+    time, pd, vcm, outp, outn, vgp, vgn, idd, ibias, routp, routn, hold = (
         np.real(v) for v in pick(path, vectors, WAKEUP_VECTORS))
     operating = folder / "wakeup_op.dat"
     idd_on = operating_value(operating, "i(vidd)")
@@ -271,25 +286,26 @@ def wakeup(folder):
         return after - before
 
     alive, ratio = measure.ramps_as_expected(step_slope(outp - outn), step_slope(routp - routn), *RAMP_BAND)
+    steady = steady_state(folder, bias_reference)
 
-    window = time < probe_at
-    time, vcm, outp, outn, vgp, vgn, idd, ibias = (
-        v[window] for v in (time, vcm, outp, outn, vgp, vgn, idd, ibias))
+    # The probe step is differential, so the common modes, the currents and
+    # the input holds are read to the end of the trace.
     output_cm = measure.within("output common mode", (outp + outn) / 2, vcm, SETTLE_BAND)
     ground_cm = measure.within("virtual-ground common mode", (vgp + vgn) / 2, vcm, SETTLE_BAND)
     supply = measure.at_least("vdd current", idd, CURRENT_FRACTION * idd_on)
+    holds_open = measure.at_least("hold", -hold, -0.5 * pd[0])
 
     # An unbiased opamp has a pd-low operating point that draws next to
     # nothing, so the vdd test alone can pass it. The bias pin must also carry
     # the bench's reference current.
     bias = measure.at_least("ibias current", ibias, CURRENT_FRACTION * bias_reference)
 
-    settle = measure.settle_time(time, [output_cm, ground_cm, supply, bias], released)
+    settle = measure.settle_time(time, [output_cm, ground_cm, supply, bias, holds_open], released)
     ground = measure.settle_time(time, [ground_cm], released)
-    if not alive:
+    if not (alive and steady):
         settle = ground = time[-1] - released
     return {"settle_ns": settle * 1e9, "vg_settle_ns": ground * 1e9, "idd_on_ma": idd_on * 1e3,
-            "ramp_ratio": ratio}
+            "ramp_ratio": ratio, "steady": int(steady)}
 
 
 # ------------------------------------------------------------------------------
