@@ -713,3 +713,93 @@ of each are listed below. The random draw's own rows are those of Section 7.
      - the norc_source_on_zn fault in `signoff run
        signoff/integrator.toml`; tests/test_benches_driven.py (the starting
        guesses of every bench).
+
+10. Wire resistance in CI and the shorter wake-up window
+========================================================
+
+With wire resistance in the sign-off, the wake-up window after pd falls was
+cut from 1.25 us to about 300 ns, because a wakeup run costs about twice as
+long with the long window (118 s against 245 s at tt, extracted with wire
+resistance, one `signoff sim` call each on two cores). A reviewer with no
+part in the change was given the specification's row and the change alone
+and tried to break it with written traces and with circuits at tt. The
+findings, and those of the fault runs at the ten corners, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - The real deck drops pd over 0.1 ns from 100 ns, so the release is
+       read at 100.05 ns, and with the step at 400 ns the window was
+       299.95 ns against a 300 ns guard. Every run, healthy or faulted,
+       stopped in the post script and the row was not measured (`signoff
+       sim signoff/integrator.toml wakeup` at the ten corners, commit
+       c515dc4). The unit tests passed, because their pd fell between two
+       samples.
+     - high
+     - The step is at 410 ns, a window of 309.95 ns. The written traces
+       drop pd over the deck's own 0.1 ns edge.
+     - tests/test_measure.py (a window 0.5 ns short fails, 0.5 ns long
+       passes); the wakeup runs of `signoff run signoff/integrator.toml`.
+   * - K2
+     - The bands and the currents were read only up to the step. A cell
+       whose output common mode creeps out of the band after 400 ns, or
+       whose bias current sags to 80% with a 1 us time constant, read 57.6
+       and 62.2 ns (written traces), where the 1.25 us window had read its
+       end.
+     - high
+     - The common modes, the currents and the input holds are read to the
+       trace's end, 460 ns after release, since the probe step is
+       differential. The pd-low operating point is where the cell settles,
+       so it must itself lie inside both bands and carry 90% of the bias
+       reference, or the run reads the trace's end.
+     - tests/test_measure.py (a common-mode shift of 9.1 mV after the step,
+       and a settled point 9.25 mV off or at 89% of the bias, fail; 8.9 mV,
+       8.75 mV and 91% pass).
+   * - K3
+     - Input holds that let go 300 to 340 ns after pd passed at 62 ns
+       (written traces), and on the circuit, with the hold-delay resistor
+       drawn 170 and 180 um long (release 304 and 323 ns after pd), the
+       verdict followed the sign of the probe step.
+     - medium
+     - The hold net is read as one more condition: the input holds count
+       as released once hold is below half the supply. A cell whose holds
+       let go after 250 ns fails the row by that alone.
+     - tests/test_measure.py (holds letting go 330 ns after pd read
+       330 ns; holds that never let go read the trace's end); the
+       stuck_hold fault.
+   * - K4
+     - The slope before the step is fitted from 210 to 310 ns after
+       release. A release inside that span puts its kick into the fit and
+       moves the ramp ratio (1.187 and 0.816 for a healthy integrator with a
+       13 mV kick 230 ns after pd, written traces).
+     - low
+     - No fix. With K3 such a cell reads at least 210 ns, and only one
+       whose holds let go between 210 and 250 ns and whose ramp error is
+       also cancelled by the kick could pass. The healthy holds let go 75
+       to 151 ns after pd at the ten corners.
+     - The wakeup runs of `signoff run signoff/integrator.toml` (release
+       times); no test.
+   * - K5
+     - settle_ns read 72.7 ns at tt while the input holds let go only
+       106.6 ns after pd, because the release kick on the virtual-ground
+       common mode (1.75 mV) stays inside the 9 mV band.
+     - low
+     - The hold condition of K3. The healthy figure at tt is now 106.7 ns.
+     - `signoff sim signoff/integrator.toml wakeup` at the ten corners,
+       commit 514ef16.
+   * - K6
+     - Before the hold condition, stuck_hold was caught by the ramp test
+       alone, at a ramp ratio of 0.35 to 0.87 against the 0.9 floor, so
+       narrowly at ss_cold_low (0.866). A hold switch of higher resistance
+       would have let it pass.
+     - medium
+     - The hold condition of K3 catches the fault at every corner by the
+       trace's end, whatever the ramp ratio.
+     - The stuck_hold fault in `signoff run signoff/integrator.toml`.
