@@ -782,10 +782,10 @@ findings, and those of the fault runs at the ten corners, are listed below.
      - low
      - No fix. With K3 such a cell reads at least 210 ns, and only one
        whose holds let go between 210 and 250 ns and whose ramp error is
-       also cancelled by the kick could pass. The healthy holds let go 75
-       to 151 ns after pd at the ten corners.
-     - The wakeup runs of `signoff run signoff/integrator.toml` (release
-       times); no test.
+       also cancelled by the kick could pass. The healthy cell settles,
+       holds included, 76 to 151 ns after pd at the ten corners.
+     - `signoff sim signoff/integrator.toml wakeup` at the ten corners,
+       commit 514ef16; no test.
    * - K5
      - settle_ns read 72.7 ns at tt while the input holds let go only
        106.6 ns after pd, because the release kick on the virtual-ground
