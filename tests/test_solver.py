@@ -16,9 +16,9 @@ KLU_CARD = re.compile(r"^\.options?\b.*\bklu\b", re.IGNORECASE)
 
 # AC and DC decks measured against the default solver with wire resistance
 # (Wire resistance in the opamp extraction, Section 5). ngspice 45 refuses
-# .noise under KLU, and the openloop deck's DC-closing inductors overflow.
-KLU_DECKS    = {"loop"}
-DEFAULT_ONLY = {"openloop", "noise"}
+# .noise under KLU, and the supply deck's pd-high point went wrong under it.
+KLU_DECKS    = {"loop", "openloop"}
+DEFAULT_ONLY = {"noise", "supply"}
 
 
 def control_block(deck):
@@ -88,7 +88,7 @@ def test_every_transient_deck_carries_klu(decks):
         assert uses_klu(decks[name]), name
 
 
-def test_noise_and_openloop_keep_the_default_solver(decks):
+def test_noise_and_supply_keep_the_default_solver(decks):
     assert "noise" in analyses(decks["noise"])
     for name in DEFAULT_ONLY:
         assert not uses_klu(decks[name]), name
