@@ -12,18 +12,20 @@ Wire resistance in the opamp extraction
 signoff extracts the opamp with Magic. With parasitics = "c" the netlist
 holds the devices and the wiring capacitance. With parasitics = "rc" it also
 holds the wires' resistance, about 10,900 resistors for the 50 devices of
-design/opamp.toml, because every gate, source and drain strip is split into a
-mesh. signoff/integrator.toml uses "c", and signoff/integrator-crossings.toml
-gives the opamp "rc" through its own [[cell]] entry, so `make crossings` runs
-every bench at the ten corners with wire resistance.
+cells/opamp/opamp.toml, because every gate, source and drain strip is split
+into a mesh. signoff/integrator.toml extracts with "rc", so CI judges every
+row with wire resistance, and signoff/integrator-crossings.toml only adds the
+two crossing corners to it. The integrator cell has no layout yet, so the
+trim bench runs on its schematic.
 
-2. Shift of each row
-====================
+3. Shift before the mapped network
+==================================
 
-The table below gives each row's figure with wire resistance less its figure
-with capacitance only, for the mended design: run A1 less runs A0 and A2 of
-Opamp at the crossing corners, Section 2. Positive numbers are larger
-figures with wire resistance.
+Before the network stage, the crossings runs measured each row's shift. The
+table below gives each row's figure with wire resistance less its figure
+with capacitance only, for the design mended at the crossings: run A1 less
+runs A0 and A2 of Opamp at the crossing corners, Section 2. Positive numbers
+are larger figures with wire resistance.
 
 ==================  ========  ======  =======  =======  =======  ==========  ========  =========
 corner              GBW MHz   GBW %   gain dB  PM deg   idd mA   wake-up ns  noise nV  ipd uA
@@ -69,7 +71,7 @@ vcm at ff_hot and ff_hot_low_supply, outside the wake-up row's 1% band, so
 the wake-up figure there is the window's end. At ss_cold_high the supply deck's operating point with rc is
 non-physical, so its shift is left out.
 
-3. Where the resistance acts
+4. Where the resistance acts
 ============================
 
 To find the wires behind the phase-margin shift, the loop deck of run B1 at
@@ -98,17 +100,63 @@ in the input gates and the tail. The wires of the Miller path and the
 nulling resistors add resistance in series with Rz, which raises the margin
 slightly.
 
-4. Cost
-=======
+5. Solver of each deck
+======================
 
-With wire resistance, one wakeup run took 8 min 26 s at tt (signoff sim,
-one corner, default solver), where a wakeup run with capacitance only takes
-about 26 s, and run A1 took 40 min 49 s for the ten corners on a shared
-machine. A whole run of signoff/integrator.toml simulates the wakeup deck at
-eight corners and again in two faults, 24 runs, or about 3.4 hours of one
-core. The cmstep deck that `make test` runs did not finish within signoff's
-30 min time-out at five corners, even with KLU. A direct run of it at tt
-finished in 3 min 36 s once abstol was raised to 1e-11 A. KLU cut the wakeup
-run to 2 min 27 s with the same figures, but ngspice 45 refuses .noise with
-KLU, and [spice] options apply to every deck. Wire resistance therefore
-stays outside CI, and signoff/pending says so.
+ngspice's default solver (Sparse 1.3) is slow on the extracted netlist with
+wire resistance: one wakeup run took 8 min 26 s with it and about 2 min with
+KLU. The transient decks (wakeup, pdentry, cmstep) therefore carry their own
+`.option klu`. An AC or DC deck carries it only where KLU gives the default
+solver's figures within 0.5%. [spice] options of the configuration would
+apply to every deck, so the option is set in each deck instead.
+
+Each AC and DC deck was run under both solvers with wire resistance at tt,
+code15_hot and ff_cold (`signoff sim signoff/integrator.toml BENCH --corner
+tt,code15_hot,ff_cold`, commit c515dc4, two cores, the deck's
+`.option klu` line added by hand for the KLU runs). The table below gives
+the largest relative difference over every printed figure and the ngspice
+time of each run, default against KLU. The machine's load average reached
+16, so the times are good to about 30%.
+
+=========  ==========  ===================  ===========================  ========
+deck       corner      largest difference   ngspice time, default / KLU  solver
+=========  ==========  ===================  ===========================  ========
+openloop   tt          6.0e-7               242 s / 266 s                KLU
+openloop   code15_hot  0                    84 s / 20 s
+openloop   ff_cold     5.9e-7               211 s / 336 s
+loop       tt          0                    96 s / 49 s                  KLU
+loop       code15_hot  0                    57 s / 25 s
+loop       ff_cold     0                    131 s / 47 s
+noise      all three   no KLU figure        74 s / 15 s at tt            default
+supply     tt          ipd_ua 33.6 against  101 s / 162 s                default
+                       0.0007 uA
+supply     code15_hot  0.21% (ipd_ua)       26 s / 35 s
+supply     ff_cold     no KLU figure        92 s / 655 s
+trim       all three   5.8e-6               2 to 13 s, equal             default
+=========  ==========  ===================  ===========================  ========
+
+ngspice 45 stops every noise run under KLU with "Noise simulation is not
+(yet) supported with 'option KLU'". Under KLU the supply deck's pd-high
+operating point failed gmin and source stepping at tt and was then found by
+a transient to a wrong point (33.6 uA), and at ff_cold it failed with
+"Transient op failed, timestep too small". The trim deck runs the
+integrator's schematic, which has no wire resistance, and KLU gains nothing
+there.
+
+The openloop deck met the rule at the three corners, and the review's earlier
+overflow under KLU (1.7e240) did not recur. The default solver is the one
+that failed it. In `signoff run signoff/integrator.toml --only spec` at
+commit c515dc4 the openloop run at tt_cold_low printed "Error: 1.82975e+259,
+2 out of range for ^" from a resistor body of the replica opamp during
+dynamic gmin stepping, and signoff voids a run on any ngspice error, although
+true gmin stepping then went on to 350.60 MHz and 63.25 dB. The same deck
+under KLU ran at all ten corners without an error (`signoff sim
+signoff/integrator.toml openloop` on a copy of commit 514ef16 with the
+option added as commit b18fce0 added it, 5 min 39 s on four cores) and gave the default solver's GBW and gain within
+1.3e-5 at every corner, tt_cold_low included. At ss_cold_low its operating
+point holds the hold-delay node 7.3 mV above vdd, inside the check's 0.1 V
+allowance, where the default solver's point holds it at the rail. The
+openloop and loop decks therefore carry `.option klu`, and the noise, supply
+and trim decks keep the default solver. tests/test_solver.py holds each
+deck to this table.
+
