@@ -199,3 +199,58 @@ which the healthy cell misses at ss, -40 C, 1.62 V by 1.6 to 3 times, so no
 row is written. The mnora fault delays the input holds by 1 to 2 ns when pd
 rises, while the output holds follow pd directly and entry_settle_ns moves by
 less than 4 ns. The specification sets no bound on that delay.
+
+5. Wake-up window
+=================
+
+The wakeup bench releases pd at 100 ns and judges the cell until 150 ns after
+a differential probe step at the R1 inputs. The step comes 310 ns after pd
+falls, so the trace ends 460 ns after release. settle_ns is the time after
+which every condition below holds to the trace's end.
+
+==============================  ============================================================
+condition                       holds when
+==============================  ============================================================
+output common mode              within 1% of v(vcm)
+virtual-ground common mode      within 1% of v(vcm)
+vdd current                     at least 90% of the pd-low operating point's
+ibias current                   at least 90% of the bench's 20 uA reference
+input holds                     hold below half the supply
+==============================  ============================================================
+
+The pd-low operating point is where the released cell settles, so it must
+itself lie inside both common-mode bands and carry 90% of the bias
+reference. The integrator must also ramp after the step at 0.9 to 1.1 times
+a reference integrator of the same R1 and C1. When either test fails, the
+bench prints the trace's length, 460 ns. A live cell that never settles
+reads the same, and both lie above the 250 ns row.
+
+The window was 1.25 us until wire resistance entered the sign-off. The
+shortest window follows from the row itself: a cell that never settles
+reads the window, so the window must exceed 250 ns, and 310 ns leaves room
+for the step's 100 ns slope fit before it. In `signoff sim
+signoff/integrator.toml wakeup` at the ten CI corners on copies of commit
+c515dc4 (window 300 ns, post script rerun with the window check eased to
+299.9 ns, since that commit's check refused its own deck), both wake-up
+faults failed the row at every corner. The release switch's fault read the
+window's end with ramp ratios of 0.014 to 0.049. The stuck hold's fault read
+the window's end with ramp ratios of 0.35 to 0.87, and its hold net stayed
+at the supply until at least 2.1 us at tt and code0_cold. Since then the
+input holds are a condition of their own, so that fault reads the trace's
+end whatever its ramp ratio (Design review table, Section 10).
+
+The table below gives the cost of the wakeup deck with wire resistance,
+healthy, one `signoff sim` call on two cores each.
+
+==============  =============  ==============  =========================
+corner          1.25 us        300 ns          settle_ns, both windows
+==============  =============  ==============  =========================
+tt              244.7 s        118.4 s         72.725 and 72.727 ns
+code0_cold      238.8 s        135.5 s         82.483 and 82.483 ns
+==============  =============  ==============  =========================
+
+The shorter window halves the deck's time and leaves the healthy figure as it
+was. Those figures predate the hold condition. With it, the healthy cell
+reads 76 to 151 ns at the ten corners (`signoff sim signoff/integrator.toml
+wakeup`, commit 514ef16), 106.7 ns at tt, where the input holds let go
+106.6 ns after pd.
