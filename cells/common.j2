@@ -87,6 +87,7 @@ x{{ name }}d {{ top }} vss {{ dac.model }} w={{ dac.w }} l={{ dac.l }} m={{ dac.
    temperature. #}
 {% macro trim(probe_v=0.05) %}
 * trim: switch gates (a pfet is on at 0 V), forced code, replicas of R1 and one plate
+.option keepopinfo
 .param trim_force = -1
 .param res_scale = 1
 vtrimforce trimforce 0 {trim_force}
@@ -107,7 +108,12 @@ btrt trtemp 0 v=temper
 {% macro choose_code(probe_v=0.05) %}
 {% set trim = network.trim %}
 * trim code of this corner, written to trim.dat for the post script
-op
+* R1's replica, the temperature and the supply are read from the operating
+* point that the one-point AC run keeps, because a DC solution of the
+* extracted opamp can take minutes.
+ac lin 1 1meg 1meg
+set trim_ac = $curplot
+setplot previous
 let trim_r1 = {{ probe_v }} / abs(i(vtrr))
 let trim_forced = v(trimforce)
 let trim_temp = v(trtemp)
@@ -116,7 +122,7 @@ set trim_r1_text = "$&trim_r1"
 set trim_forced_text = "$&trim_forced"
 set trim_temp_text = "$&trim_temp"
 set trim_vdd_text = "$&trim_vdd"
-ac lin 1 1meg 1meg
+setplot $trim_ac
 let trim_plate = abs(imag(i(vtrc))) / (2 * pi * 1e6)
 {% if trim.fraction %}
 let trim_rest = abs(imag(i(vtrf))) / (2 * pi * 1e6)

@@ -99,3 +99,14 @@ def test_ac_and_dc_decks_follow_the_measured_table(decks):
         if "tran" in analyses(deck):
             continue
         assert uses_klu(deck) is (name in KLU_DECKS), name
+
+
+def test_every_deck_that_picks_a_code_keeps_the_ac_operating_point(decks):
+    # the trim code reads R1's replica from the operating point kept by the
+    # one-point AC run, so a deck without keepopinfo would read another plot
+    for name, deck in decks.items():
+        if "trim_r1" not in deck:
+            continue
+        circuit, control = control_block(deck)
+        assert any(re.match(r"^\.options?\b.*\bkeepopinfo\b", line.strip(), re.IGNORECASE) for line in circuit), name
+        assert control.index("setplot previous") < next(k for k, line in enumerate(control) if "trim_r1 =" in line), name
