@@ -104,9 +104,10 @@ def test_ac_and_dc_decks_follow_the_measured_table(decks):
 def test_every_deck_that_picks_a_code_keeps_the_ac_operating_point(decks):
     # the trim code reads R1's replica from the operating point kept by the
     # one-point AC run, so a deck without keepopinfo would read another plot
-    for name, deck in decks.items():
-        if "trim_r1" not in deck:
-            continue
+    picking = [name for name, deck in decks.items() if "trim code of this corner" in deck]
+    assert {"openloop", "loop", "noise", "supply", "wakeup", "cmstep", "pdentry"} <= set(picking)
+    for name in picking:
+        deck = decks[name]
         circuit, control = control_block(deck)
         assert any(re.match(r"^\.options?\b.*\bkeepopinfo\b", line.strip(), re.IGNORECASE) for line in circuit), name
         assert control.index("setplot previous") < next(k for k, line in enumerate(control) if "trim_r1 =" in line), name
