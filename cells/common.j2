@@ -88,6 +88,11 @@ x{{ name }}d {{ top }} vss {{ dac.model }} w={{ dac.w }} l={{ dac.l }} m={{ dac.
 {% macro trim(probe_v=0.05) %}
 * trim: switch gates (a pfet is on at 0 V), forced code, replicas of R1 and one plate
 .option keepopinfo
+
+* Source stepping in place of gmin stepping where Newton fails, because on the
+* opamp extracted with wire resistance gmin stepping overflowed in resistor
+* bodies and once settled far beyond the rails.
+.option gminsteps=0
 .param trim_force = -1
 .param res_scale = 1
 vtrimforce trimforce 0 {trim_force}

@@ -160,3 +160,48 @@ openloop and loop decks therefore carry `.option klu`, and the noise, supply
 and trim decks keep the default solver. tests/test_solver.py holds each
 deck to this table.
 
+6. DC solutions
+===============
+
+On the extracted opamp with wire resistance, Newton's method from the decks'
+starting guesses fails at most corners, because the wire mesh's inner nodes
+start at 0 V beside nets guessed at vcm. ngspice then tries gmin stepping,
+and with it two runs of `signoff run signoff/integrator.toml --only spec` at
+commits c515dc4 and b18fce0 were voided or refused. The openloop deck printed
+"Error: 1.68873e+240, 2 out of range for ^" at tt under KLU and "Error:
+1.82975e+259, 2 out of range for ^" at tt_cold_low under the default solver,
+both from a res_xhigh_po body during dynamic gmin stepping. The noise deck
+at tt_cold_low settled with the sense node at 7.28e13 V, which its post
+script refused. Which corner fails changes from one run to the next, and
+the extracted netlists of two runs differ in the numbering of the mesh's
+nodes.
+
+Every deck that picks its trim code therefore sets `.option gminsteps=0`, so
+that ngspice goes from Newton straight to source stepping, which ramps the
+supplies up from zero and so follows a physical path. Source stepping also
+costs less. The openloop deck at commit b18fce0 took 45 to 60 s at tt,
+ss_cold_low and ff_cold, against 179 to 534 s with gmin stepping.
+
+The DC solutions found by the two methods differ by about 1 mV on the bias
+node nb, which moves every mirrored current by a few percent at the cold
+corners. The table below compares the openloop figures of the two methods
+on the same extraction (commit b18fce0, KLU).
+
+============  =====================  =====================
+corner        gmin stepping          source stepping
+============  =====================  =====================
+tt            332.22 MHz, 63.99 dB   330.24 MHz, 63.99 dB
+ss_cold_low   341.98 MHz, 63.76 dB   343.04 MHz, 64.74 dB
+ff_cold       336.72 MHz, 64.40 dB   327.99 MHz, 62.95 dB
+tt_cold_low   350.60 MHz, 63.25 dB   347.25 MHz, 63.25 dB
+============  =====================  =====================
+
+The spread, up to 2.6% in GBW and 1.45 dB in gain at ff_cold, is the
+uncertainty of these figures at the cold corners. A second extraction with
+source stepping read 338.34 MHz and 63.76 dB at ss_cold_low (`signoff run
+signoff/integrator.toml --only spec` at commit 763782f with the option), so
+the spread is not the method's alone. It arises at the corners where the first stage runs
+with its tail at 0.19 to 0.24 V and the input pair near the edge of
+saturation. The hot corners, the binding ones for GBW and phase margin, take
+Newton's solution directly and read the same under both methods (code15_hot
+197.70 MHz and 56.13 deg).
