@@ -88,11 +88,6 @@ x{{ name }}d {{ top }} vss {{ dac.model }} w={{ dac.w }} l={{ dac.l }} m={{ dac.
 {% macro trim(probe_v=0.05) %}
 * trim: switch gates (a pfet is on at 0 V), forced code, replicas of R1 and one plate
 .option keepopinfo
-
-* Source stepping in place of gmin stepping where Newton fails, because on the
-* opamp extracted with wire resistance gmin stepping overflowed in resistor
-* bodies and once settled far beyond the rails.
-.option gminsteps=0
 .param trim_force = -1
 .param res_scale = 1
 vtrimforce trimforce 0 {trim_force}
@@ -108,6 +103,16 @@ vtrf trf 0 dc {{ vcm }} ac 1
 xtrf trf 0 {{ network.c1.fraction.model }} w={{ network.c1.fraction.w }} l={{ network.c1.fraction.l }}
 {% endif %}
 btrt trtemp 0 v=temper
+{% endmacro %}
+
+{# The AC and DC decks go from Newton straight to source stepping. On the opamp
+   extracted with wire resistance, gmin stepping overflowed in resistor bodies
+   and once settled far beyond the rails. The transient decks keep gmin
+   stepping, because source stepping failed on their pd-low point at the cold
+   corners and the fallback settled with the cell powered down. #}
+{% macro source_stepping() %}
+* source stepping in place of gmin stepping where Newton fails
+.option gminsteps=0
 {% endmacro %}
 
 {% macro choose_code(probe_v=0.05) %}

@@ -176,10 +176,17 @@ script refused. Which corner fails changes from one run to the next, and
 the extracted netlists of two runs differ in the numbering of the mesh's
 nodes.
 
-Every deck that picks its trim code therefore sets `.option gminsteps=0`, so
-that ngspice goes from Newton straight to source stepping, which ramps the
-supplies up from zero and so follows a physical path. Source stepping also
-costs less. The openloop deck at commit b18fce0 took 45 to 60 s at tt,
+The AC and DC decks (openloop, loop, noise and supply) therefore set
+`.option gminsteps=0`, so that ngspice goes from Newton straight to source
+stepping, which ramps the supplies up from zero and so follows a physical
+path. Source stepping also costs less. The transient decks keep gmin
+stepping. With source stepping, the wakeup deck's pd-low point failed at
+code0_cold, ff_cold, ss_cold_low and tt_cold_low, and at the first three the
+fallback settled with the cell powered down (pdb and nb at 0 V, 3.6 nA from
+vdd at ff_cold). The wake-up post script refused that point as a settled
+state and read the trace's end, so the healthy cell read 459.95 ns there
+(`signoff run signoff/integrator.toml --only spec` at commit 763782f with
+the option in every deck). The openloop deck at commit b18fce0 took 45 to 60 s at tt,
 ss_cold_low and ff_cold, against 179 to 534 s with gmin stepping.
 
 The DC solutions found by the two methods differ by about 1 mV on the bias

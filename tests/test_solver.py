@@ -111,3 +111,27 @@ def test_every_deck_that_picks_a_code_keeps_the_ac_operating_point(decks):
         circuit, control = control_block(deck)
         assert any(re.match(r"^\.options?\b.*\bkeepopinfo\b", line.strip(), re.IGNORECASE) for line in circuit), name
         assert control.index("setplot previous") < next(k for k, line in enumerate(control) if "trim_r1 =" in line), name
+
+
+STEPPING_CARD = re.compile(r"^\.options?\b.*\bgminsteps\s*=\s*0\b", re.IGNORECASE)
+
+
+def steps_sources(deck):
+    circuit, _ = control_block(deck)
+    return any(STEPPING_CARD.match(line.strip()) for line in circuit)
+
+
+def test_source_stepping_card_is_read():
+    assert steps_sources("t\n.option gminsteps=0\n.control\nop\n.endc\n")
+    assert steps_sources("t\n.options klu GMINSTEPS = 0\n.control\nop\n.endc\n")
+    assert not steps_sources("t\n.option gminsteps=10\n.control\nop\n.endc\n")
+    assert not steps_sources("t\n* .option gminsteps=0\n.control\nop\n.endc\n")
+
+
+def test_ac_and_dc_decks_step_sources_and_transient_decks_do_not(decks):
+    # source stepping failed on the wakeup deck's pd-low point at the cold
+    # corners, while gmin stepping overflowed in the AC and DC decks
+    for name, deck in decks.items():
+        if name == "trim":
+            continue
+        assert steps_sources(deck) is ("tran" not in analyses(deck)), name

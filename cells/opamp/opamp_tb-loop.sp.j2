@@ -29,6 +29,7 @@ iprbn 0 jn dc 0 ac 0 180
 vxmp jp outp 0
 vxmn jn outn 0
 {{ common.trim() }}
+{{ common.source_stepping() }}
 {{ common.nodeset(("yp", "yn")) }}
 
 .option keepopinfo

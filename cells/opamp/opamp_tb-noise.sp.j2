@@ -26,6 +26,7 @@ rr1n drn vgp {{ network.r1.ohm }} noisy=0
 {{ common.dcloop() }}
 {{ common.load() }}
 {{ common.trim() }}
+{{ common.source_stepping() }}
 {{ common.nodeset() }}
 
 .option keepopinfo

@@ -25,6 +25,7 @@ vdrn drn vcm dc 0 ac -0.5
 {{ common.dcloop("rep_p", "rep_n", "vgp", "vgn", "_rep") }}
 {{ common.load() }}
 {{ common.trim() }}
+{{ common.source_stepping() }}
 {{ common.nodeset(("outp", "outn", "rep_p", "rep_n"), instances=("xdut", "xrep")) }}
 .option keepopinfo
 

@@ -27,6 +27,7 @@ xdut {{ dut_nets | join(" ") }} opamp
 * Only the analog nodes get starting guesses, because the logic nets change
 * level between the two operating points.
 {{ common.trim() }}
+{{ common.source_stepping() }}
 {{ common.nodeset(logic=false) }}
 .control
 set wr_vecnames
