@@ -21,9 +21,10 @@ default spec, the receiver case (specs/receiver.toml). `make test` runs the
 unit tests, builds every netlist and layout from source and the reduced gm/ID
 tables, runs the sign-off, prints the pending list, and runs the common-mode
 step and power-down entry benches, which no row reads, at the specification's
-three corners. It takes about 50 minutes on two cores. `make crossings` runs
-every bench at the crossing corners as well, with wire resistance in the
-extraction. It takes far longer and is not part of CI.
+three corners. The sign-off extracts the opamp with wire resistance. The
+whole of `make test` takes about MEASURED minutes on two cores. `make
+crossings` runs every bench at the two crossing corners as well. It takes
+far longer and is not part of CI.
 
 The `vireo-sizer` command of Section 3 is .venv/bin/vireo-sizer, which
 `. .venv/bin/activate` puts on PATH. It can be run from any folder. The
@@ -147,6 +148,6 @@ below.
 | doc/ci_budget.rst | measured time of each CI step |
 | doc/benches.rst | the operating-point check of every bench, the logic-level row, the power-down entry bench and the fault-draw survivors |
 | doc/crossings.rst | the crossing corners, the figures before and after their mend, and the attempts |
-| doc/extraction.rst | the shift of each row with wire resistance in the extraction |
+| doc/extraction.rst | each row with wire resistance against capacitance only, the solver of each deck and the DC solutions |
 | doc/network.rst | the network mapping, the noise shares, k and both feedback factors, the trim table and the integrator bench |
 | doc/lut.rst | the gm/ID tables, their lookup and check against ngspice, their cost, and the opamp's operating point |
