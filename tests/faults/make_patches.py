@@ -99,6 +99,11 @@ def main():
             "Deliberate test bug: moves the drain of the hold NOR's pd nfet from holdb\n"
             "to the NOR's series node norm, so when pd rises that nfet no longer pulls\n"
             "holdb down directly.\n"),
+        "minvn_drain_on_nb.patch": (
+            move_pin(text, "minvn", "d", "nb"),
+            "Deliberate test bug: moves the drain of the pd inverter's nfet from pdb to\n"
+            "the bias node nb, so pdb has no pull-down of its own when pd rises and\n"
+            "falls only through the hold-delay resistor into dly.\n"),
     }
     for name, (changed, head) in faults.items():
         (FAULTS / name).write_text(patch(text, changed, head))
