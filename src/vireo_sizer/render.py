@@ -123,6 +123,10 @@ def benches(spec, spec_name, cells, record):
         "entry_at": 120e-9,
         "entry_drive_v": 0.45,
         "entry_window": 1380e-9,
+        "logic_at": 5e-9,
+        "logic_rise": 50e-12,
+        "logic_window": 35e-9,
+        "logic_step": 20e-12,
         "spec_name": spec_name,
     }
     decks = {}
