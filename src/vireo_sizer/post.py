@@ -94,6 +94,7 @@ BENCH_NETS = {
     "supply":   {"xdut": ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd_cell", "vss")},
     "wakeup":   {"xdut": ("vgp", "vgn", "outp", "outn", "vcm", "ibias_dut", "pd", "vdd_dut", "vss")},
     "pdentry":  {"xdut": ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss")},
+    "pdlogic":  {"xdut": ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss")},
     "trim":     {"xdut": ("vinp", "vinn", "vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd",
                           "trim0", "trim1", "trim2", "trim3", "vdd", "vss")},
 }
@@ -110,6 +111,7 @@ OPERATING_POINTS = {
     "supply":   ("supply_pd_low.dat", "supply_pd_high.dat"),
     "wakeup":   ("wakeup_pd_low.dat", "wakeup_start.dat"),
     "pdentry":  ("pdentry_low_start.dat", "pdentry_high_start.dat"),
+    "pdlogic":  ("pdlogic_start.dat",),
     "trim":     tuple(f"trim_op_{code}.dat" for code in range(16)),
 }
 
@@ -353,11 +355,73 @@ def pdentry(folder):
 
 
 # ------------------------------------------------------------------------------
-# supply bench
+# Logic nets in power-down
 # ------------------------------------------------------------------------------
 
 # The NOR's series node floats with pd high, because both of its pfets are off.
 UNDRIVEN_IN_POWER_DOWN = ("norm",)
+
+# Rail that each driven logic net settles on with pd high
+PD_HIGH_RAIL = {"pdb": "vss", "dly": "vss", "pdd": "vdd", "holdb": "vss", "hold": "vdd"}
+
+
+# ------------------------------------------------------------------------------
+# pdlogic bench
+# ------------------------------------------------------------------------------
+
+# The trace must outlast the pd edge by more than the row's limit, because a
+# net that never reaches its level reads the trace's end.
+PDLOGIC_WINDOW_S = 30e-9
+
+
+def entry_delay(times, values, entered, level, rising):
+    """From entered to the last crossing of level toward the pd-high side.
+
+    A net already on that side when pd crosses, or off it at the last sample,
+    has not switched in the trace and reads the trace's end.
+    """
+    side = (values - level) if rising else (level - values)
+    if np.interp(entered, times, side) >= 0 or side[-1] <= 0:
+        return float(times[-1] - entered)
+    k = np.flatnonzero((side[:-1] <= 0) & (side[1:] > 0))[-1]
+    fraction = -side[k] / (side[k + 1] - side[k])
+    return float(times[k] + fraction * (times[k + 1] - times[k]) - entered)
+
+
+def logic_delays(path, cell):
+    scale, vectors = read_wrdata(path)
+    if scale != "time":
+        raise MeasureError(f"{path}: scale is {scale}, not time")
+    nets = [net for net in cell.logic_nets if net not in cell.ports and net not in UNDRIVEN_IN_POWER_DOWN]
+    if not nets:
+        raise MeasureError("the cell lists no logic net driven with pd high")
+    unknown = [net for net in nets if net not in PD_HIGH_RAIL]
+    if unknown:
+        raise MeasureError(f"no pd-high rail known for {', '.join(unknown)}")
+
+    names = ["time", "v(vdd)", "v(pd)", *(f"v(xdut.{net})" for net in nets)]
+    time, vdd, pd, *traces = (np.real(v) for v in pick(path, vectors, names))
+    time = measure.sweep(f"{path} time", time)
+    level = 0.5 * vdd[-1]
+    entered = measure.rising_edge(time, pd, level)
+    if time[-1] - entered < PDLOGIC_WINDOW_S * (1 - 1e-9):
+        raise MeasureError(f"{path}: trace ends {(time[-1] - entered) * 1e9:.1f} ns after pd rises, "
+                           f"{PDLOGIC_WINDOW_S * 1e9:.0f} ns needed")
+    return {net: entry_delay(time, values, entered, level, PD_HIGH_RAIL[net] == "vdd")
+            for net, values in zip(nets, traces)}
+
+
+def pdlogic(folder, cell=None):
+    cell = load_cell() if cell is None else cell
+    delays = logic_delays(folder / "pdlogic.dat", cell)
+    figures = {f"entry_{net}_ns": delay * 1e9 for net, delay in delays.items()}
+    figures["entry_logic_ns"] = max(delays.values()) * 1e9
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# supply bench
+# ------------------------------------------------------------------------------
 
 
 def supply(folder, cell=None):
@@ -501,6 +565,7 @@ BENCHES = {
     "supply":   supply,
     "wakeup":   wakeup,
     "pdentry":  pdentry,
+    "pdlogic":  pdlogic,
     "trim":     trim,
 }
 
