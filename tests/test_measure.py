@@ -2,10 +2,12 @@
 # test_measure.py : settle search, loop-gain crossing and post scripts
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -656,6 +658,151 @@ def test_cmstep_post_without_a_step_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Power-down logic post script on written traces
+# ------------------------------------------------------------------------------
+
+LOGIC_AT    = 5e-9
+LOGIC_RISE  = 50e-12
+LOGIC_STEP  = 10e-12
+LOGIC_END   = 45e-9
+LOGIC_EDGE  = 0.2e-9
+PD_CROSSES  = LOGIC_AT + LOGIC_RISE / 2
+LOGIC_DELAY = {"pdb": 0.2e-9, "dly": 0.7e-9, "pdd": 1.1e-9, "hold": 0.4e-9, "holdb": 0.15e-9}
+
+
+def entry_row_limit():
+    rows = tomllib.loads(Path("signoff/integrator.toml").read_text())["spec"]
+    (row,) = [row for row in rows if row["name"] == "entry_logic"]
+    return row["max"]
+
+
+def ramp(times, start, end, at, width=LOGIC_EDGE):
+    """Linear edge from start to end, through the midpoint at `at`."""
+    fraction = np.clip((times - at) / width + 0.5, 0.0, 1.0)
+    return start + (end - start) * fraction
+
+
+def pdlogic_case(folder, delays=None, end=LOGIC_END, traces=None):
+    """pdlogic.dat with each net's edge at its delay after pd; None never switches."""
+    times = np.arange(0.0, end + LOGIC_STEP / 2, LOGIC_STEP)
+    vectors = {"time": times, "v(vdd)": np.full(times.shape, 1.8),
+               "v(pd)": ramp(times, 0.0, 1.8, PD_CROSSES, LOGIC_RISE)}
+    for net, delay in (LOGIC_DELAY | (delays or {})).items():
+        low, high = (1.8, 0.0) if post.PD_HIGH_RAIL[net] == "vss" else (0.0, 1.8)
+        vectors[f"v(xdut.{net})"] = np.full(times.shape, low) if delay is None else ramp(times, low, high, PD_CROSSES + delay)
+    vectors["v(xdut.norm)"] = np.where(times < PD_CROSSES, 1.8, VCM)
+    vectors |= {name: trace(times) for name, trace in (traces or {}).items()}
+    write_wrdata(folder / "pdlogic.dat", vectors)
+    write_points(folder, "pdlogic")
+    return times
+
+
+def test_pdlogic_reads_every_driven_net(tmp_path):
+    pdlogic_case(tmp_path)
+    figures = post.pdlogic(tmp_path)
+    for net, delay in LOGIC_DELAY.items():
+        assert figures[f"entry_{net}_ns"] == pytest.approx(delay * 1e9, abs=1e-6)
+    assert figures["entry_logic_ns"] == pytest.approx(1.1, abs=1e-6)
+    assert "entry_norm_ns" not in figures
+
+
+@pytest.mark.parametrize("offset, over", [(-0.01e-9, False), (0.01e-9, True)], ids=["inside", "past"])
+def test_entry_logic_near_the_row_limit(tmp_path, offset, over):
+    limit_ns = entry_row_limit()
+    pdlogic_case(tmp_path, {"dly": limit_ns * 1e-9 + offset})
+    figure = post.pdlogic(tmp_path)["entry_logic_ns"]
+    assert figure == pytest.approx(limit_ns + offset * 1e9, abs=1e-6)
+    assert bool(figure > limit_ns) is over
+
+
+@pytest.mark.parametrize("pdb, hold", [(3e-9, 1.5e-9), (1.5e-9, 3e-9)])
+def test_entry_logic_takes_the_later_net_in_both_orders(tmp_path, pdb, hold):
+    pdlogic_case(tmp_path, {"pdb": pdb, "hold": hold})
+    figures = post.pdlogic(tmp_path)
+    assert figures["entry_logic_ns"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["entry_pdb_ns"] == pytest.approx(pdb * 1e9, abs=1e-6)
+    assert figures["entry_hold_ns"] == pytest.approx(hold * 1e9, abs=1e-6)
+
+
+@pytest.mark.parametrize("net", sorted(LOGIC_DELAY))
+def test_net_that_never_switches_reads_the_trace_end(tmp_path, net):
+    times = pdlogic_case(tmp_path, {net: None})
+    figures = post.pdlogic(tmp_path)
+    window_ns = (times[-1] - PD_CROSSES) * 1e9
+    assert figures[f"entry_{net}_ns"] == pytest.approx(window_ns, abs=1e-6)
+    assert figures["entry_logic_ns"] == pytest.approx(window_ns, abs=1e-6)
+    assert figures["entry_logic_ns"] > entry_row_limit()
+
+
+def test_net_already_at_its_pd_high_level_reads_the_trace_end(tmp_path):
+    times = pdlogic_case(tmp_path, traces={"v(xdut.hold)": lambda times: np.full(times.shape, 1.8)})
+    assert post.pdlogic(tmp_path)["entry_hold_ns"] == pytest.approx((times[-1] - PD_CROSSES) * 1e9, abs=1e-6)
+
+
+def test_net_that_falls_back_reads_the_trace_end(tmp_path):
+    times = pdlogic_case(tmp_path, traces={
+        "v(xdut.pdb)": lambda times: ramp(times, 1.8, 0.0, PD_CROSSES + 0.2e-9) + ramp(times, 0.0, 1.8, 20e-9)})
+    assert post.pdlogic(tmp_path)["entry_pdb_ns"] == pytest.approx((times[-1] - PD_CROSSES) * 1e9, abs=1e-6)
+
+
+def test_a_glitch_counts_from_the_last_crossing(tmp_path):
+    pdlogic_case(tmp_path, traces={"v(xdut.pdd)": lambda times: (
+        ramp(times, 0.0, 1.8, PD_CROSSES + 0.5e-9) - ramp(times, 0.0, 1.8, PD_CROSSES + 1.5e-9)
+        + ramp(times, 0.0, 1.8, PD_CROSSES + 4e-9))})
+    assert post.pdlogic(tmp_path)["entry_pdd_ns"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_floating_norm_is_not_read(tmp_path):
+    pdlogic_case(tmp_path, traces={"v(xdut.norm)": lambda times: np.where(times < PD_CROSSES, 1.8, 0.4)})
+    assert post.pdlogic(tmp_path)["entry_logic_ns"] == pytest.approx(1.1, abs=1e-6)
+
+
+def test_pdlogic_window_outlasts_the_row():
+    assert post.PDLOGIC_WINDOW_S * 1e9 > entry_row_limit()
+
+
+def test_pdlogic_needs_the_window(tmp_path):
+    pdlogic_case(tmp_path, end=PD_CROSSES + post.PDLOGIC_WINDOW_S - 1e-9)
+    with pytest.raises(MeasureError, match="needed"):
+        post.pdlogic(tmp_path)
+
+
+def test_pdlogic_needs_a_pd_edge(tmp_path):
+    pdlogic_case(tmp_path, traces={"v(pd)": lambda times: np.zeros(times.shape)})
+    with pytest.raises(MeasureError, match="rising edge"):
+        post.pdlogic(tmp_path)
+
+
+def test_pdlogic_needs_a_rail_for_every_driven_net(tmp_path):
+    pdlogic_case(tmp_path)
+    cell = post.load_cell()
+    grown = dataclasses.replace(cell, logic_nets=[*cell.logic_nets, "tail"])
+    with pytest.raises(MeasureError, match="no pd-high rail known for tail"):
+        post.pdlogic(tmp_path, grown)
+
+
+@pytest.mark.parametrize("vector", ["v(xdut.hold)", "v(pd)", "v(vdd)"])
+def test_pdlogic_post_fails_on_a_missing_vector(tmp_path, capsys, monkeypatch, vector):
+    pdlogic_case(tmp_path)
+    path = tmp_path / "pdlogic.dat"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    column = rows[0].index(vector)
+    path.write_text("\n".join(" ".join(row[:column] + row[column + 1:]) for row in rows) + "\n")
+    code, output = run_post("pdlogic", tmp_path, capsys, monkeypatch)
+    assert code == 1
+    assert output.out == ""
+    assert f"missing {vector}" in output.err
+
+
+def test_pdlogic_post_prints_figures(tmp_path, capsys, monkeypatch):
+    pdlogic_case(tmp_path)
+    code, output = run_post("pdlogic", tmp_path, capsys, monkeypatch)
+    assert code == 0, output.err
+    assert "entry_logic_ns = 1.1\n" in output.out and "entry_hold_ns = 0.4\n" in output.out
+    assert "op_nodes = 24\n" in output.out
+
+
+# ------------------------------------------------------------------------------
 # Garbled files, every post script
 # ------------------------------------------------------------------------------
 
@@ -663,6 +810,7 @@ GARBLED_CASES = {
     "loop":   (copy_case,   "loop_current.dat"),
     "wakeup": (wakeup_case, "wakeup.dat"),
     "cmstep": (cmstep_case, "cmstep.dat"),
+    "pdlogic": (pdlogic_case, "pdlogic.dat"),
 }
 
 
@@ -682,6 +830,8 @@ MISSING_CASES = [
     ("loop", copy_case, "loop_current.dat"),
     ("wakeup", wakeup_case, "wakeup.dat"),
     ("wakeup", wakeup_case, "wakeup_op.dat"),
+    ("pdlogic", pdlogic_case, "pdlogic.dat"),
+    ("pdlogic", pdlogic_case, "pdlogic_start.dat"),
 ]
 
 
