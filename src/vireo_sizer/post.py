@@ -387,7 +387,7 @@ PD_HIGH_RAIL = {"pdb": "vss", "dly": "vss", "pdd": "vdd", "holdb": "vss", "hold"
 
 # The trace must outlast the pd edge by more than the row's limit, because a
 # net that never reaches its level reads the trace's end.
-PDLOGIC_WINDOW_S = 30e-9
+PDLOGIC_WINDOW_S = 12e-9
 
 
 def entry_delay(times, values, entered, level, rising):

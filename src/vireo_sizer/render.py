@@ -125,8 +125,8 @@ def benches(spec, spec_name, cells, record):
         "entry_window": 1380e-9,
         "logic_at": 5e-9,
         "logic_rise": 50e-12,
-        "logic_window": 35e-9,
-        "logic_step": 20e-12,
+        "logic_window": 15e-9,
+        "logic_step": 50e-12,
         "spec_name": spec_name,
     }
     decks = {}
