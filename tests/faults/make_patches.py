@@ -1,23 +1,28 @@
 # ------------------------------------------------------------------------------
 # make_patches.py : writes the device-description fault patches
 # ------------------------------------------------------------------------------
-# Run from the project root after cells/opamp/opamp.toml changes, because each
-# patch carries the description's lines as context.
+# Run from the project root after cells/opamp/opamp.toml or
+# cells/integrator/integrator.toml changes, because each patch carries the
+# description's lines as context.
 
 import re
 import subprocess
 import tempfile
 from pathlib import Path
 
-DESCRIPTION = Path("cells/opamp/opamp.toml")
-FAULTS = Path("tests/faults")
-ORIGIN = "Written by tests/faults/make_patches.py from cells/opamp/opamp.toml.\n"
+OPAMP      = Path("cells/opamp/opamp.toml")
+INTEGRATOR = Path("cells/integrator/integrator.toml")
+FAULTS     = Path("tests/faults")
+
+
+class FaultError(ValueError):
+    pass
 
 
 def value(text, device, key):
     match = re.search(r"\[device\.%s\]\n(?:[^\[].*\n)*?%s\s*=\s*([^\n]+)\n" % (device, key), text)
     if not match:
-        raise SystemExit(f"{DESCRIPTION}: device {device} has no {key}")
+        raise FaultError(f"device {device} has no {key}")
     return float(match.group(1))
 
 
@@ -37,35 +42,51 @@ def delete(text, devices):
     for device in devices:
         text, count = re.subn(r"\[device\.%s\]\n(?:[^\[].*\n)*?\n" % device, "", text, count=1)
         if count != 1:
-            raise SystemExit(f"{DESCRIPTION}: no device {device}")
+            raise FaultError(f"no device {device}")
     return text
 
 
-def move_pin(text, device, pin, net):
+def pin_net(text, device, pin):
     pattern = r"\[device\.%s\]\n(?:[^\[].*\n)*?pins\s*=\s*\{[^}\n]*\b%s\s*=\s*\"([^\"]*)\"" % (device, pin)
     match = re.search(pattern, text)
     if not match:
-        raise SystemExit(f"{DESCRIPTION}: device {device} has no pin {pin}")
+        raise FaultError(f"device {device} has no pin {pin}")
+    return match
+
+
+def move_pin(text, device, pin, net):
+    match = pin_net(text, device, pin)
     if match.group(1) == net:
-        raise SystemExit(f"{DESCRIPTION}: pin {pin} of {device} is already on {net}")
+        raise FaultError(f"pin {pin} of {device} is already on {net}")
     return text[:match.start(1)] + net + text[match.end(1):]
 
 
-def patch(original, changed, head):
+def swap_pins(text, device, first, second):
+    nets = pin_net(text, device, first).group(1), pin_net(text, device, second).group(1)
+    if nets[0] == nets[1]:
+        raise FaultError(f"pins {first} and {second} of {device} are both on {nets[0]}")
+    return move_pin(move_pin(text, device, first, nets[1]), device, second, nets[0])
+
+
+def patch(description, original, changed, head):
     with tempfile.TemporaryDirectory() as folder:
         before, after = Path(folder) / "before", Path(folder) / "after"
         before.write_text(original)
         after.write_text(changed)
-        result = subprocess.run(["diff", "-u", "--label", f"a/{DESCRIPTION}", "--label", f"b/{DESCRIPTION}",
+        result = subprocess.run(["diff", "-u", "--label", f"a/{description}", "--label", f"b/{description}",
                                  str(before), str(after)], capture_output=True, text=True)
     if result.returncode != 1:
         raise SystemExit(f"diff found no change for: {head.splitlines()[0]}")
-    return head + ORIGIN + "\n" + result.stdout
+    origin = f"Written by tests/faults/make_patches.py from {description}.\n"
+    return head + origin + "\n" + result.stdout
 
 
-def main():
-    text = DESCRIPTION.read_text()
-    faults = {
+# ------------------------------------------------------------------------------
+# Opamp faults
+# ------------------------------------------------------------------------------
+
+def opamp_faults(text):
+    return {
         "half_input_pair.patch": (
             halve(text, ("m1", "m2"), "w"),
             "Deliberate test bug: halves the finger width of both input-pair devices in\n"
@@ -100,9 +121,33 @@ def main():
             "to the NOR's series node norm, so when pd rises that nfet no longer pulls\n"
             "holdb down directly.\n"),
     }
-    for name, (changed, head) in faults.items():
-        (FAULTS / name).write_text(patch(text, changed, head))
-        print(f"wrote {FAULTS / name}")
+
+
+# ------------------------------------------------------------------------------
+# Integrator faults
+# ------------------------------------------------------------------------------
+
+def integrator_faults(text):
+    return {
+        "tie3n_drain_gate_swapped.patch": (
+            swap_pins(text, "tie3n", "d", "g"),
+            "Deliberate test bug: swaps the drain and gate of tie3n, the nfet that ties\n"
+            "bit 3's bank node sb3n to vcm while the bit is off. With bit 3 off, no\n"
+            "device then holds sb3n, so it floats. With bit 3 on, the tie conducts from\n"
+            "vcm into trimb3, which the trim inverter holds low.\n"),
+    }
+
+
+def main():
+    for description, faults in ((OPAMP, opamp_faults), (INTEGRATOR, integrator_faults)):
+        text = description.read_text()
+        try:
+            changes = faults(text)
+        except FaultError as error:
+            raise SystemExit(f"{description}: {error}") from error
+        for name, (changed, head) in changes.items():
+            (FAULTS / name).write_text(patch(description, text, changed, head))
+            print(f"wrote {FAULTS / name}")
 
 
 if __name__ == "__main__":
