@@ -180,11 +180,11 @@ ldcfbp{{ tag }} dcfbp{{ tag }} {{ vgp }} 1e6
 wrdata {{ file }} {{ op_nodes(instances, cell) | join(" ") }}
 {% endmacro %}
 
-{% macro write_kept_op(file, instances, cell="opamp") %}
+{% macro write_kept_op(file, instances, cell="opamp", currents=()) %}
 * operating point that the analysis above ran from, kept by keepopinfo
 set analysis = $curplot
 setplot previous
-wrdata {{ file }} {{ op_nodes(instances, cell) | join(" ") }}
+wrdata {{ file }} {{ (op_nodes(instances, cell) + currents | list) | join(" ") }}
 setplot $analysis
 {% endmacro %}
 

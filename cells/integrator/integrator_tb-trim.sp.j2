@@ -6,15 +6,17 @@ trim : unity-gain frequency of the integrator at every trim code
 * node. Each code gets one AC run, and the post script reads the frequency
 * where the differential gain falls through 1 and compares it with the trim
 * table's R1 and C1 at that code. Replicas of R1 and one plate give the
-* values that ngspice simulates.
+* values that ngspice simulates. Each code's operating point, written with
+* the current into the integrator's vcm pin, gives the bank nodes' levels.
 {% set codes = network.trim.codes %}
-{% set dut_nets = ["vinp", "vinn", "vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd",
+{% set dut_nets = ["vinp", "vinn", "vgp", "vgn", "outp", "outn", "vcm_cell", "ibias", "pd",
                    "trim0", "trim1", "trim2", "trim3", "vdd", "vss"] %}
 {{ common.supplies() }}
 {{ common.bias() }}
 .param res_scale = 1
 * device under test
 xdut {{ dut_nets | join(" ") }} integrator
+vcmcell vcm vcm_cell 0
 
 * differential drive at the R1 inputs
 vinp vinp vcm dc 0 ac 0.5
@@ -78,7 +80,7 @@ alter vtrimb{{ bit.index }} dc = {{ "0" if on else "$trim_vdd_text" }}
 ac dec 50 1meg 100meg
 let trim_gain = mag(v(outp, outn) / v(vinp, vinn))
 wrdata trim_{{ code }}.dat trim_gain
-{{ common.write_kept_op("trim_op_%d.dat" | format(code), [("xdut", dut_nets)], "integrator") }}
+{{ common.write_kept_op("trim_op_%d.dat" | format(code), [("xdut", dut_nets)], "integrator", ["i(vcmcell)"]) }}
 {% endfor %}
 .endc
 .end

@@ -4,6 +4,7 @@
 
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -94,7 +95,7 @@ BENCH_NETS = {
     "supply":   {"xdut": ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd_cell", "vss")},
     "wakeup":   {"xdut": ("vgp", "vgn", "outp", "outn", "vcm", "ibias_dut", "pd", "vdd_dut", "vss")},
     "pdentry":  {"xdut": ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss")},
-    "trim":     {"xdut": ("vinp", "vinn", "vgp", "vgn", "outp", "outn", "vcm", "ibias", "pd",
+    "trim":     {"xdut": ("vinp", "vinn", "vgp", "vgn", "outp", "outn", "vcm_cell", "ibias", "pd",
                           "trim0", "trim1", "trim2", "trim3", "vdd", "vss")},
 }
 
@@ -480,6 +481,67 @@ def trim(folder, record=None):
 
 
 # ------------------------------------------------------------------------------
+# Bank levels of the trim bench
+# ------------------------------------------------------------------------------
+
+BANK_BIT    = re.compile(r"\bbit (\d+)\b")
+VCM_CURRENT = "i(vcmcell)"
+
+
+def bank_nodes(cell):
+    """Each bank node of the cell and its bit: the top plate of every capacitor whose role names a bit."""
+    nodes = {}
+    for device in cell.devices:
+        found = BANK_BIT.search(device.role)
+        if device.kind != "cap_mim_m3_1" or not found:
+            continue
+        node, bit = device.pins["top"], int(found.group(1))
+        if node in cell.ports:
+            raise MeasureError(f"cell {cell.cell}: trim capacitor {device.name} ends on the port {node}")
+        if nodes.setdefault(node, bit) != bit:
+            raise MeasureError(f"cell {cell.cell}: bank node {node} is on bits {nodes[node]} and {bit}")
+    if not nodes:
+        raise MeasureError(f"cell {cell.cell}: no capacitor's role names a trim bit")
+    return nodes
+
+
+def bank(folder, cell=None):
+    """Largest distance from vcm of a bank node whose bit is off, over the operating points of every code.
+
+    Also gives the current that the cell draws from its vcm pin at the code
+    where that current is largest, positive into the cell.
+    """
+    cell = load_cell("integrator")[0] if cell is None else cell
+    nodes = bank_nodes(cell)
+    files = OPERATING_POINTS["trim"]
+    bits = (len(files) - 1).bit_length()
+    beyond = sorted(net for net, bit in nodes.items() if bit >= bits)
+    if beyond:
+        raise MeasureError(f"cell {cell.cell}: bank node {', '.join(beyond)} on a bit past the bench's {bits}")
+    if "vcm" not in cell.ports:
+        raise MeasureError(f"cell {cell.cell}: no vcm port")
+    vcm = f"v({BENCH_NETS['trim']['xdut'][cell.ports.index('vcm')]})"
+
+    worst, current = (-1.0, None), (0.0, None)
+    for code, name in enumerate(files):
+        point = operating_point(folder / name, [vcm, *(f"v(xdut.{net})" for net in nodes), VCM_CURRENT])
+        for net, bit in nodes.items():
+            if (code >> bit) & 1:
+                continue
+            error = abs(point[f"v(xdut.{net})"] - point[vcm])
+            if error > worst[0]:
+                worst = (error, code)
+        if current[1] is None or abs(point[VCM_CURRENT]) > abs(current[0]):
+            current = (point[VCM_CURRENT], code)
+    return {"bank_error_mv": worst[0] * 1e3, "bank_worst_code": worst[1],
+            "vcm_current_ua": current[0] * 1e6, "vcm_current_code": current[1]}
+
+
+def trim_bench(folder):
+    return trim(folder) | bank(folder)
+
+
+# ------------------------------------------------------------------------------
 # Entry point
 # ------------------------------------------------------------------------------
 
@@ -501,7 +563,7 @@ BENCHES = {
     "supply":   supply,
     "wakeup":   wakeup,
     "pdentry":  pdentry,
-    "trim":     trim,
+    "trim":     trim_bench,
 }
 
 
