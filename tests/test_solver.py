@@ -81,11 +81,16 @@ def decks(network_build):
     return found
 
 
+# The pdlogic deck's short transient took about 37 Newton iterations a time
+# point under KLU on the faulted cell and passed signoff's time-out.
+TRANSIENT_DEFAULT = {"pdlogic"}
+
+
 def test_every_transient_deck_carries_klu(decks):
     transient = [name for name, deck in decks.items() if "tran" in analyses(deck)]
-    assert {"wakeup", "pdentry", "cmstep"} <= set(transient)
+    assert {"wakeup", "pdentry", "cmstep", "pdlogic"} <= set(transient)
     for name in transient:
-        assert uses_klu(decks[name]), name
+        assert uses_klu(decks[name]) is (name not in TRANSIENT_DEFAULT), name
 
 
 def test_noise_and_supply_keep_the_default_solver(decks):
