@@ -200,6 +200,109 @@ row is written. The mnora fault delays the input holds by 1 to 2 ns when pd
 rises, while the output holds follow pd directly and entry_settle_ns moves by
 less than 4 ns. The specification sets no bound on that delay.
 
+4.1 Trim bank ties
+------------------
+
+A second draw (seed 20261221, ten mutations of the two device descriptions,
+run at the specification's three corners) left two survivors. Each bank
+node of the integrator's trim bank is tied to vcm by an nfet while its bit
+is off (Network mapping, Section 5). The first survivor swaps the drain and
+gate of tie3n, the tie of bit 3's node sb3n
+(tests/faults/tie3n_drain_gate_swapped.patch). With bit 3 off, sb3n floats at 1.14 to 1.80 V, and with bit 3 on the tie
+passes 3.3 to 23.8 uA from vcm into trimb3. The unity-gain frequencies do not
+move, and trim_error_lsb changes by at most 0.0013 LSB.
+
+The trim bench's post script reads the operating point of every code, which
+holds each internal net of the integrator. The bank nodes and their bits are
+taken from the description, as the top plates of the capacitors whose role
+names a bit. An ammeter in series with the integrator's vcm pin gives the DC
+current that the cell draws from vcm. The post script prints the figures
+below.
+
+================  ==================================================================
+figure            meaning
+================  ==================================================================
+bank_error_mv     largest distance from v(vcm), either side, of a bank node whose
+                  bit is off, over the 16 codes
+bank_worst_code   the code of that node
+vcm_current_ua    current into the integrator's vcm pin at the code where it is
+                  largest in magnitude, positive into the cell
+vcm_current_code  that code
+================  ==================================================================
+
+The project row bank_levels holds bank_error_mv to 10 mV. An off bank node
+carries only leakage, so it sits on vcm within leakage times its tie's
+on-resistance. The healthy node lies furthest off at ss, -40 C, 1.62 V, where
+the tie's gate stands only 0.72 V above vcm and the tie barely conducts.
+
+The figures below come from `signoff sim signoff/integrator.toml trim
+--corner tt,ss_hot,ff_cold,code0_cold,code15_hot,ss_cold_low,ss_hot_low,tt_cold_low,ff_hot,ff_hot_low_supply`
+at commit 61d3bef, and on a copy of that commit with the patch applied and
+the netlists and benches rebuilt. op_margin_mv reads 100 at every corner in
+both runs.
+
+==================  ==============  ==============  =============  =============
+corner              bank_error_mv   bank_error_mv   vcm current    vcm current
+                    healthy         tie3n fault     healthy, nA    fault, uA
+==================  ==============  ==============  =============  =============
+tt                  0.00028         632.7           -0.014         11.69
+ss_hot              0.124           403.3           -0.330         7.90
+ff_cold             0.00004         897.3           -0.021         17.87
+code0_cold          1.125           686.3           -0.008         3.28
+code15_hot          0.124           403.3           -0.330         7.90
+ss_cold_low         1.125           686.3           -0.008         3.28
+ss_hot_low          0.124           403.3           -0.330         7.90
+tt_cold_low         0.062           625.1           -0.008         8.73
+ff_hot              0.00053         577.4           -0.344         23.83
+ff_hot_low_supply   0.0082          238.9           -0.330         23.24
+==================  ==============  ==============  =============  =============
+
+The healthy cell sends at most 0.35 nA into vcm, which reads as a negative
+current, while the faulted cell draws its largest current at code 14 or 15,
+with bit 3 on. The two corners that the crossings configuration adds read
+1.125 mV (ss, -40 C, 1.62 V, res and cap high) and 0.00004 mV (ff, -40 C,
+1.98 V, res and cap high) on the healthy cell, in `signoff sim
+signoff/integrator-crossings.toml trim` at the same commit.
+
+4.2 Power-down logic edges
+--------------------------
+
+The second survivor of the draw of Section 4.1 moves the drain of minvn, the pd inverter's nfet, from pdb to nb
+(tests/faults/minvn_drain_on_nb.patch). pdb then has no pull-down of its own
+when pd rises and falls only through the hold-delay resistor into dly, which
+mdlyclr clears. The bias and the output holds' pfets stay on for tens of ns
+after power-down is asked for, and no row read the logic's edges.
+
+The pdlogic bench holds the opamp in its integrator at vcm with pd low,
+raises pd in 50 ps at 5 ns and runs 15 ns past it with a 50 ps step. Its
+post script prints, for every logic net driven with pd high (norm floats
+then), the delay from pd crossing half-rail to the net's last crossing of
+half-rail toward its pd-high level, and entry_logic_ns, the largest. A net
+that never gets there reads the trace's end. The project row entry_logic
+holds it to 5 ns at tt, ss_hot, ff_cold and code0_cold. The slowest healthy
+net is pdd, which waits for mdlyclr to empty the hold-delay capacitor. The
+deck keeps the default solver, because under KLU the faulted cell took about
+37 Newton iterations a time point and passed signoff's time-out at ss_hot.
+
+The table below gives entry_logic_ns from `signoff sim
+signoff/integrator.toml pdlogic` on copies of commit efbe4a9, healthy and
+with the patch, two cores, 4 min 24 s and 4 min 30 s for the four corners.
+
+============  =======  ==========  ===========  =========================
+corner        pdb ns   pdd ns      healthy ns   minvn on nb ns
+============  =======  ==========  ===========  =========================
+tt            0.209    1.117       1.117        14.975 (trace end)
+ss_hot        0.309    1.712       1.712        14.975 (trace end)
+ff_cold       0.155    0.757       0.757        14.975 (trace end)
+code0_cold    0.248    1.798       1.798        14.975 (trace end)
+============  =======  ==========  ===========  =========================
+
+With a 35 ns trace and a 20 ps step (commit 8ea8513, the same call at the
+ten CI corners), the healthy entry_logic_ns read 0.76 to 1.80 ns, within
+0.001 ns of the shorter run at the four corners above, and the faulted pdb
+crossed half-rail 18.7 to 26.4 ns after pd at the seven corners whose runs
+had ended when this was written.
+
 5. Wake-up window
 =================
 
