@@ -803,3 +803,57 @@ findings, and those of the fault runs at the ten corners, are listed below.
      - The hold condition of K3 catches the fault at every corner by the
        trace's end, whatever the ramp ratio.
      - The stuck_hold fault in `signoff run signoff/integrator.toml`.
+   * - K7
+     - With wire resistance, Newton fails from the decks' guesses at most
+       corners. Dynamic gmin stepping then overflowed in a res_xhigh_po body
+       (openloop at tt under KLU, at tt_cold_low under the default solver),
+       which voids the run, and it settled the noise deck at tt_cold_low
+       with the sense node at 7.28e13 V (`signoff run
+       signoff/integrator.toml --only spec` at commits c515dc4 and b18fce0).
+     - high
+     - The AC and DC decks go from Newton straight to source stepping
+       (`.option gminsteps=0`). The transient decks keep gmin stepping,
+       since source stepping failed on the wakeup deck's pd-low point at the
+       cold corners. The figures' spread between the two methods is given
+       in Wire resistance in the opamp extraction, Section 6.
+     - tests/test_solver.py; `signoff run signoff/integrator.toml`.
+
+11. Survivors of the second fault draw
+======================================
+
+The review at commit 8685ae7 drew ten mutations of the two device
+descriptions (seed 20261221) and ran them at the specification's three
+corners. Two survivors left every row passing at physical points. Each is
+now a patch and a [[fault]] entry, caught by a measurement of its own
+(Testbench checks and the power-down entry, Sections 4.1 and 4.2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F5
+     - tie3n with drain and gate swapped: with bit 3 off the bank node sb3n
+       floats at 1.14 to 1.80 V, and with bit 3 on 3.3 to 23.8 uA flow from
+       vcm into the trimb3 driver. trim_ugf moved by 0.001 LSB, and no bench
+       read the bank nodes or the current into vcm.
+     - medium
+     - The trim bench reads every off bank node against vcm at all 16 codes
+       (bank_error_mv) and the integrator's vcm current. The project row
+       bank_levels holds the first to 10 mV; healthy nodes sit at most
+       1.13 mV off, the fault 239 to 897 mV.
+     - tests/test_trim.py; the tie3n_drain_gate_swapped fault, caught on
+       the schematic's item until the integrator is laid out.
+   * - F6
+     - minvn's drain on nb: pdb loses its pull-down and falls 18.7 to
+       26.4 ns after pd rises (0.16 to 0.31 ns healthy), so the bias and the
+       output holds' pfets stay on that long. No row read the logic's edges.
+     - medium
+     - The pdlogic bench reads each logic net's delay after pd rises. The
+       project row entry_logic holds the slowest to 5 ns at tt, ss_hot,
+       ff_cold and code0_cold; healthy cells read 0.76 to 1.80 ns.
+     - tests/test_measure.py; the minvn_drain_on_nb fault.
