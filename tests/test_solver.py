@@ -11,8 +11,10 @@ from vireo_sizer import cli
 
 RECEIVER = Path("specs/receiver.toml")
 
-ANALYSES = ("tran", "ac", "noise", "op", "dc")
-KLU_CARD = re.compile(r"^\.options?\b.*\bklu\b", re.IGNORECASE)
+ANALYSES      = ("tran", "ac", "noise", "op", "dc")
+KLU_CARD      = re.compile(r"^\.options?\b.*\bklu\b", re.IGNORECASE)
+STEPPING_CARD = re.compile(r"^\.options?\b.*\bgminsteps\s*=\s*0\b", re.IGNORECASE)
+KEEP_CARD     = re.compile(r"^\.options?\b.*\bkeepopinfo\b", re.IGNORECASE)
 
 # AC and DC decks measured against the default solver with wire resistance
 # (Wire resistance in the opamp extraction, Section 5). ngspice 45 refuses
@@ -36,9 +38,17 @@ def analyses(deck):
     return found & set(ANALYSES)
 
 
-def uses_klu(deck):
+def carries(deck, card):
     circuit, _ = control_block(deck)
-    return any(KLU_CARD.match(line.strip()) for line in circuit)
+    return any(card.match(line.strip()) for line in circuit)
+
+
+def uses_klu(deck):
+    return carries(deck, KLU_CARD)
+
+
+def steps_sources(deck):
+    return carries(deck, STEPPING_CARD)
 
 
 # ------------------------------------------------------------------------------
@@ -113,17 +123,9 @@ def test_every_deck_that_picks_a_code_keeps_the_ac_operating_point(decks):
     assert {"openloop", "loop", "noise", "supply", "wakeup", "cmstep", "pdentry"} <= set(picking)
     for name in picking:
         deck = decks[name]
-        circuit, control = control_block(deck)
-        assert any(re.match(r"^\.options?\b.*\bkeepopinfo\b", line.strip(), re.IGNORECASE) for line in circuit), name
+        _, control = control_block(deck)
+        assert carries(deck, KEEP_CARD), name
         assert control.index("setplot previous") < next(k for k, line in enumerate(control) if "trim_r1 =" in line), name
-
-
-STEPPING_CARD = re.compile(r"^\.options?\b.*\bgminsteps\s*=\s*0\b", re.IGNORECASE)
-
-
-def steps_sources(deck):
-    circuit, _ = control_block(deck)
-    return any(STEPPING_CARD.match(line.strip()) for line in circuit)
 
 
 def test_source_stepping_card_is_read():
