@@ -199,3 +199,76 @@ which the healthy cell misses at ss, -40 C, 1.62 V by 1.6 to 3 times, so no
 row is written. The mnora fault delays the input holds by 1 to 2 ns when pd
 rises, while the output holds follow pd directly and entry_settle_ns moves by
 less than 4 ns. The specification sets no bound on that delay.
+
+4.1 Trim bank ties
+------------------
+
+Each bank node of the integrator's trim bank is tied to vcm by an nfet while
+its bit is off (Network mapping, Section 5). A random fault draw on the
+integrator's description left a survivor that swaps the drain and gate of
+tie3n, the tie of bit 3's node sb3n (tests/faults/tie3n_drain_gate_swapped.patch).
+With bit 3 off, sb3n floats at 1.14 to 1.80 V, and with bit 3 on the tie
+passes 3.3 to 23.8 uA from vcm into trimb3. The unity-gain frequencies do not
+move, and trim_error_lsb changes by at most 0.0013 LSB.
+
+The trim bench's post script reads the operating point of every code, which
+holds each internal net of the integrator. The bank nodes and their bits are
+taken from the description, as the top plates of the capacitors whose role
+names a bit. An ammeter in series with the integrator's vcm pin gives the DC
+current that the cell draws from vcm. The post script prints the figures
+below.
+
+================  ==================================================================
+figure            meaning
+================  ==================================================================
+bank_error_mv     largest distance from v(vcm), either side, of a bank node whose
+                  bit is off, over the 16 codes
+bank_worst_code   the code of that node
+vcm_current_ua    current into the integrator's vcm pin at the code where it is
+                  largest in magnitude, positive into the cell
+vcm_current_code  that code
+================  ==================================================================
+
+The project row bank_levels holds bank_error_mv to 10 mV. An off bank node
+carries only leakage, so it sits on vcm within leakage times its tie's
+on-resistance. The healthy node lies furthest off at ss, -40 C, 1.62 V, where
+the tie's gate stands only 0.72 V above vcm and the tie barely conducts.
+
+The figures below come from `signoff sim signoff/integrator.toml trim
+--corner tt,ss_hot,ff_cold,code0_cold,code15_hot,ss_cold_low,ss_hot_low,tt_cold_low,ff_hot,ff_hot_low_supply`
+at commit 61d3bef, and on a copy of that commit with the patch applied and
+the netlists and benches rebuilt. op_margin_mv reads 100 at every corner in
+both runs.
+
+==================  ==============  ==============  =============  =============
+corner              bank_error_mv   bank_error_mv   vcm current    vcm current
+                    healthy         tie3n fault     healthy, nA    fault, uA
+==================  ==============  ==============  =============  =============
+tt                  0.00028         632.7           -0.014         11.69
+ss_hot              0.124           403.3           -0.330         7.90
+ff_cold             0.00004         897.3           -0.021         17.87
+code0_cold          1.125           686.3           -0.008         3.28
+code15_hot          0.124           403.3           -0.330         7.90
+ss_cold_low         1.125           686.3           -0.008         3.28
+ss_hot_low          0.124           403.3           -0.330         7.90
+tt_cold_low         0.062           625.1           -0.008         8.73
+ff_hot              0.00053         577.4           -0.344         23.83
+ff_hot_low_supply   0.0082          238.9           -0.330         23.24
+==================  ==============  ==============  =============  =============
+
+The healthy cell sends at most 0.35 nA into vcm, which reads as a negative
+current, while the faulted cell draws its largest current at code 14 or 15,
+with bit 3 on. The two corners that the crossings configuration adds read
+1.125 mV (ss, -40 C, 1.62 V, res and cap high) and 0.00004 mV (ff, -40 C,
+1.98 V, res and cap high) on the healthy cell, in `signoff sim
+signoff/integrator-crossings.toml trim` at the same commit.
+
+The integrator has no layout yet, so the row is met on the schematic, and its
+item bank_levels stands in signoff/pending as trim_ugf does. Signoff counts
+the fault on the schematic's item. In `signoff run signoff/scratch.toml
+--only faults` at commit c24409c, whose scratch configuration held this fault
+alone and patience = 3, the fault was reported "caught by
+spec:bank_levels/schematic: 897.253 mV (at most 10) at ff_cold; 10 values
+from 238.89 to 897.25, 10 outside". The run took 84 minutes on one core,
+nearly all of it the clean copy's run of every row. With the default patience
+the same run stopped after 60 minutes and counted no catch.

@@ -16,6 +16,7 @@ trim : unity-gain frequency of the integrator at every trim code
 .param res_scale = 1
 * device under test
 xdut {{ dut_nets | join(" ") }} integrator
+* ammeter in the integrator's vcm pin
 vcmcell vcm vcm_cell 0
 
 * differential drive at the R1 inputs
