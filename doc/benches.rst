@@ -208,9 +208,10 @@ run at the specification's three corners) left two survivors. Each bank
 node of the integrator's trim bank is tied to vcm by an nfet while its bit
 is off (Network mapping, Section 5). The first survivor swaps the drain and
 gate of tie3n, the tie of bit 3's node sb3n
-(tests/faults/tie3n_drain_gate_swapped.patch). With bit 3 off, sb3n floats at 1.14 to 1.80 V, and with bit 3 on the tie
-passes 3.3 to 23.8 uA from vcm into trimb3. The unity-gain frequencies do not
-move, and trim_error_lsb changes by at most 0.0013 LSB.
+(tests/faults/tie3n_drain_gate_swapped.patch). With bit 3 off, sb3n floats
+at 1.14 to 1.80 V, and with bit 3 on the tie passes 3.3 to 23.8 uA from
+vcm into trimb3. The unity-gain frequencies do not move, and trim_error_lsb
+changes by at most 0.0013 LSB.
 
 The trim bench's post script reads the operating point of every code, which
 holds each internal net of the integrator. The bank nodes and their bits are
