@@ -265,6 +265,12 @@ with bit 3 on. The two corners that the crossings configuration adds read
 1.98 V, res and cap high) on the healthy cell, in `signoff sim
 signoff/integrator-crossings.toml trim` at the same commit.
 
+Until the integrator is laid out, signoff holds the row to the schematic's
+item, bank_levels/schematic, and the plain item stands in signoff/pending.
+A faults run of a scratch configuration holding only this fault, on a copy
+of commit c24409c, reported it "caught by spec:bank_levels/schematic:
+897.253 mV (at most 10) at ff_cold".
+
 4.2 Power-down logic edges
 --------------------------
 
