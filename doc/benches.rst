@@ -267,8 +267,8 @@ signoff/integrator-crossings.toml trim` at the same commit.
 
 Until the integrator is laid out, signoff holds the row to the schematic's
 item, bank_levels/schematic, and the plain item stands in signoff/pending.
-A faults run of a scratch configuration holding only this fault, on a copy
-of commit c24409c, reported it "caught by spec:bank_levels/schematic:
+A faults run of a scratch configuration holding only this fault, in a working
+copy at commit c24409c, reported it "caught by spec:bank_levels/schematic:
 897.253 mV (at most 10) at ff_cold".
 
 4.2 Power-down logic edges
