@@ -47,6 +47,7 @@ supply      the pd-low and the pd-high operating points         50
 wakeup      the pd-low op and the start of the transient        50
 cmstep      the start of the transient                          24
 pdentry     the start of both transients                        48
+pdlogic     the start of the transient                          24
 ==========  ==================================================  ===========
 
 The decks set starting guesses (.nodeset) on the outputs and the sense node
@@ -180,9 +181,10 @@ three corners and 6.1 mV at the slow-cold crossing with res and cap high.
 4. Survivors of the random fault draw
 =====================================
 
-Three device faults of the draw (seed 20261220) left every row passing at
-physical operating points. Each is a patch written by
-tests/faults/make_patches.py, and each stands as below.
+Three device faults of the draw (seed 20261220), and two of a second draw
+(seed 20261221), left every row passing at physical operating points. Each
+is a patch written by tests/faults/make_patches.py, and each stands as
+below.
 
 ========================  ===================================  ===========================================
 patch                     change to the description            outcome
@@ -190,6 +192,8 @@ patch                     change to the description            outcome
 norc_source_on_zn         mnorc source from vdd to zn          caught by the logic_levels row
 no_output_hold_nfet       mhopn deleted                        listed in signoff/pending
 nora_drain_on_norm        mnora drain from holdb to norm       listed in signoff/pending, benign
+tie3n_drain_gate_swapped  tie3n drain and gate swapped         caught by the bank_levels row (Section 4.1)
+minvn_drain_on_nb         minvn drain from pdb to nb           caught by the entry_logic row (Section 4.2)
 ========================  ===================================  ===========================================
 
 The mhopn-deleted cell is separated by entry_settle_ns at tt and ff_cold, but

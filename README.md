@@ -146,7 +146,7 @@ below.
 | doc/modulator.rst | NTF synthesis, DT simulation, SNDR function, CT conversion and scaling |
 | doc/design_review.rst | review findings, fixes, and the test or run that covers each |
 | doc/ci_budget.rst | measured time of each CI step |
-| doc/benches.rst | the operating-point check of every bench, the logic-level row, the power-down entry bench and the fault-draw survivors |
+| doc/benches.rst | the operating-point check of every bench, the logic-level row, the power-down entry bench, the fault-draw survivors with the bank-level and logic-delay rows, and the wake-up window |
 | doc/crossings.rst | the crossing corners, the figures before and after their mend, and the attempts |
 | doc/extraction.rst | each row with wire resistance against capacitance only, the solver of each deck and the DC solutions |
 | doc/network.rst | the network mapping, the noise shares, k and both feedback factors, the trim table and the integrator bench |
