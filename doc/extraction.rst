@@ -164,8 +164,9 @@ deck to this table.
 ===============
 
 On the extracted opamp with wire resistance, Newton's method from the decks'
-starting guesses fails at most corners, because the wire mesh's inner nodes
-start at 0 V beside nets guessed at vcm. ngspice then tries gmin stepping,
+starting guesses fails at every corner but the hot ones, where with
+capacitance only it fails at the cold corners alone. ngspice then tries gmin
+stepping,
 and with it two runs of `signoff run signoff/integrator.toml --only spec` at
 commits c515dc4 and b18fce0 were voided or refused. The openloop deck printed
 "Error: 1.68873e+240, 2 out of range for ^" at tt under KLU and "Error:
@@ -185,14 +186,17 @@ code0_cold, ff_cold, ss_cold_low and tt_cold_low, and at the first three the
 fallback settled with the cell powered down (pdb and nb at 0 V, 3.6 nA from
 vdd at ff_cold). The wake-up post script refused that point as a settled
 state and read the trace's end, so the healthy cell read 459.95 ns there
-(`signoff run signoff/integrator.toml --only spec` at commit 763782f with
-the option in every deck). The openloop deck at commit b18fce0 took 45 to 60 s at tt,
-ss_cold_low and ff_cold, against 179 to 534 s with gmin stepping.
+(`signoff run signoff/integrator.toml --only spec` at commit 2ebb11d with
+the option in every deck). Run alone in ngspice on one core, the openloop
+deck of commit b18fce0 took 45 to 60 s with source stepping at tt,
+ss_cold_low and ff_cold, where the same decks had taken 179 to 534 s with
+gmin stepping in that commit's sign-off.
 
 The DC solutions found by the two methods differ by about 1 mV on the bias
 node nb, which moves every mirrored current by a few percent at the cold
 corners. The table below compares the openloop figures of the two methods
-on the same extraction (commit b18fce0, KLU).
+on the same extraction, with KLU (commit c515dc4's extraction at
+tt_cold_low, commit b18fce0's at the other corners).
 
 ============  =====================  =====================
 corner        gmin stepping          source stepping
@@ -206,9 +210,9 @@ tt_cold_low   350.60 MHz, 63.25 dB   347.25 MHz, 63.25 dB
 The spread, up to 2.6% in GBW and 1.45 dB in gain at ff_cold, is the
 uncertainty of these figures at the cold corners. A second extraction with
 source stepping read 338.34 MHz and 63.76 dB at ss_cold_low (`signoff run
-signoff/integrator.toml --only spec` at commit 763782f with the option), so
-the spread is not the method's alone. It arises at the corners where the first stage runs
-with its tail at 0.19 to 0.24 V and the input pair near the edge of
-saturation. The hot corners, the binding ones for GBW and phase margin, take
+signoff/integrator.toml --only spec` at commit 2ebb11d with the option), so
+the spread is not the method's alone. It arises at the corners where the
+first stage runs with its tail at 0.19 to 0.24 V and the input pair near the
+edge of saturation. The hot corners, the binding ones for GBW and phase margin, take
 Newton's solution directly and read the same under both methods (code15_hot
 197.70 MHz and 56.13 deg).
