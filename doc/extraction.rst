@@ -18,6 +18,59 @@ row with wire resistance, and signoff/integrator-crossings.toml only adds the
 two crossing corners to it. The integrator cell has no layout yet, so the
 trim bench runs on its schematic.
 
+2. Rows with wire resistance
+============================
+
+CI judges every row with wire resistance. The table below gives each row's
+figure at the ten CI corners from the spec check of a whole `.ci/run` on a
+fresh clone of commit 213fa87 (`signoff run signoff/integrator.toml`, two
+cores). Every row holds at every corner but GBW at code15_hot, which stands
+in signoff/pending.
+
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+corner              GBW MHz      gain dB      PM deg       idd mA       wake-up ns   noise nV     logic mV
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+tt                  330.2        63.99        73.3         1.232        106.7        9.73         3.78
+ss_hot              258.1        62.29        79.9         1.243        151.1        11.87        3.82
+ff_cold             335.0        64.40        64.8         1.222        76.0         8.47         3.75
+code0_cold          569.4        64.19        86.5         1.185        139.3        8.43         3.64
+code15_hot          197.7        61.64        56.1         1.243        91.9         11.95        3.82
+ss_cold_low         338.3        63.76        60.5         1.185        86.9         8.48         3.64
+ss_hot_low          211.9        61.89        60.7         1.243        91.9         11.91        3.82
+tt_cold_low         347.2        63.25        61.8         1.194        82.1         8.48         3.67
+ff_hot              205.6        61.86        74.4         1.264        112.0        11.82        4.27
+ff_hot_low_supply   232.5        60.70        72.6         1.252        121.1        11.84        4.07
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+The next table gives each figure with wire resistance less the same figure
+with capacitance only, from `signoff run signoff/integrator.toml --only
+spec` on a clone of commit ce7efa4 with parasitics = "c", whose decks for
+these rows are those of commit 213fa87. GBW is given in percent. Positive
+numbers are larger figures with wire resistance.
+
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+corner              GBW MHz      gain dB      PM deg       idd mA       wake-up ns   noise nV     logic mV
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+tt                  -10.7%       -0.18        -3.6         -0.081       +0.2         +0.17        +3.78
+ss_hot              -7.3%        -0.18        -2.9         -0.068       +0.2         +0.20        +3.81
+ff_cold             -11.0%       -0.20        -4.4         -0.094       +0.2         +0.15        +3.75
+code0_cold          -15.6%       -0.21        -4.8         -0.087       +0.7         +0.15        +3.64
+code15_hot          -5.6%        -0.24        -3.2         -0.068       +0.2         +0.20        +3.81
+ss_cold_low         -9.4%        -0.26        -4.4         -0.087       +0.5         +0.15        +3.64
+ss_hot_low          -5.3%        -0.22        -3.0         -0.068       +0.2         +0.20        +3.81
+tt_cold_low         -10.0%       -0.24        -4.7         -0.089       +0.3         +0.15        +3.66
+ff_hot              -6.5%        -0.16        -2.5         -0.072       -0.2         +0.20        +3.94
+ff_hot_low_supply   -6.1%        -0.18        -3.1         -0.071       +0.1         +0.20        +3.87
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+Wire resistance lowers GBW by 5 to 16%, most at the cold corners, and the
+phase margin by 2.5 to 4.8 deg. It lowers the supply current by 0.07 to
+0.09 mA and the gain by about 0.2 dB, and raises the noise by 0.15 to
+0.20 nV/rtHz. The logic nets sit 3.6 to 4.3 mV off their rails, where they
+sit within 0.33 mV with capacitance only, because the extraction puts the
+wiring between the cell's pins and its gates' sources. The wake-up time
+moves by less than 1 ns.
+
 3. Shift before the mapped network
 ==================================
 
