@@ -67,9 +67,9 @@ Wire resistance lowers GBW by 5 to 16%, most at the cold corners, and the
 phase margin by 2.5 to 4.8 deg. It lowers the supply current by 0.07 to
 0.09 mA and the gain by about 0.2 dB, and raises the noise by 0.15 to
 0.20 nV/rtHz. The logic nets sit 3.6 to 4.3 mV off their rails, where they
-sit within 0.33 mV with capacitance only, because the extraction puts the
-wiring between the cell's pins and its gates' sources. The wake-up time
-moves by less than 1 ns.
+sit within 0.33 mV with capacitance only. That offset was not traced
+further; a drop across the supply wiring inside the cell, which only the
+"rc" netlist holds, would give it. The wake-up time moves by less than 1 ns.
 
 3. Shift before the mapped network
 ==================================
