@@ -165,10 +165,10 @@ apply to every deck, so the option is set in each deck instead.
 
 Each AC and DC deck was run under both solvers with wire resistance at tt,
 code15_hot and ff_cold (`signoff sim signoff/integrator.toml BENCH --corner
-tt,code15_hot,ff_cold`, commit c515dc4, two cores, the deck's
-`.option klu` line added by hand for the KLU runs). The table below gives
-the largest relative difference over every printed figure and the ngspice
-time of each run, default against KLU. The machine's load average reached
+tt,code15_hot,ff_cold`, commit c515dc4, two cores, with `.option klu`
+added to the built deck for the KLU runs). The table below gives the largest
+relative difference over every printed figure and the ngspice time of each
+run, default against KLU. The machine's load average reached
 16, so the times are good to about 30%.
 
 =========  ==========  ===================  ===========================  ========
