@@ -720,9 +720,9 @@ of each are listed below. The random draw's own rows are those of Section 7.
 With wire resistance in the sign-off, the wake-up window after pd falls was
 cut from 1.25 us to about 300 ns, because a wakeup run costs about twice as
 long with the long window (118 s against 245 s at tt, extracted with wire
-resistance, one `signoff sim` call each on two cores). A reviewer with no
-part in the change was given the specification's row and the change alone
-and tried to break it with written traces and with circuits at tt. The
+resistance, one `signoff sim` call each on two cores). The change went,
+with the specification's row alone, to a review that had no part in it and
+tried to break it with written traces and with circuits at tt. Its
 findings, and those of the fault runs at the ten corners, are listed below.
 
 .. list-table::
