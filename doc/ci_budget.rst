@@ -150,3 +150,34 @@ whole run                  50 min 37 s
 Within signoff, spec took 843 s and faults 1360 s. The faults dominate, as
 each of the six runs its row at all ten corners, and the two wake-up faults
 run the longest deck at every corner.
+
+5. Wire resistance
+==================
+
+Since the sign-off extracts the opamp with wire resistance, each deck costs
+more (Wire resistance in the opamp extraction, Sections 5 and 6). The
+wake-up window was cut to 310 ns, the trim code is read from the operating
+point of the one-point AC run, so every deck solves one DC point less, and
+the AC and DC decks step their sources in place of gmin. The pdlogic bench
+and the bank-level figure of the trim bench joined, with two faults.
+
+Run G was a whole `.ci/run` under `taskset -c 0,1` in a fresh clone of main
+at commit 213fa87, with an empty HOME and the shared folder beside it. Two
+other workers' simulations ran on other cores of the eight. It exited with
+EXIT_G (SIGNOFF_G) after WALL_G. Its steps took the times listed below.
+
+=========================  ===========
+step                       run G
+=========================  ===========
+STEPS_G
+=========================  ===========
+
+Within signoff, the spec check took 1455 s. The faults run two at a time,
+and the table below gives each fault's time from its folder's first to its
+last file.
+
+========================  ==========  ========================
+fault                     time        item it must fail
+========================  ==========  ========================
+FAULTS_G
+========================  ==========  ========================
