@@ -9,9 +9,6 @@ PIP     := $(VENV)/bin/pip --quiet --disable-pip-version-check
 VIREO   := PYTHONPATH=src $(PYTHON) -m vireo_sizer
 SIGNOFF := signoff run signoff/integrator.toml
 
-# The specification's corners, where CI runs the benches that no row reads
-TABLE_CORNERS := tt,ss_hot,ff_cold
-
 # Each CI step prints its start and end, so the budget is measured.
 define step
 	@echo "== $(1) start $$(date -u +%H:%M:%S)"
@@ -73,10 +70,11 @@ test: venv
 	$(call step,build,$(MAKE) --no-print-directory build)
 	$(call step,lut,$(VIREO) lut --grid reduced --report)
 	$(call step,signoff,$(SIGNOFF); status=$$?; echo "== pending"; cat signoff/pending; exit $$status)
-	$(call step,cmstep pdentry,signoff sim signoff/integrator.toml cmstep pdentry --corner $(TABLE_CORNERS))
 
 # Outside CI: every bench at the crossings as well as the table's corners, and
-# the benches that no row reads at every corner of both configurations
+# the benches that no row reads at every corner of both configurations. With
+# wire resistance a cmstep run took about 8 min a corner on one core, too
+# long for CI, so only this target runs cmstep and pdentry.
 crossings: venv build
 	signoff run signoff/integrator-crossings.toml --only spec
 	signoff sim signoff/integrator-crossings.toml cmstep pdentry --out build/signoff/crossings-benches

@@ -134,9 +134,10 @@ entry_held_mv     largest distance of outp or outn from v(vcm) at the last sampl
 hold_ns           from pd rising through half its final level to hold doing so
 ================  ================================================================
 
-No row reads pdentry or cmstep. `make test` runs both at the specification's
-three corners, where CI has room for them, and `make crossings` runs them at
-every corner of the crossings configuration.
+No row reads pdentry or cmstep. `make crossings` runs both at every corner
+of the crossings configuration. CI ran them at the specification's three
+corners until the sign-off took wire resistance, with which one cmstep run
+took more than 8 min on one core.
 
 An earlier form of the bench set the outputs apart by an offset in the DC
 loop. Its DC solution proved fragile. In `signoff sim signoff/integrator.toml
@@ -145,8 +146,8 @@ operating point had the sense node at 119.1 V, and the transient stopped at
 2 ps. The outputs are now driven apart from the DC point that the other
 benches share.
 
-No row uses the bench, so `signoff run` does not run it, and `make test`
-prints it through `signoff sim`. The table below gives entry_settle_ns from
+No row uses the bench, so `signoff run` does not run it, and `make
+crossings` prints it through `signoff sim`. The table below gives entry_settle_ns from
 `signoff sim signoff/scratch.toml pdentry` on copies of commit 8953870. The
 faulted copies carry tests/faults/no_output_hold_nfet.patch (mhopn deleted)
 and tests/faults/nora_drain_on_norm.patch (mnora's drain on norm).

@@ -169,7 +169,16 @@ EXIT_G (SIGNOFF_G) after WALL_G. Its steps took the times listed below.
 =========================  ===========
 step                       run G
 =========================  ===========
-STEPS_G
+apt-get                    5 s
+tool check                 2 s
+make                       52 s
+misses                     43 s
+pytest                     2 min 25 s
+build                      10 s
+lut (reduced grid)         2 min 50 s
+signoff                    56 min 40 s
+cmstep and pdentry         CMSTEP_G
+whole run                  WHOLE_G
 =========================  ===========
 
 Within signoff, the spec check took 1455 s. The faults run two at a time,
@@ -179,5 +188,12 @@ last file.
 ========================  ==========  ========================
 fault                     time        item it must fail
 ========================  ==========  ========================
-FAULTS_G
+flip_feedforward          11 s        own pulse test
+half_input_pair           6 min 48 s  spec:gbw
+half_miller               6 min 12 s  spec:phase_margin
+no_release_switch         16 min 10 s spec:wakeup
+stuck_hold                16 min 12 s spec:wakeup
+norc_source_on_zn         8 min 3 s   spec:logic_levels
+minvn_drain_on_nb         7 min 12 s  spec:entry_logic
+tie3n_drain_gate_swapped  2 min 6 s   spec:bank_levels
 ========================  ==========  ========================

@@ -19,12 +19,12 @@ On a fresh machine, from the project root:
 (editable, so it runs the code under src/) and runs every built stage on the
 default spec, the receiver case (specs/receiver.toml). `make test` runs the
 unit tests, builds every netlist and layout from source and the reduced gm/ID
-tables, runs the sign-off, prints the pending list, and runs the common-mode
-step and power-down entry benches, which no row reads, at the specification's
-three corners. The sign-off extracts the opamp with wire resistance, and
-the CI budget document gives the measured time of each step on two cores.
-`make crossings` runs every bench at the two crossing corners as well. It
-takes far longer and is not part of CI.
+tables, runs the sign-off and prints the pending list. The sign-off extracts
+the opamp with wire resistance, and the CI budget document gives the
+measured time of each step on two cores. `make crossings` runs every bench
+at the two crossing corners as well, and the common-mode step and power-down
+entry benches, which no row reads, at every corner. It takes far longer and
+is not part of CI.
 
 The `vireo-sizer` command of Section 3 is .venv/bin/vireo-sizer, which
 `. .venv/bin/activate` puts on PATH. It can be run from any folder. The
