@@ -73,8 +73,8 @@ test: venv
 
 # Outside CI: every bench at the crossings as well as the table's corners, and
 # the benches that no row reads at every corner of both configurations. With
-# wire resistance a cmstep run took about 8 min a corner on one core, too
-# long for CI, so only this target runs cmstep and pdentry.
+# wire resistance a cmstep run passed signoff's 30 min time-out at tt, far
+# past CI's budget, so only this target runs cmstep and pdentry.
 crossings: venv build
 	signoff run signoff/integrator-crossings.toml --only spec
 	signoff sim signoff/integrator-crossings.toml cmstep pdentry --out build/signoff/crossings-benches

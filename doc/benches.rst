@@ -136,8 +136,8 @@ hold_ns           from pd rising through half its final level to hold doing so
 
 No row reads pdentry or cmstep. `make crossings` runs both at every corner
 of the crossings configuration. CI ran them at the specification's three
-corners until the sign-off took wire resistance, with which one cmstep run
-took more than 8 min on one core.
+corners until the sign-off took wire resistance, with which the cmstep runs
+at tt and ss_hot passed signoff's 30 min time-out.
 
 An earlier form of the bench set the outputs apart by an offset in the DC
 loop. Its DC solution proved fragile. In `signoff sim signoff/integrator.toml
