@@ -32,8 +32,6 @@ vxmn jn outn 0
 {{ common.source_stepping() }}
 {{ common.nodeset(("yp", "yn")) }}
 
-.option keepopinfo
-
 * KLU, which gave the default solver's phase margin to every printed digit
 * on the opamp extracted with wire resistance, in half the time.
 .option klu

@@ -29,8 +29,6 @@ rr1n drn vgp {{ network.r1.ohm }} noisy=0
 {{ common.source_stepping() }}
 {{ common.nodeset() }}
 
-.option keepopinfo
-
 .control
 set wr_vecnames
 set wr_singlescale

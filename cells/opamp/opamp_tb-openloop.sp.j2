@@ -27,8 +27,6 @@ vdrn drn vcm dc 0 ac -0.5
 {{ common.trim() }}
 {{ common.source_stepping() }}
 {{ common.nodeset(("outp", "outn", "rep_p", "rep_n"), instances=("xdut", "xrep")) }}
-.option keepopinfo
-
 * KLU, because with wire resistance the default solver's gmin stepping
 * overflowed in a resistor body at tt_cold_low, which voids the run.
 .option klu

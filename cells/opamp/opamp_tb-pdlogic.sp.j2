@@ -22,7 +22,7 @@ pdlogic : propagation delay of the power-down logic as pd rises
 * Default solver, not KLU. With KLU, Newton took about 37 iterations per
 * time point on the cell of the minvn_drain_on_nb fault, and its run at
 * ss_hot passed signoff's 30 min time-out. The default solver takes 2.2 to
-* 2.4 on either cell at tt and reads the same delays within 0.01 ns.
+* 2.4 iterations on either cell at tt and reads the same delays within 0.01 ns.
 
 .control
 set wr_vecnames
