@@ -41,6 +41,10 @@ let gain_mag_db = db(gain)
 meas ac gain_db find gain_mag_db at=1k
 meas ac gbw_hz when gain_mag_db=0 fall=last
 let gbw_mhz = gbw_hz / 1e6
-print gain_db gbw_mhz
+* The gain at 200 MHz, which the sizing models predict, because the nulling
+* zero can hold the gain near 0 dB over an octave, where the crossing moves
+* by hundreds of megahertz for a fraction of a decibel.
+meas ac gain_200mhz_db find gain_mag_db at=200meg
+print gain_db gbw_mhz gain_200mhz_db
 .endc
 .end

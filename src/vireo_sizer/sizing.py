@@ -1,0 +1,831 @@
+# ------------------------------------------------------------------------------
+# sizing.py : opamp row models at every CI corner
+# ------------------------------------------------------------------------------
+
+import csv
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import design, kit, lut, network, read_toml, root
+
+CONFIG       = Path("signoff/integrator.toml")
+VALUES       = Path("build/signoff/integrator/spec/values.csv")
+DESCRIPTION  = Path("cells/opamp/opamp.toml")
+IBIAS_A      = 20e-6
+VCM_V        = 0.9
+PROBE_HZ     = 200e6
+NOISE_HZ     = 1e6
+HEADROOM_MIN = 0.05
+BOLTZMANN    = 1.380649e-23
+SOLVE_STEPS  = 40
+
+# Sweep of the small-signal model, as the openloop and loop benches take it
+FREQUENCIES = np.logspace(3, math.log10(3e9), 260)
+
+# Bench figure of each modelled row, as values.csv names it
+ROWS = {
+    "gbw":            ("openloop.gbw_mhz", "MHz"),
+    "gain_at_probe":  (None, ""),
+    "dc_gain":        ("openloop.gain_db", "dB"),
+    "phase_margin":   ("loop.pm_deg", "deg"),
+    "supply_current": ("supply.idd_ma", "mA"),
+    "input_noise":    ("noise.vn_nv", "nV/rtHz"),
+    "wakeup":         ("wakeup.settle_ns", "ns"),
+    "headroom":       (None, "mV"),
+    "cm_error":       (None, "mV"),
+    "cmfb_pole":      (None, "MHz"),
+}
+
+# Allowed model error per row before its cause must be found (phase margin in deg)
+ALLOWANCE = {"gbw": 0.10, "dc_gain": 0.10, "supply_current": 0.10, "input_noise": 0.10, "wakeup": 0.10,
+             "phase_margin": 3.0}
+
+# Devices by role in the opamp's description
+ROLES = {
+    "pair":    "input pair",
+    "tail":    "tail source",
+    "load":    "first-stage load",
+    "driver":  "second-stage driver",
+    "sink":    "second-stage load",
+    "diode":   "bias diode",
+    "cm_pair": "common-mode amplifier",
+    "cm_load": "common-mode load",
+    "cm_tail": "common-mode tail",
+    "miller":  "Miller capacitor",
+    "nulling": "nulling resistor",
+    "sense":   "output common-mode sense",
+    "bypass":  "sense bypass",
+    "delay_r": "hold delay resistor",
+    "delay_c": "hold delay capacitor",
+    "hold":    "input hold",
+    "inverter": "hold delay inverter",
+}
+
+
+class SizingError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Point:
+    """A CI corner with the parameters that its benches set."""
+    corner: lut.Corner
+    trim_force: int = -1
+    res_scale: float = 1.0
+
+
+def ci_points(config=None):
+    path = root() / (config or CONFIG)
+    points = []
+    for source, entry in lut.corner_entries(path):
+        try:
+            item = lut.corner(source, entry)
+        except lut.LutError as error:
+            raise SizingError(str(error)) from error
+        params = entry.get("params", {}) or {}
+        try:
+            force = int(params.get("trim_force", -1))
+            scale = float(params.get("res_scale", 1.0))
+        except (TypeError, ValueError) as error:
+            raise SizingError(f"{source}: corner {item.name}: garbled params {params!r}") from error
+        points.append(Point(corner=item, trim_force=force, res_scale=scale))
+    if not points:
+        raise SizingError(f"{path}: no corners")
+    return points
+
+
+# ------------------------------------------------------------------------------
+# Network at a corner
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Passives:
+    r1: float
+    code: int
+    c1_fixed: float
+    c1_on: float
+    c1_off: float
+    bits_off: int
+    switch_tau: float
+    switch_cap: float
+    dac: float
+    r2: float
+    r_x1: float
+    a1_series: float
+
+
+def part(record, *keys):
+    value = record
+    try:
+        for name in keys:
+            value = value[name]
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"network record lacks {'.'.join(keys)}") from error
+    return value
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"network record: {where} is {value!r}, not a number")
+    return float(value)
+
+
+def bank_of(record, keys):
+    bank = part(record, *keys)
+    plate = part(bank, "plate")
+    return network.Bank(design=number(part(bank, "design_f"), ".".join(keys) + ".design_f"),
+                        units=number(part(bank, "units"), ".".join(keys) + ".units"),
+                        plate=plate, lsb=int(number(part(bank, "lsb"), "lsb")),
+                        full=int(number(part(bank, "full"), "full")), fraction=bank.get("fraction"),
+                        offset=number(part(bank, "offset_f"), ".".join(keys) + ".offset_f"))
+
+
+def switch_ron(corner):
+    """On-resistance times width of a trim switch at a corner, from its measured record."""
+    path = root() / "cells/integrator/switch.toml"
+    data = read_toml(path, SizingError, "the switch record")
+    try:
+        table = {name: float(value) for name, value in data["ron_ohm_um"].items()}
+        name = "ss_cold" if corner.temp < 0 else "ss_hot" if corner.temp > 100 else "tt"
+        return table[name]
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise SizingError(f"{path}: missing or garbled on-resistance: {error}") from error
+
+
+def strip_ohms(resistor, item, point, scaled=True):
+    length = number(item["l"], "strip length") * (point.res_scale if scaled else 1.0)
+    return resistor.resistance(number(item["w"], "strip width"), length, point.corner.res, point.corner.temp,
+                               flat=True)
+
+
+def passives(record, point, resistor=None, mim=None):
+    """The first integrator's network as a bench draws it at one corner, code as the bench picks it."""
+    resistor, mim = resistor or kit.resistor(), mim or kit.mim()
+    corner = point.corner
+    first = part(record, "parts", "integrator1")
+    bank = bank_of(record, ("parts", "integrator1", "c"))
+    r1 = strip_ohms(resistor, part(first, "r_in"), point)
+
+    # The bench's own code: its flat R1 replica is never scaled
+    if point.trim_force >= 0:
+        code = point.trim_force
+    else:
+        replica = strip_ohms(resistor, part(first, "r_in"), point, scaled=False)
+        plate = network.plate_farads(mim, bank.plate, corner.cap)
+        rest = network.plate_farads(mim, bank.fraction, corner.cap)
+        target = number(part(first, "r_in", "ohm"), "r_in.ohm") * bank.design
+        exact = (target / replica - bank.offset - bank.full * plate - rest) / (bank.lsb * plate)
+        code = int(min(max(math.floor(exact + 0.5), 0), network.CODES - 1))
+
+    plate = network.plate_farads(mim, bank.plate, corner.cap)
+    fixed = bank.full * plate + network.plate_farads(mim, bank.fraction, corner.cap)
+    on = code * bank.lsb * plate
+    off = (network.CODES - 1 - code) * bank.lsb * plate
+
+    # Every bit's switch is as wide as its weight, so each on bit has the same
+    # RC. The switch record holds ss hot and cold and tt, so a hot or cold
+    # corner takes the ss figure and the rest take tt.
+    from . import switches
+
+    record_switch = switches.load()
+    lsb_width = number(part(record, "trim", "switch", "lsb", "w"), "trim.switch.lsb.w")
+    tau = switch_ron(corner) / lsb_width * bank.lsb * plate
+    bits_on = on / (bank.lsb * plate)
+    switch_cap = lsb_width * (bits_on * record_switch["con_f_per_um"]
+                              + (network.CODES - 1 - bits_on) * record_switch["coff_f_per_um"])
+
+    dac = 0.0
+    if record.get("dac_output"):
+        item = record["dac_output"]
+        dac = mim.capacitance(number(item["w"], "dac_output.w"), number(item["l"], "dac_output.l"), corner.cap) \
+            * int(item.get("m", 1))
+
+    load = part(record, "load")
+    r2 = strip_ohms(resistor, part(load, "r2"), point)
+    r_x1 = strip_ohms(resistor, part(load, "r_x1"), point)
+    a1 = network.bank_capacitance(mim, bank_of(record, ("load", "a1", "bank")), code, corner.cap, drawn=True)
+    rest_plate = network.plate_farads(mim, part(load, "rest", "plate"), corner.cap)
+    rest = (int(number(part(load, "rest", "full"), "rest.full"))
+            + code * int(number(part(load, "rest", "lsb"), "rest.lsb"))) * rest_plate
+    if load.get("input"):
+        item = load["input"]
+        rest += mim.capacitance(number(item["w"], "input.w"), number(item["l"], "input.l"), corner.cap) \
+            * int(item.get("m", 1))
+    return Passives(r1=r1, code=code, c1_fixed=fixed, c1_on=on, c1_off=off, bits_off=sum(1 for bit in range(network.BITS) if not code >> bit & 1), switch_tau=tau, switch_cap=switch_cap,
+                    dac=dac, r2=r2, r_x1=r_x1, a1_series=a1 * rest / (a1 + rest))
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+FLAVOUR = {"nfet_01v8": "nfet_01v8", "pfet_01v8": "pfet_01v8", "pfet_01v8_lvt": "pfet_01v8"}
+
+
+def by_role(opamp, role):
+    found = [device for device in opamp.devices if device.role == ROLES[role]]
+    if not found:
+        raise SizingError(f"the opamp's description has no {ROLES[role]}")
+    return found
+
+
+@dataclass
+class Fet:
+    """One device of the description against one table: per-um lookups times its width."""
+    table: object
+    flavour: str
+    l: float
+    w: float
+    width: float
+    notes: list = field(default_factory=list)
+
+    @classmethod
+    def of(cls, table, device, notes):
+        flavour = FLAVOUR[device.kind]
+        widths = table_widths(table, flavour)
+        finger = device.w
+        if not any(abs(finger - width) < 1e-9 for width in widths):
+            nearest = min(widths, key=lambda width: abs(width - finger))
+            notes.append(f"{device.name}: {finger:g} um fingers looked up at the {nearest:g} um table")
+            finger = nearest
+        if device.kind != flavour:
+            notes.append(f"{device.name}: {device.kind} looked up as {flavour}")
+        return cls(table=table, flavour=flavour, l=device.l, w=finger, width=device.w * device.nf, notes=notes)
+
+    def get(self, name, vgs, vds, vsb=0.0):
+        # A bracket of a solve can reach past the table's bias axes, where the
+        # device is off or reversed; the edge values keep the search monotonic.
+        grid = self.table.grid
+        vgs = min(max(vgs, grid.vgs.start), grid.vgs.stop)
+        vds = min(max(vds, grid.vds.start), grid.vds.stop)
+        vsb = min(max(vsb, grid.vsb.start), grid.vsb.stop)
+        value = self.table.look_up(self.flavour, name, self.l, W=self.w, VGS=vgs, VDS=vds, VSB=vsb)
+        return value * self.width if name.upper().endswith("_W") else value
+
+    def current(self, vgs, vds, vsb=0.0):
+        return self.get("ID_W", vgs, vds, vsb)
+
+    def vgs_for(self, current, vds, vsb=0.0, diode=False):
+        """Gate-source voltage that carries current; a diode's VDS follows its VGS."""
+        axis = self.table.grid.vgs
+        low, high = axis.start, axis.stop
+        if self.current(high, high if diode else vds, vsb) < current:
+            raise SizingError(f"{self.flavour} {self.width:g}/{self.l:g} cannot carry {current * 1e6:.1f} uA "
+                              f"at VDS = {vds:.3f} V inside the table")
+        for _ in range(SOLVE_STEPS):
+            middle = 0.5 * (low + high)
+            if self.current(middle, middle if diode else vds, vsb) < current:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def small(self, vgs, vds, vsb=0.0):
+        names = ("ID_W", "GM_W", "GDS_W", "CGG_W", "CGS_W", "CGD_W", "CDD_W", "CM_W", "STH_W", "SFL_W")
+        values = {name[:-2].lower(): self.get(name, vgs, vds, vsb) for name in names}
+        values["vdsat"] = float(self.get("VDSAT", vgs, vds, vsb))
+        values.update(vgs=vgs, vds=vds, vsb=vsb)
+        return values
+
+
+def table_widths(table, flavour):
+    widths = getattr(table, "widths", None)
+    if widths is None:
+        return (lut.WIDTH_UM,)
+    return tuple(widths[flavour]) if isinstance(widths, dict) else tuple(widths)
+
+
+# ------------------------------------------------------------------------------
+# Operating point from the tables
+# ------------------------------------------------------------------------------
+
+def bisect(function, low, high, steps=SOLVE_STEPS):
+    """Root of a function that falls from positive to negative between low and high."""
+    f_low, f_high = function(low), function(high)
+    if f_low < 0 or f_high > 0:
+        return None
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def operating_point(opamp, table, vdd, vcm=VCM_V):
+    notes = []
+    fet = {role: Fet.of(table, by_role(opamp, role)[0], notes)
+           for role in ("pair", "tail", "load", "driver", "sink", "diode", "cm_pair", "cm_load", "cm_tail")}
+
+    # Bias diode and mirrors
+    vnb = fet["diode"].vgs_for(IBIAS_A, 0.0, diode=True)
+
+    # Second stage at the output common mode
+    sink = fet["sink"].current(vnb, vcm)
+    vsg6 = fet["driver"].vgs_for(sink, vdd - vcm)
+    vo1 = vdd - vsg6
+
+    # Tail node where the pair carries the tail current
+    def excess(vtail):
+        tail = fet["tail"].current(vnb, vtail)
+        return fet["pair"].current(vcm - vtail, vo1 - vtail, vtail) - tail / 2
+
+    vtail = bisect(excess, 0.005, vcm - 0.05)
+    if vtail is None:
+        raise SizingError("no tail voltage balances the input pair against the tail source")
+    tail = fet["tail"].current(vnb, vtail)
+    vsg3 = fet["load"].vgs_for(tail / 2, vsg6)
+
+    # Common-mode loop: the diode copies the loads' gate voltage
+    cm_branch = fet["cm_load"].current(vsg3, vsg3)
+    pcr, vctail, cm_tail = vdd - vsg3, 0.0, 0.0
+    for _ in range(4):
+        def cm_excess(node):
+            return fet["cm_pair"].current(vcm - node, pcr - node, node) + cm_branch - fet["cm_tail"].current(vnb, node)
+        vctail = bisect(cm_excess, 0.005, vcm - 0.05)
+        if vctail is None:
+            raise SizingError("the common-mode loop saturates: its diode needs more than its tail gives")
+        cm_tail = fet["cm_tail"].current(vnb, vctail)
+        other = cm_tail - cm_branch
+        if other <= 0:
+            raise SizingError("the common-mode loop saturates: its diode takes the whole tail")
+        pcr = vdd - fet["cm_load"].vgs_for(other, 0.0, diode=True)
+    vsense = vctail + fet["cm_pair"].vgs_for(cm_branch, vdd - vsg3 - vctail, vctail)
+
+    bias = {
+        "pair":    fet["pair"].small(vcm - vtail, vo1 - vtail, vtail),
+        "tail":    fet["tail"].small(vnb, vtail),
+        "load":    fet["load"].small(vsg3, vsg6),
+        "driver":  fet["driver"].small(vsg6, vdd - vcm),
+        "sink":    fet["sink"].small(vnb, vcm),
+        "cm_pair": fet["cm_pair"].small(vsense - vctail, vdd - vsg3 - vctail, vctail),
+        "cm_load": fet["cm_load"].small(vsg3, vsg3),
+        "cm_tail": fet["cm_tail"].small(vnb, vctail),
+        "diode":   fet["diode"].small(vnb, vnb),
+    }
+    voltages = {"nb": vnb, "tail": vtail, "o1": vo1, "pcm": vdd - vsg3, "ctail": vctail, "sense": vsense}
+    currents = {"tail": tail, "sink": sink, "cm_tail": cm_tail, "cm_branch": cm_branch, "bias": IBIAS_A}
+    return {"fet": fet, "bias": bias, "voltages": voltages, "currents": currents, "notes": notes}
+
+
+# ------------------------------------------------------------------------------
+# Small-signal half circuit
+# ------------------------------------------------------------------------------
+
+class Circuit:
+    """Nodal admittance of a linear half circuit, solved at many frequencies at once."""
+
+    def __init__(self, nodes):
+        self.nodes = {name: index for index, name in enumerate(nodes)}
+        size = len(nodes)
+        self.g = np.zeros((size, size))
+        self.c = np.zeros((size, size))
+
+    def branch(self, matrix, a, b, value):
+        for x, y, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            if x is not None and y is not None:
+                matrix[self.nodes[x], self.nodes[y]] += sign * value
+
+    def conductance(self, a, b, value):
+        self.branch(self.g, a, b, value)
+
+    def capacitor(self, a, b, value):
+        self.branch(self.c, a, b, value)
+
+    def transconductance(self, into, control, value):
+        """A current value times v(control) drawn out of node into."""
+        self.g[self.nodes[into], self.nodes[control]] += value
+
+    def transcapacitance(self, into, control, value):
+        """A drain's charge that follows its gate alone (the charge partition), out of node into."""
+        self.c[self.nodes[into], self.nodes[control]] -= value
+
+    def solve(self, frequencies, sources):
+        """Node voltages for current sources (node: amps) at every frequency."""
+        omega = 2j * math.pi * np.asarray(frequencies)[:, None, None]
+        matrix = self.g[None] + omega * self.c[None]
+        vector = np.zeros((len(frequencies), len(self.nodes)), complex)
+        for node, value in sources.items():
+            vector[:, self.nodes[node]] += value(omega[:, 0, 0]) if callable(value) else value
+        return np.linalg.solve(matrix, vector[..., None])[..., 0]
+
+
+def build(op, passives_, extra, closed=False):
+    """The differential half circuit, the input pair drawn non-inverting so that C1 closes the loop.
+
+    Open (closed=False), gm1 is left out and driven by hand, so one solve gives the
+    open-loop gain (at out, with C1 ending on an equal virtual ground, as the
+    openloop bench's replica) and the return ratio about gm1 (at vg).
+    """
+    b = op["bias"]
+    circuit = Circuit(["vg", "o1", "z", "out", "sw", "off"])
+
+    # First stage
+    circuit.conductance("o1", None, b["pair"]["gds"] + b["load"]["gds"])
+    circuit.capacitor("o1", None, b["pair"]["cdd"] + b["load"]["cdd"] + b["driver"]["cgg"] - b["driver"]["cgd"])
+    circuit.capacitor("vg", "o1", b["pair"]["cgd"])
+    if closed:
+        circuit.transconductance("o1", "vg", -b["pair"]["gm"])
+        circuit.transcapacitance("o1", "vg", -b["pair"]["cm"])
+
+    # Second stage, compensation and output
+    circuit.transconductance("out", "o1", b["driver"]["gm"])
+    circuit.transcapacitance("out", "o1", b["driver"]["cm"])
+    circuit.conductance("out", None, b["driver"]["gds"] + b["sink"]["gds"] + 1 / extra["sense"]
+                        + 1 / passives_.r2 + 1 / passives_.r_x1)
+    circuit.capacitor("out", None, b["driver"]["cdd"] + b["sink"]["cdd"] + extra["bypass"] + passives_.a1_series)
+
+    # An off bit's plates reach vcm only through its narrow tie, which barely
+    # conducts with its source at vcm, so they load the output through it.
+    circuit.capacitor("out", "off", max(passives_.c1_off, 1e-18))
+    circuit.conductance("off", None, max(passives_.bits_off, 1) / extra["tie"])
+    circuit.capacitor("o1", "out", b["driver"]["cgd"])
+    circuit.conductance("o1", "z", 1 / extra["nulling"])
+    circuit.capacitor("z", "out", extra["miller"])
+
+    # C1: fixed plates, and the on bits behind their switches
+    circuit.capacitor("vg", "out", passives_.c1_fixed)
+    circuit.capacitor("sw", "out", max(passives_.c1_on, 1e-18))
+    conductance = passives_.c1_on / passives_.switch_tau if passives_.c1_on > 0 and passives_.switch_tau > 0 else 1.0
+    circuit.conductance("sw", "vg", conductance)
+    circuit.conductance("vg", None, 1 / passives_.r1)
+    circuit.capacitor("vg", None, input_capacitance(op, extra) + passives_.switch_cap + passives_.dac)
+    return circuit
+
+
+def input_capacitance(op, extra):
+    """Per side, to ac ground: the pair's gate less its gate-drain part, and the holds."""
+    pair = op["bias"]["pair"]
+    return pair["cgg"] - pair["cgd"] + extra["holds"]
+
+
+def responses(op, passives_, extra, frequencies=FREQUENCIES):
+    circuit = build(op, passives_, extra)
+    pair = op["bias"]["pair"]
+    solved = circuit.solve(frequencies, {"o1": lambda omega: pair["gm"] - omega * pair["cm"]})
+    return solved[:, circuit.nodes["out"]], -solved[:, circuit.nodes["vg"]]
+
+
+def noise_density(op, passives_, extra, frequency=NOISE_HZ):
+    """Differential input-referred density of the drain noise of both stages, closed loop."""
+    b = op["bias"]
+    circuit = build(op, passives_, extra, closed=True)
+    at = [frequency]
+    through = circuit.solve(at, {"o1": lambda omega: b["pair"]["gm"] - omega * b["pair"]["cm"]})[0, circuit.nodes["out"]]
+    from_o1 = circuit.solve(at, {"o1": 1.0})[0, circuit.nodes["out"]]
+    from_out = circuit.solve(at, {"out": 1.0})[0, circuit.nodes["out"]]
+    power = sum(b[name]["sth"] + b[name]["sfl"] for name in ("pair", "load")) * abs(from_o1) ** 2 \
+        + sum(b[name]["sth"] + b[name]["sfl"] for name in ("driver", "sink")) * abs(from_out) ** 2
+    return math.sqrt(2 * power) / abs(through)
+
+
+def second_pole(op, passives_, extra):
+    """Miller second pole gm6 Cc / (C1 Cc + C1 CL + Cc CL), Hz, with CL the output's own load."""
+    b = op["bias"]
+    c_o1 = b["pair"]["cdd"] + b["load"]["cdd"] + b["driver"]["cgg"]
+    c_out = b["driver"]["cdd"] + b["sink"]["cdd"] + extra["bypass"] + passives_.a1_series + series_c1(op, passives_, extra)
+    cc = extra["miller"]
+    return b["driver"]["gm"] * cc / (2 * math.pi * (c_o1 * cc + c_o1 * c_out + cc * c_out))
+
+
+def series_c1(op, passives_, extra):
+    """C1 in series with the virtual ground's capacitance, as the output sees it at high frequency."""
+    c1 = passives_.c1_fixed + passives_.c1_on
+    ground = input_capacitance(op, extra) + passives_.switch_cap + passives_.dac
+    return c1 * ground / (c1 + ground)
+
+
+def replica_ratio(opamp):
+    """Width over length of one first-stage load against one common-mode diode."""
+    load, diode = by_role(opamp, "load")[0], by_role(opamp, "cm_load")[0]
+    return (load.w * load.nf / load.l) / (diode.w * diode.nf / diode.l)
+
+
+def crossing(frequencies, magnitude):
+    """Last fall of a magnitude through one, log-interpolated."""
+    above = np.nonzero(magnitude >= 1.0)[0]
+    if not len(above) or above[-1] == len(magnitude) - 1:
+        return None
+    index = above[-1]
+    x0, x1 = math.log(frequencies[index]), math.log(frequencies[index + 1])
+    y0, y1 = math.log(magnitude[index]), math.log(magnitude[index + 1])
+    return math.exp(x0 + (x1 - x0) * (0 - y0) / (y1 - y0))
+
+
+# ------------------------------------------------------------------------------
+# Rows at one corner
+# ------------------------------------------------------------------------------
+
+def opamp_passives(opamp, point, resistor, mim):
+    corner = point.corner
+
+    def ohms(role):
+        device = by_role(opamp, role)[0]
+        return resistor.resistance(device.w, device.l, corner.res, corner.temp, flat=True) / max(device.m, 1)
+
+    def farads(role):
+        device = by_role(opamp, role)[0]
+        return mim.capacitance(device.w, device.l, corner.cap) * max(device.m, 1)
+
+    return {"miller": farads("miller"), "nulling": ohms("nulling"), "sense": ohms("sense"),
+            "bypass": farads("bypass"), "delay_r": ohms("delay_r"), "delay_c": farads("delay_c")}
+
+
+def holds_capacitance(opamp, table, notes):
+    """Off input holds on one virtual ground: drain capacitance with the gate at its off rail."""
+    total = 0.0
+    for device in by_role(opamp, "hold"):
+        fet = Fet.of(table, device, notes)
+        vsb = table.grid.vsb.stop
+        total += fet.get("CDD_W", 0.0, VCM_V, vsb)
+    return total
+
+
+def switching_threshold(opamp, table, vdd, notes):
+    """Input level where the hold delay's inverter pulls as hard up as down."""
+    devices = [device for device in opamp.devices if device.role == ROLES["inverter"]]
+    down = [Fet.of(table, device, notes) for device in devices if device.kind == "nfet_01v8"]
+    up = [Fet.of(table, device, notes) for device in devices if device.kind != "nfet_01v8"]
+    if len(down) != 1 or len(up) != 1:
+        raise SizingError(f"the opamp's description needs one nfet and one pfet as {ROLES['inverter']}")
+    middle = bisect(lambda level: up[0].current(vdd - level, vdd - level) - down[0].current(level, level),
+                    0.05, vdd - 0.05)
+    if middle is None:
+        raise SizingError("the hold delay's inverter has no switching threshold inside the supply")
+    return middle
+
+
+TIE = {"w": 0.42, "l": 0.15}
+
+
+def tie_resistance(table, vdd, notes):
+    """On-resistance of a trim bank node's tie (nfet_01v8 0.42/0.15, gate at vdd, source at vcm)."""
+    widths = table_widths(table, "nfet_01v8")
+    finger = min(widths, key=lambda width: abs(width - TIE["w"]))
+    notes.append(f"bank ties: {TIE['w']:g} um looked up at the {finger:g} um table")
+    conductance = table.look_up("nfet_01v8", "GDS_W", TIE["l"], W=finger, VGS=vdd - VCM_V, VDS=0.0,
+                                VSB=min(VCM_V, table.grid.vsb.stop)) * TIE["w"]
+    return 1.0 / conductance
+
+
+def wakeup_estimate(op, extra, threshold, vdd):
+    """Bias gates charged by the 20 uA reference, and the hold delay's RC up to its inverter's threshold."""
+    bias = op["bias"]
+    gates = sum(bias[role]["cgg"] for role in ("tail", "diode", "cm_tail")) + 2 * bias["sink"]["cgg"]
+    charge = gates * op["voltages"]["nb"] / IBIAS_A
+    release = extra["delay_r"] * extra["delay_c"] * math.log(vdd / (vdd - threshold))
+    return max(charge, release), {"bias_charge_ns": charge * 1e9, "hold_release_ns": release * 1e9,
+                                  "threshold_v": threshold}
+
+
+def headroom(op):
+    rows = {}
+    for role, values in op["bias"].items():
+        rows[role] = values["vds"] - values["vdsat"]
+    worst = min(rows, key=rows.get)
+    return rows[worst], worst, rows
+
+
+def cmfb_pole(op):
+    b = op["bias"]
+    fets = op["fet"]
+    capacitance = 2 * b["load"]["cgg"] + 2 * b["cm_load"]["cgg"] + b["cm_pair"]["cdd"] + b["cm_load"]["cdd"]
+    del fets
+    return b["cm_load"]["gm"] / (2 * math.pi * capacitance)
+
+
+def evaluate_point(opamp, table, record, point, resistor=None, mim=None):
+    """Every modelled row of one description at one CI corner."""
+    resistor, mim = resistor or kit.resistor(), mim or kit.mim()
+    corner = point.corner
+    op = operating_point(opamp, table, corner.vdd)
+    network_ = passives(record, point, resistor, mim)
+    extra = opamp_passives(opamp, point, resistor, mim)
+    extra["holds"] = holds_capacitance(opamp, table, op["notes"])
+    extra["tie"] = tie_resistance(table, corner.vdd, op["notes"])
+
+    gain, loop_gain = responses(op, network_, extra)
+    gbw = crossing(FREQUENCIES, np.abs(gain))
+    unity = crossing(FREQUENCIES, np.abs(loop_gain))
+    phase = np.unwrap(np.angle(loop_gain))
+    margin = None
+    if unity is not None:
+        margin = 180.0 + math.degrees(float(np.interp(math.log(unity), np.log(FREQUENCIES), phase)))
+    probe = abs(responses(op, network_, extra, np.array([PROBE_HZ]))[0][0])
+    currents = op["currents"]
+    supply = currents["tail"] + 2 * currents["sink"] + currents["cm_tail"] + currents["bias"]
+    room, room_device, _ = headroom(op)
+    threshold = switching_threshold(opamp, table, corner.vdd, op["notes"])
+    wake, wake_parts = wakeup_estimate(op, extra, threshold, corner.vdd)
+    figures = {
+        "gbw": gbw / 1e6 if gbw else float("nan"),
+        "gain_at_probe": probe,
+        "dc_gain": 20 * math.log10(abs(gain[0])),
+        "phase_margin": margin if margin is not None else float("nan"),
+        "supply_current": supply * 1e3,
+        "input_noise": noise_density(op, network_, extra) * 1e9,
+        "wakeup": wake * 1e9,
+        "headroom": room * 1e3,
+        "cm_error": (op["voltages"]["sense"] - VCM_V) * 1e3,
+        "cmfb_pole": cmfb_pole(op) / 1e6,
+    }
+    detail = {"code": network_.code, "headroom_device": room_device, "loop_unity_mhz": (unity or 0) / 1e6,
+              "gm1_ms": op["bias"]["pair"]["gm"] * 1e3, "cin_ff": input_capacitance(op, extra) * 1e15,
+              "miller_ff": extra["miller"] * 1e15, "second_pole_mhz": second_pole(op, network_, extra) / 1e6, "notes": sorted(set(op["notes"])), **wake_parts,
+              "voltages": op["voltages"]}
+    return figures, detail
+
+
+# ------------------------------------------------------------------------------
+# Limits, worst corners and the last sign-off's values
+# ------------------------------------------------------------------------------
+
+def senses(limits=None):
+    """min or max of every locked row that the models cover."""
+    path = root() / (limits or lut.LIMITS)
+    data = read_toml(path, SizingError, "locked limits")
+    found = {}
+    for row in data.get("spec", []):
+        name = row.get("name")
+        if name in ROWS and ROWS[name][0]:
+            if ("min" in row) == ("max" in row):
+                raise SizingError(f"{path}: row {name} must hold exactly one of min and max")
+            found[name] = ("min", float(row["min"])) if "min" in row else ("max", float(row["max"]))
+    return found
+
+
+def worst(values, sense):
+    """(corner, value) of the worst corner; a missing or non-finite value fails."""
+    if not values:
+        raise SizingError("no corner to pick the worst from")
+    for corner, value in values.items():
+        if value is None or not math.isfinite(value):
+            raise SizingError(f"corner {corner} has no figure ({value!r})")
+    pick = min if sense == "min" else max
+    corner = pick(values, key=values.get)
+    return corner, values[corner]
+
+
+def read_values(path=None):
+    """{row: {corner: value}} from a sign-off's values.csv; a missing or garbled file fails."""
+    path = Path(path) if path else root() / VALUES
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: no values of a sign-off run: {error.strerror or error}") from error
+    reader = csv.DictReader(text.splitlines())
+    if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise SizingError(f"{path}: garbled values file, header {reader.fieldnames}")
+    values = {}
+    for line, entry in enumerate(reader, start=2):
+        if entry.get("value") in (None, ""):
+            continue
+        try:
+            value = float(entry["value"])
+        except ValueError as error:
+            raise SizingError(f"{path}:{line}: garbled value {entry['value']!r}") from error
+        if not entry.get("row") or not entry.get("where"):
+            raise SizingError(f"{path}:{line}: a value without its row or corner")
+        values.setdefault(entry["row"], {})[entry["where"]] = value
+    if not values:
+        raise SizingError(f"{path}: holds no values")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Evaluation of a description
+# ------------------------------------------------------------------------------
+
+def condition_table(tables, corner):
+    """The table of a corner's process and temperature from a built set."""
+    for table in tables:
+        if table.corner.process == corner.process and table.corner.temp == corner.temp:
+            return table
+    raise SizingError(f"no table for {corner.process} at {corner.temp:g} C (corner {corner.name}); run vireo-sizer lut")
+
+
+def evaluate(opamp, tables, record, points):
+    resistor, mim = kit.resistor(), kit.mim()
+    results = {}
+    for point in points:
+        table = condition_table(tables, point.corner)
+        try:
+            results[point.corner.name] = evaluate_point(opamp, table, record, point, resistor, mim)
+        except (lut.LutError, kit.KitError) as error:
+            raise SizingError(f"corner {point.corner.name}: {error}") from error
+    return results
+
+
+PROBE_FIGURE = "gain_200mhz_db"
+
+
+def probe_gains(values_path):
+    """The openloop bench's gain at 200 MHz by corner, from the run logs beside a values file."""
+    folder = Path(values_path).parent / "openloop"
+    gains = {}
+    for log in sorted(folder.glob("*/run.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            name, _, value = line.partition("=")
+            if name.strip() == PROBE_FIGURE:
+                try:
+                    gains[log.parent.name] = 10 ** (float(value) / 20)
+                except ValueError as error:
+                    raise SizingError(f"{log}: garbled {PROBE_FIGURE} {value.strip()!r}") from error
+    if not gains:
+        raise SizingError(f"{folder}: no openloop run printed {PROBE_FIGURE}")
+    return gains
+
+
+def error_of(row, model, simulated):
+    if row == "phase_margin":
+        return model - simulated
+    return model / simulated - 1.0 if simulated else math.inf
+
+
+def compare(results, measured, limits, schematic=None):
+    """Model against the last sign-off and, when given, a schematic run, row by row and corner by corner.
+
+    The model's own error is taken against the schematic, and the shift from the
+    schematic to the extraction is the sign-off's against the schematic's.
+    """
+    rows = []
+    for row, (_, unit) in ROWS.items():
+        if row not in limits and row != "gain_at_probe":
+            continue
+        seen = measured.get(row)
+        if seen is None:
+            raise SizingError(f"the sign-off's values hold no row {row}")
+        drawn = None
+        if schematic is not None:
+            drawn = schematic.get(row)
+            if drawn is None:
+                raise SizingError(f"the schematic run's values hold no row {row}")
+        entries = []
+        for corner, (figures, _) in results.items():
+            for held, what in ((seen, "sign-off"), (drawn, "schematic run")):
+                if held is not None and corner not in held:
+                    raise SizingError(f"the {what}'s values hold no {row} at {corner}")
+            model, simulated = figures[row], seen[corner]
+            entry = {"corner": corner, "model": model, "simulated": simulated,
+                     "error": error_of(row, model, simulated)}
+            if drawn is not None:
+                entry.update(schematic=drawn[corner], model_error=error_of(row, model, drawn[corner]),
+                             shift=error_of(row, simulated, drawn[corner]))
+            entries.append(entry)
+        sense = limits[row][0] if row in limits else "min"
+        rows.append({"row": row, "unit": unit, "sense": sense, "limit": limits.get(row, (None, None))[1],
+                     "entries": entries, "allowance": ALLOWANCE.get(row, 0.10),
+                     "model_worst": worst({entry["corner"]: entry["model"] for entry in entries}, sense),
+                     "simulated_worst": worst({entry["corner"]: entry["simulated"] for entry in entries}, sense)})
+    return rows
+
+
+def format_evaluation(results, rows, description, values_path, schematic_path=None):
+    lines = [f"size --evaluate {description}: modelled rows at {len(results)} CI corners",
+             f"sign-off values: {values_path}"]
+    if schematic_path:
+        lines.append(f"schematic values: {schematic_path}")
+    lines.append("")
+    for row in rows:
+        degrees = row["row"] == "phase_margin"
+
+        def shown(value):
+            return f"{value:+.1f}" if degrees else f"{value * 100:+.1f}%"
+
+        bound = f", {row['sense']} {row['limit']:g}" if row["limit"] is not None else ""
+        allowance = f"{row['allowance']:g} deg" if degrees else f"{row['allowance'] * 100:g}%"
+        lines.append(f"{row['row']} ({row['unit'] or 'ratio'}{bound}; model allowance {allowance})")
+        header = f"  {'corner':<19}{'model':>9}{'sign-off':>10}{'error':>9}"
+        if schematic_path:
+            header += f"{'schematic':>11}{'model err':>11}{'shift':>9}"
+        lines.append(header)
+        for entry in row["entries"]:
+            line = f"  {entry['corner']:<19}{entry['model']:>9.4g}{entry['simulated']:>10.4g}{shown(entry['error']):>9}"
+            if schematic_path:
+                flag = "  over allowance" if abs(entry["model_error"]) > row["allowance"] else ""
+                line += f"{entry['schematic']:>11.4g}{shown(entry['model_error']):>11}{shown(entry['shift']):>9}{flag}"
+            lines.append(line)
+        (mc, mv), (sc, sv) = row["model_worst"], row["simulated_worst"]
+        lines.append(f"  worst: model {mv:.4g} at {mc}, sign-off {sv:.4g} at {sc}")
+        lines.append("")
+    lines.append("other modelled figures")
+    lines.append(f"  {'corner':<19}{'code':>5}{'headroom':>16}{'CM error':>10}{'CMFB pole':>11}{'p2':>9}"
+                 f"{'Cin':>8}{'gm1':>9}{'hold':>9}")
+    for corner, (figures, detail) in results.items():
+        lines.append(f"  {corner:<19}{detail['code']:>5}{figures['headroom']:>6.0f} mV {detail['headroom_device']:<7}"
+                     f"{figures['cm_error']:>7.2f} mV{figures['cmfb_pole']:>7.0f} MHz{detail['second_pole_mhz']:>5.0f} MHz"
+                     f"{detail['cin_ff']:>5.0f} fF{detail['gm1_ms']:>6.3f} mS{detail['hold_release_ns']:>6.1f} ns")
+    notes = sorted({note for _, detail in results.values() for note in detail["notes"]})
+    if notes:
+        lines.append("")
+        lines += [f"note: {note}" for note in notes]
+    return "\n".join(lines)

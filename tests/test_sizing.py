@@ -1,0 +1,194 @@
+# ------------------------------------------------------------------------------
+# test_sizing.py : opamp row models, worst corners and their inputs
+# ------------------------------------------------------------------------------
+
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from vireo_sizer import design, root, sizing
+
+RECORD = "tests/cases/sizing/network.json"
+VALUES = "tests/cases/sizing/values.csv"
+
+
+# ------------------------------------------------------------------------------
+# A half circuit with round numbers
+# ------------------------------------------------------------------------------
+
+def device(gm=0.0, gds=0.0, cgg=0.0, cgd=0.0, cdd=0.0, cm=0.0):
+    return {"gm": gm, "gds": gds, "cgg": cgg, "cgs": cgg - cgd, "cgd": cgd, "cdd": cdd, "cm": cm,
+            "sth": 0.0, "sfl": 0.0}
+
+
+def hand_point(**changes):
+    """1 mS input pair into 10 uS at o1, 5 mS second stage into 50 uS, no device capacitance but 0.2 pF at o1."""
+    bias = {"pair": device(gm=1e-3, gds=6e-6, cdd=0.1e-12), "load": device(gds=4e-6, cdd=0.1e-12),
+            "driver": device(gm=5e-3, gds=20e-6), "sink": device(gds=20e-6)}
+    for name, values in changes.items():
+        bias[name].update(values)
+    return {"bias": bias}
+
+
+def hand_network(**changes):
+    values = dict(r1=1e12, code=0, c1_fixed=1e-18, c1_on=0.0, c1_off=0.0, bits_off=0, switch_tau=0.0,
+                  switch_cap=0.0, dac=0.0, r2=1e12, r_x1=1e12, a1_series=1e-12)
+    values.update(changes)
+    return sizing.Passives(**values)
+
+
+EXTRA = {"sense": 1e12, "bypass": 0.0, "nulling": 1e-3, "miller": 0.5e-12, "holds": 0.0, "tie": 1e12}
+
+
+def test_dc_gain_is_the_product_of_both_stages():
+    gain, _ = sizing.responses(hand_point(), hand_network(), EXTRA, np.array([1.0]))
+    assert abs(gain[0]) == pytest.approx(1e-3 / 10e-6 * 5e-3 / 40e-6, rel=1e-3)
+
+
+def test_gain_at_200_mhz_against_the_two_pole_hand_calculation():
+    # Poles of the Miller pair with a zero-ohm nulling resistor: p1 = g1 g2 / (gm6 Cc),
+    # p2 = gm6 Cc / (C1 Cc + C1 CL + Cc CL), and the right-half-plane zero gm6 / Cc
+    g1, g2, gm1, gm6, c1, cl, cc = 10e-6, 40e-6, 1e-3, 5e-3, 0.2e-12, 1e-12, 0.5e-12
+    p1 = g1 * g2 / (gm6 * cc)
+    p2 = gm6 * cc / (c1 * cc + c1 * cl + cc * cl)
+    zero = gm6 / cc
+    omega = 2 * math.pi * 200e6
+    hand = gm1 / g1 * gm6 / g2 * abs(1 - 1j * omega / zero) / abs((1 + 1j * omega / p1) * (1 + 1j * omega / p2))
+    gain, _ = sizing.responses(hand_point(), hand_network(), EXTRA, np.array([200e6]))
+    assert abs(gain[0]) == pytest.approx(hand, rel=0.03)
+
+    # A halved Miller capacitor nearly doubles the gain there, which the model must show
+    halved = dict(EXTRA, miller=0.25e-12)
+    assert abs(sizing.responses(hand_point(), hand_network(), halved, np.array([200e6]))[0][0]) > 1.6 * abs(gain[0])
+
+
+def test_second_pole_against_a_hand_calculation():
+    point, network = hand_point(), hand_network()
+    hand = 5e-3 * 0.5e-12 / (2 * math.pi * (0.2e-12 * 0.5e-12 + 0.2e-12 * 1e-12 + 0.5e-12 * 1e-12))
+    assert sizing.second_pole(point, network, EXTRA) == pytest.approx(hand, rel=0.01)
+
+
+def test_nulling_resistor_at_one_over_gm6_removes_the_zero():
+    # With Rz = 1 / gm6 the gain at 200 MHz is the two poles' alone; the pole
+    # that Rz adds with the 0.2 pF at o1 sits near 4 GHz
+    g1, g2, gm1, gm6, c1, cl, cc = 10e-6, 40e-6, 1e-3, 5e-3, 0.2e-12, 1e-12, 0.5e-12
+    p1 = g1 * g2 / (gm6 * cc)
+    p2 = gm6 * cc / (c1 * cc + c1 * cl + cc * cl)
+    omega = 2 * math.pi * 200e6
+    hand = gm1 / g1 * gm6 / g2 / abs((1 + 1j * omega / p1) * (1 + 1j * omega / p2))
+    nulled = sizing.responses(hand_point(), hand_network(), dict(EXTRA, nulling=1 / gm6), np.array([200e6]))[0]
+    assert abs(nulled[0]) == pytest.approx(hand, rel=0.05)
+
+
+def test_transcapacitance_lags_the_loop_gain():
+    frequencies = np.array([200e6])
+    plain = sizing.responses(hand_point(), hand_network(c1_fixed=1e-12, r1=1e5), EXTRA, frequencies)[1][0]
+    lagged = sizing.responses(hand_point(pair={"cm": 0.2e-12}), hand_network(c1_fixed=1e-12, r1=1e5), EXTRA,
+                              frequencies)[1][0]
+    # About atan(omega cm / gm1) more lag, 14 deg here
+    extra = math.degrees(np.angle(plain) - np.angle(lagged))
+    assert extra == pytest.approx(math.degrees(math.atan(2 * math.pi * 200e6 * 0.2e-12 / 1e-3)), abs=2.0)
+
+
+def test_crossing_is_the_last_fall_through_one():
+    frequencies = np.array([1.0, 10.0, 100.0, 1000.0])
+    assert sizing.crossing(frequencies, np.array([10.0, 0.5, 2.0, 0.2])) == pytest.approx(
+        100 * 10 ** (math.log10(2.0) / math.log10(10.0)), rel=1e-9)
+    assert sizing.crossing(frequencies, np.array([0.5, 0.4, 0.3, 0.2])) is None
+    assert sizing.crossing(frequencies, np.array([5.0, 4.0, 3.0, 2.0])) is None
+
+
+# ------------------------------------------------------------------------------
+# Common-mode replica
+# ------------------------------------------------------------------------------
+
+def test_replica_ratio_of_the_committed_description_by_hand():
+    opamp = design.load(root() / "cells/opamp/opamp.toml")
+    # loads 7 fingers of 2/0.5 against the diode's 2 fingers of 1.85/0.5
+    assert sizing.replica_ratio(opamp) == pytest.approx((7 * 2.0 / 0.5) / (2 * 1.85 / 0.5), rel=1e-12)
+    assert sizing.replica_ratio(opamp) == pytest.approx(3.784, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Worst corners and limits
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_picks_the_least_and_the_greatest_in_either_order(order):
+    values = {"a": 1.0, "b": 2.0}
+    values = {name: values[name] for name in order}
+    assert sizing.worst(values, "min") == ("a", 1.0)
+    assert sizing.worst(values, "max") == ("b", 2.0)
+
+
+def test_worst_refuses_a_missing_figure():
+    with pytest.raises(sizing.SizingError, match="corner b has no figure"):
+        sizing.worst({"a": 1.0, "b": float("nan")}, "min")
+    with pytest.raises(sizing.SizingError, match="no corner"):
+        sizing.worst({}, "max")
+
+
+def test_senses_follow_the_locked_limits():
+    senses = sizing.senses()
+    assert senses["gbw"] == ("min", 200.0)
+    assert senses["phase_margin"] == ("min", 55.0)
+    assert senses["supply_current"] == ("max", 1.5)
+    assert senses["wakeup"] == ("max", 250.0)
+
+
+def test_every_ci_corner_is_a_point_with_its_bench_parameters():
+    points = {point.corner.name: point for point in sizing.ci_points()}
+    assert len(points) == 10
+    assert points["code15_hot"].trim_force == 15 and points["code15_hot"].res_scale == pytest.approx(0.7962)
+    assert points["tt"].trim_force == -1 and points["tt"].res_scale == 1.0
+    assert {(point.corner.process, point.corner.temp) for point in points.values()} == {
+        ("tt", 27.0), ("ss", 125.0), ("ss", -40.0), ("tt", -40.0), ("ff", -40.0), ("ff", 125.0)}
+
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+
+def test_values_file_is_read_and_a_missing_or_garbled_one_fails(tmp_path):
+    values = sizing.read_values(root() / VALUES)
+    assert values["gbw"]["code15_hot"] == pytest.approx(197.7)
+    with pytest.raises(sizing.SizingError, match="no values of a sign-off run"):
+        sizing.read_values(tmp_path / "absent.csv")
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("row,where,value,unit\ngbw,tt,fast,MHz\n")
+    with pytest.raises(sizing.SizingError, match="garbled value 'fast'"):
+        sizing.read_values(garbled)
+    headless = tmp_path / "headless.csv"
+    headless.write_text("gbw;tt;330\n")
+    with pytest.raises(sizing.SizingError, match="garbled values file"):
+        sizing.read_values(headless)
+
+
+def test_network_record_at_a_corner_and_a_garbled_one_fails():
+    record = json.loads((root() / RECORD).read_text())
+    points = {point.corner.name: point for point in sizing.ci_points()}
+    tt = sizing.passives(record, points["tt"])
+    forced = sizing.passives(record, points["code15_hot"])
+    assert tt.code == 5 and forced.code == 15
+    assert forced.c1_off == 0 and forced.bits_off == 0
+    assert tt.bits_off == 2                      # code 5 leaves bits 1 and 3 off
+    # R1 at code15_hot is drawn at 0.7962 of its length with res low
+    assert forced.r1 < 0.8 * tt.r1
+
+    broken = copy.deepcopy(record)
+    del broken["parts"]["integrator1"]["c"]
+    with pytest.raises(sizing.SizingError, match="lacks parts.integrator1.c"):
+        sizing.passives(broken, points["tt"])
+    broken = copy.deepcopy(record)
+    broken["parts"]["integrator1"]["c"]["design_f"] = "large"
+    with pytest.raises(sizing.SizingError, match="design_f is 'large', not a number"):
+        sizing.passives(broken, points["tt"])
+
+
+def test_a_table_missing_for_a_corner_fails():
+    point = sizing.ci_points()[0]
+    with pytest.raises(sizing.SizingError, match="no table for tt at 27 C"):
+        sizing.condition_table([], point.corner)
