@@ -367,3 +367,174 @@ def test_a_drawn_loop_far_off_reads_apart(records, mapped):
     rates["g1"] *= 3
     far = network.loop_sndr(network.drawn_loop(loop, rates), 4, 16.0, -5.0)
     assert far is None or abs(far - ideal) > 1.0
+
+
+# ------------------------------------------------------------------------------
+# Load rule
+# ------------------------------------------------------------------------------
+
+def test_load_rule_gives_back_the_mapping(mapped):
+    load = network.load_for(mapped["load_rule"], network.opamp_figures()["input_cap_f"])
+    for key in ("c1_f", "r1_ohm", "cvg_f", "k", "beta1_nominal_code"):
+        assert load[key] == pytest.approx(mapped[key], rel=1e-9, abs=0)
+    assert load["lowered"] == mapped["lowered"]
+    assert mapped["load_rule"]["nominal_code"] == mapped["nominal_code"]
+
+
+def test_larger_input_capacitance_by_hand(mapped):
+    # With beta1 binding, C1 = 0.62 (Cin + Cdac) / room, room fixed by the bank and
+    # its switches at the nominal code, so C1 grows by 0.62 / room per farad of Cin,
+    # times the plates' rounding
+    fs = 80e6
+    trim, switch = mapped["trim"], switches.load()
+    units, fixed = trim["units"], trim["fixed_units"]
+    code = int(round(units - fixed))
+    ohm_um = max(switch["ron_ohm_um"].values())
+    width = ohm_um / units * trim["plate_high"] * fs * 20
+    slope = width * (code * switch["con_f_per_um"] + (15 - code) * switch["coff_f_per_um"])
+    room = (fixed + code) / units * (1 - 0.62) - 0.62 * slope
+    cin = network.opamp_figures()["input_cap_f"]
+    least = 0.62 * (cin + 30e-15) / room
+    rounding = mapped["c1_f"] / least
+    assert rounding == pytest.approx(1.0, abs=0.01)
+
+    rule = mapped["load_rule"]
+    before = network.load_for(rule, cin)
+    after = network.load_for(rule, cin + 300e-15)
+    assert after["lowered"] and after["k"] == before["k"]
+    assert after["c1_f"] - before["c1_f"] == pytest.approx(0.62 * 300e-15 / room * rounding, rel=1e-6, abs=0)
+    assert 1.8 < 0.62 / room < 2.0
+    assert after["r1_ohm"] == pytest.approx(after["k"] / (rule["b1_unscaled"] * after["c1_f"] * fs), rel=1e-12, abs=0)
+    assert after["beta1_nominal_code"] == pytest.approx(before["beta1_nominal_code"], abs=0.005)
+
+
+def test_load_rule_entries_follow_the_bank(mapped):
+    rule = mapped["load_rule"]
+    entries = {(entry["code"], entry["cap"]): entry for entry in rule["entries"]}
+    nominal = mapped["nominal_code"]
+    assert set(entries) == {(code, cap) for code in (0, nominal, 15) for cap in ("low", "nom", "high")}
+    for key in ("c1", "a1_f", "summing_rest_f"):
+        for cap in ("low", "nom", "high"):
+            assert entries[(0, cap)][key] < entries[(nominal, cap)][key] < entries[(15, cap)][key]
+        for code in (0, nominal, 15):
+            assert entries[(code, "low")][key] < entries[(code, "nom")][key] < entries[(code, "high")][key]
+    assert entries[(15, "high")]["c1"] > entries[(0, "low")]["c1"]
+
+    # code 15 at cap high: 2.23 fF/um2 and 0.245 um on each side of every plate,
+    # the GBW offset left out
+    bank = mapped["parts"]["integrator1"]["c"]
+
+    def farads(plate):
+        return 2.23e-15 * (plate["w"] + 0.245) * (plate["l"] + 0.245) if plate else 0.0
+
+    drawn = (bank["full"] + 15 * bank["lsb"]) * farads(bank["plate"]) + farads(bank["fraction"])
+    assert entries[(15, "high")]["c1"] == pytest.approx(drawn / bank["design_f"], rel=1e-9, abs=0)
+    assert rule["gbw_offset"] == pytest.approx(bank["offset_f"] / bank["design_f"], rel=1e-12, abs=0)
+
+    load = network.load_for(rule, network.opamp_figures()["input_cap_f"])
+    for item in load["entries"]:
+        entry = entries[(item["code"], item["cap"])]
+        rest = entry["summing_rest_f"] + entry["switches"] * (rule["a1_design_f"] + rule["summing_rest_design_f"])
+        assert item["a1_series_f"] == pytest.approx(1 / (1 / entry["a1_f"] + 1 / rest), rel=1e-12, abs=0)
+        assert item["virtual_ground_f"] == pytest.approx(30e-15 + entry["switches"] * load["c1_f"], rel=1e-12, abs=0)
+
+
+def test_load_rule_holds_are_the_opamps(mapped):
+    holds = mapped["load_rule"]["holds"]
+    assert [(hold["name"], hold["node"]) for hold in holds] == [
+        ("mhipn", "inp"), ("mhipp", "inp"), ("mhinn", "inn"), ("mhinp", "inn")]
+    assert holds[1] == {"name": "mhipp", "node": "inp", "model": "sky130_fd_pr__pfet_01v8_lvt",
+                        "w": 4.0, "l": 0.35, "nf": 3, "m": 1}
+    assert network.load_for(mapped["load_rule"], 1e-12)["holds"] == holds
+
+
+@pytest.mark.parametrize("changes, lowered, binds", [
+    ({}, True, "beta1"),
+    ({"k_max": 100.0}, False, "beta1"),
+    ({"r1_bound_ohm": 5e3}, False, "floor"),
+])
+def test_load_for_picks_the_binding_bound(mapped, changes, lowered, binds):
+    rule = dict(mapped["load_rule"]) | changes
+    rule["c1_floor_f"] = 1 / (rule["b1_unscaled"] * rule["r1_bound_ohm"] * rule["fs_hz"])
+    cin = network.opamp_figures()["input_cap_f"]
+    room = rule["ratio"] * (1 - 0.62) - 0.62 * rule["switch_slope"]
+    least = 0.62 * (cin + rule["dac_output_f"]) / room
+    load = network.load_for(rule, cin)
+    assert load["lowered"] == lowered
+    expected = least if binds == "beta1" else rule["c1_floor_f"]
+    assert load["c1_f"] == pytest.approx(expected * rule["rounding"], rel=1e-12, abs=0)
+    if not lowered:
+        assert load["r1_ohm"] == pytest.approx(rule["r1_bound_ohm"] / rule["rounding"], rel=1e-12, abs=0)
+        assert load["k"] == pytest.approx(1.0 if binds == "floor" else least / rule["c1_floor_f"], rel=1e-12, abs=0)
+
+    # a1 and r_x1 follow k
+    stretch = load["k"] / rule["k"]
+    entry, item = rule["entries"][4], load["entries"][4]
+    rest = entry["summing_rest_f"] + entry["switches"] * (rule["a1_design_f"] * stretch + rule["summing_rest_design_f"])
+    assert item["a1_series_f"] == pytest.approx(1 / (1 / (entry["a1_f"] * stretch) + 1 / rest), rel=1e-12, abs=0)
+    assert item["r_x1_ohm"] == pytest.approx(rule["r_x1"]["ohm"] / stretch, rel=1e-12, abs=0)
+    assert item["r2_ohm"] == rule["r2"]["ohm"]
+
+
+def garble(rule, path, value):
+    rule = json.loads(json.dumps(rule))
+    *keys, last = path
+    table = rule
+    for key in keys:
+        table = table[key]
+    if value is KeyError:
+        del table[last]
+    else:
+        table[last] = value
+    return rule
+
+
+@pytest.mark.parametrize("path, value, match", [
+    (("ratio",), KeyError, "'ratio'"),
+    (("entries",), KeyError, "'entries'"),
+    (("holds",), KeyError, "'holds'"),
+    (("r2",), KeyError, "'ohm' of r2"),
+    (("entries", 4, "c1"), KeyError, "'c1' of entry 4"),
+    (("holds", 0, "model"), KeyError, "'model' of hold 0"),
+    (("ratio",), "1.0", "'ratio'"),
+    (("k_max",), -1.7, "'k_max'"),
+    (("switch_slope",), float("nan"), "'switch_slope'"),
+    (("rounding",), 0.0, "'rounding'"),
+    (("dac_output_f",), -1e-18, "'dac_output_f'"),
+    (("k",), True, "'k'"),
+    (("r_x1", "ohm"), -5.0, "'ohm' of r_x1"),
+    (("entries", 2, "a1_f"), "big", "'a1_f' of entry 2"),
+    (("entries", 0, "code"), 16, "'code' of entry 0"),
+    (("entries", 0, "cap"), "typical", "'cap' of entry 0"),
+    (("holds", 1, "nf"), float("inf"), "'nf' of hold 1"),
+    (("nominal_code",), 2, "nominal code 2"),
+])
+def test_garbled_load_rule_fails(mapped, path, value, match):
+    with pytest.raises(network.NetworkError, match=match):
+        network.load_for(garble(mapped["load_rule"], path, value), 896e-15)
+
+
+def test_load_rule_without_dac_capacitance_passes(mapped):
+    rule = garble(mapped["load_rule"], ("dac_output_f",), 0.0)
+    assert network.load_for(rule, 896e-15)["c1_f"] < mapped["c1_f"]
+
+
+@pytest.mark.parametrize("cin", [0.0, -1e-15, float("nan"), float("inf"), "896e-15", None, True])
+def test_bad_input_capacitance_fails(mapped, cin):
+    with pytest.raises(network.NetworkError, match="input capacitance"):
+        network.load_for(mapped["load_rule"], cin)
+
+
+def test_opamp_without_input_holds_fails(tmp_path):
+    path = tmp_path / "opamp.toml"
+    path.write_text('cell = "opamp"\nports = ["inp", "vdd", "vss"]\n\n'
+                    '[device.m1]\nrole = "output hold"\nkind = "nfet_01v8"\n'
+                    'pins = { d = "inp", g = "vdd", s = "vss", b = "vss" }\nw = 1.0\nl = 0.15\n')
+    with pytest.raises(network.NetworkError, match="input hold"):
+        network.input_holds(path)
+    path.write_text(path.read_text().replace("output hold", "input hold").replace('d = "inp"', 'd = "vdd"'))
+    with pytest.raises(network.NetworkError, match="neither inp nor inn"):
+        network.input_holds(path)
+    path.write_text("cell = \n")
+    with pytest.raises(network.NetworkError, match="cannot read"):
+        network.input_holds(path)

@@ -8,6 +8,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from . import kit, printed_path, read_toml, root, spec, switches
+from .design import DesignError, load as load_description
 from .modulator import ctloop
 from .modulator.ntf import Ntf, NtfError
 
@@ -29,6 +30,8 @@ HEAD_SHARE  = 0.01
 TRACKING_LIMIT = 0.15        # LSB; see check_table
 DIFFUSION   = switches.DIFFUSION
 OPAMP_FIGURES = "cells/opamp/figures.toml"
+OPAMP_DESCRIPTION = "cells/opamp/opamp.toml"
+HOLD_ROLE   = "input hold"
 
 
 class NetworkError(ValueError):
@@ -243,6 +246,7 @@ class Choice:
     beta_sum: float
     limits: dict
     lowered: bool
+    k_max: float
 
 
 @dataclass
@@ -338,7 +342,7 @@ def choose(loop, values, figures, banks, network, budget_, r1_bound):
     beta_sum = min(summing_beta(c4, weights, input_sum, banks, at, corner)
                    for at, corner in ((0, "high"), (code, "nom"), (CODES - 1, "low")))
     return Choice(k=k, r1=r1, c1=c1, cvg=cvg1, beta1=ratio * c1 / (ratio * c1 + cvg1), beta_sum=beta_sum,
-                  limits=limits, lowered=lowered)
+                  limits=limits, lowered=lowered, k_max=k_max)
 
 
 def summing_beta(c4, weights, input_sum, banks, code=0, corner="high"):
@@ -619,10 +623,177 @@ def check_table(entries, limit=0.5):
 
 
 # ------------------------------------------------------------------------------
+# Load rule
+# ------------------------------------------------------------------------------
+
+RULE_NUMBERS = ("beta1_aim", "ratio", "switch_slope", "c1_floor_f", "r1_bound_ohm", "k_max", "b1_unscaled",
+                "fs_hz", "rounding", "gbw_offset", "k", "a1_design_f", "summing_rest_design_f")
+ENTRY_NUMBERS = ("c1", "switches", "a1_f", "summing_rest_f")
+HOLD_NUMBERS  = ("w", "l", "nf", "m")
+
+
+def input_holds(path=None):
+    """The opamp's input holds, each on the virtual ground that its pins reach."""
+    path = root() / (path or OPAMP_DESCRIPTION)
+    try:
+        description = load_description(path)
+    except DesignError as error:
+        raise NetworkError(str(error)) from error
+    holds = []
+    for device in description.devices:
+        if device.role != HOLD_ROLE:
+            continue
+        node = next((net for net in device.pins.values() if net in ("inp", "inn")), None)
+        if node is None:
+            raise NetworkError(f"{path}: {HOLD_ROLE} {device.name} reaches neither inp nor inn")
+        holds.append({"name": device.name, "node": node, "model": device.model, "w": device.w, "l": device.l,
+                      "nf": device.nf, "m": device.m})
+    if not holds:
+        raise NetworkError(f"{path}: no device has the role '{HOLD_ROLE}'")
+    return holds
+
+
+def load_rule(loop, choice, chosen_c1, banks, parts, network, r1_bound, mim, holds):
+    """The first opamp's load as a rule of its input capacitance, for network.json.
+
+    Capacitors of the first integrator are per farad of the design C1; the
+    summing node's are in farads at the design k.
+    """
+    first = parts["integrator1"]["c"]
+    summing = parts["summation"]
+    others = [parts["integrator4"]["c"]] + [summing[name] for name in ("a0", "a2", "a3")]
+    input_sum = network["summing_input_ff"] * 1e-15
+    code = banks.nominal_code
+
+    entries = []
+    for at in (0, code, CODES - 1):
+        for cap in CAP_CORNERS:
+            rest = sum(bank_capacitance(mim, part, at, cap, drawn=True) for part in others)
+            entries.append({"code": at, "cap": cap,
+                            "c1": bank_capacitance(mim, first, at, cap, drawn=True) / first.design,
+                            "switches": banks.switch_capacitance(1.0, at),
+                            "a1_f": bank_capacitance(mim, summing["a1"], at, cap, drawn=True),
+                            "summing_rest_f": rest + input_sum})
+
+    return {
+        "beta1_aim": BETA1_AIM,
+        "nominal_code": code,
+        "ratio": (banks.fixed + code) / banks.units,
+        "switch_slope": banks.switch_capacitance(1.0, code),
+        "dac_output_f": network["dac_output_ff"] * 1e-15,
+        "c1_floor_f": 1.0 / (loop.b1 * r1_bound * banks.fs),
+        "r1_bound_ohm": r1_bound,
+        "k_max": choice.k_max,
+        "b1_unscaled": loop.b1,
+        "fs_hz": banks.fs,
+        "rounding": first.design / chosen_c1,
+        "gbw_offset": first.offset / first.design,
+        "k": choice.k,
+        "a1_design_f": summing["a1"].design,
+        "summing_rest_design_f": sum(part.design for part in others),
+        "r2": parts["integrator2"]["r_in"],
+        "r_x1": parts["integrator3"]["r_x1"],
+        "holds": holds,
+        "entries": entries,
+    }
+
+
+def rule_number(table, key, where="", zero=False):
+    try:
+        value = table[key]
+    except (KeyError, TypeError, IndexError) as error:
+        raise NetworkError(f"load rule: missing '{key}'{where}") from error
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value < 0 or (value == 0 and not zero):
+        raise NetworkError(f"load rule: '{key}'{where} is {value!r}, not a {'' if zero else 'positive '}number")
+    return float(value)
+
+
+def rule_code(table, key, where=""):
+    try:
+        value = table[key]
+    except (KeyError, TypeError, IndexError) as error:
+        raise NetworkError(f"load rule: missing '{key}'{where}") from error
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < CODES:
+        raise NetworkError(f"load rule: '{key}'{where} is {value!r}, not a code from 0 to {CODES - 1}")
+    return value
+
+
+def rule_list(rule, key):
+    value = rule.get(key) if isinstance(rule, dict) else None
+    if not isinstance(value, list) or not value or not all(isinstance(item, dict) for item in value):
+        raise NetworkError(f"load rule: '{key}' is missing or not a list of tables")
+    return value
+
+
+def load_for(rule, cin_f):
+    """The first opamp's load at an input capacitance of cin_f per side, from a load rule.
+
+    C1 is the least that holds beta1 at its aim at the nominal code, or the floor
+    that R1's noise bound sets, with the plates' rounding of the design. k, and
+    with it the a1 bank and r_x1, follows as in the mapping. The input holds are
+    passed through, since their capacitance is the opamp's.
+    """
+    if isinstance(cin_f, bool) or not isinstance(cin_f, (int, float)) or not math.isfinite(cin_f) or cin_f <= 0:
+        raise NetworkError(f"the opamp's input capacitance {cin_f!r} is not a positive number of farads")
+    value = {key: rule_number(rule, key) for key in RULE_NUMBERS}
+    dac = rule_number(rule, "dac_output_f", zero=True)
+    nominal = rule_code(rule, "nominal_code")
+    r2 = rule_number(rule.get("r2"), "ohm", " of r2")
+    r_x1 = rule_number(rule.get("r_x1"), "ohm", " of r_x1")
+    holds = rule_list(rule, "holds")
+    for index, hold in enumerate(holds):
+        where = f" of hold {index}"
+        if not isinstance(hold.get("model"), str):
+            raise NetworkError(f"load rule: missing 'model'{where}")
+        for key in HOLD_NUMBERS:
+            rule_number(hold, key, where)
+    entries = rule_list(rule, "entries")
+    for index, entry in enumerate(entries):
+        where = f" of entry {index}"
+        rule_code(entry, "code", where)
+        if entry.get("cap") not in CAP_CORNERS:
+            raise NetworkError(f"load rule: 'cap'{where} is {entry.get('cap')!r}, not one of {CAP_CORNERS}")
+        for key in ENTRY_NUMBERS:
+            rule_number(entry, key, where)
+
+    # C1 from beta1 at the nominal code, as choose sets it
+    aim, ratio, slope = value["beta1_aim"], value["ratio"], value["switch_slope"]
+    fixed = cin_f + dac
+    room = ratio * (1.0 - aim) - aim * slope
+    least = aim * fixed / room if room > 0 else 4.0 * fixed
+    b1_fs = value["b1_unscaled"] * value["fs_hz"]
+    k_needed = least * b1_fs * value["r1_bound_ohm"]
+    lowered = k_needed > value["k_max"]
+    k = value["k_max"] if lowered else max(1.0, k_needed)
+    # The design's rounding to whole plates is kept at every Cin
+    c1 = max(least, value["c1_floor_f"]) * value["rounding"]
+    r1 = k / (b1_fs * c1)
+
+    # The summing node's a1 bank and r_x1 carry the first state's scale
+    stretch = k / value["k"]
+    summing_design = value["summing_rest_design_f"] + value["a1_design_f"] * stretch
+    loads = []
+    for entry in entries:
+        a1 = entry["a1_f"] * stretch
+        rest = entry["summing_rest_f"] + entry["switches"] * summing_design
+        loads.append({"code": entry["code"], "cap": entry["cap"], "c1_f": entry["c1"] * c1,
+                      "virtual_ground_f": dac + entry["switches"] * c1,
+                      "a1_series_f": a1 * rest / (a1 + rest), "r2_ohm": r2, "r_x1_ohm": r_x1 / stretch})
+
+    at_nominal = next((item for item in loads if item["code"] == nominal and item["cap"] == "nom"), None)
+    if at_nominal is None:
+        raise NetworkError(f"load rule: 'entries' hold no entry at the nominal code {nominal}, cap nom")
+    beta1 = at_nominal["c1_f"] / (at_nominal["c1_f"] + cin_f + at_nominal["virtual_ground_f"])
+    return {"c1_f": c1, "r1_ohm": r1, "k": k, "lowered": lowered, "cvg_f": fixed + slope * c1,
+            "beta1_nominal_code": beta1, "holds": [dict(hold) for hold in holds], "entries": loads}
+
+
+# ------------------------------------------------------------------------------
 # Stage
 # ------------------------------------------------------------------------------
 
-def design(spec_data, record, ntf_record, where, figures=None, switch=None):
+def design(spec_data, record, ntf_record, where, figures=None, switch=None, holds=None):
     """The whole mapping, as a dict for network.json.
 
     Inputs that can't be mapped raise NetworkError. A mapping that misses one of its
@@ -634,6 +805,7 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
     loop, input_peak, ntf = loop_inputs(record, ntf_record, where)
     figures = figures or opamp_figures()
     switch = switch or switches.load()
+    holds = holds or input_holds()
     resistor, mim = kit.resistor(), kit.mim()
     fs, band = values["fs_hz"], values["band_hz"]
     kt = BOLTZMANN * (noise["temperature_c"] + 273.15)
@@ -669,6 +841,7 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
     parts = components(final, choice, values, network, figures, resistor, mim, units, fixed, plate)
     dac_cap = network["dac_output_ff"] * 1e-15
     input_sum = network["summing_input_ff"] * 1e-15
+    chosen_c1 = choice.c1
     choice.r1 = parts["integrator1"]["r_in"]["ohm"]
     choice.c1 = parts["integrator1"]["c"].design
     choice.cvg = figures["input_cap_f"] + dac_cap + banks.switch_capacitance(choice.c1, banks.nominal_code)
@@ -841,6 +1014,7 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None):
                  "forced": forced_corners(resistor, parts["integrator1"]["r_in"], table)},
         "parts": serialise(parts),
         "load": serialise(load),
+        "load_rule": load_rule(loop, choice, chosen_c1, banks, parts, network, r1_bound, mim, holds),
         "dac_output": plates(mim, network["dac_output_ff"] * 1e-15) if network["dac_output_ff"] > 0 else None,
         "input_peak_v": input_peak,
         "unmet": unmet,
