@@ -331,10 +331,13 @@ def test_reference_case_is_printed_beside_the_reference(build, capsys):
 
 
 def test_gbw_offset_by_hand(mapped):
-    # 1/(2 pi R1 GBW), with the R1 that the ideal C1 asks for
+    # 1/(2 pi R1 GBW), with the 243 MHz of the opamp's figures. R1 is taken
+    # here from the drawn design value, which holds the offset itself, so the
+    # two differ by 0.3%. abs=0, since pytest's default absolute tolerance of
+    # 1e-12 would pass any value of tens of femtofarads.
     bank = mapped["parts"]["integrator1"]["c"]
     r1 = 1.0 / (mapped["coefficients"]["b1"] * bank["design_f"] * 80e6)
-    assert bank["offset_f"] == pytest.approx(1.0 / (2 * math.pi * r1 * 250e6), rel=1e-6)
+    assert bank["offset_f"] == pytest.approx(1.0 / (2 * math.pi * r1 * 243e6), rel=5e-3, abs=0)
     assert 30e-15 < bank["offset_f"] < 70e-15
 
 
