@@ -94,20 +94,26 @@ def stage_network(args, outputs):
 
 
 def stage_lut(args, outputs):
-    chosen = lut.select(args.corner, args.crossings)
+    chosen = lut.select(args.corner, args.crossings, base=lut.CI)
     grid = lut.GRIDS[args.grid]
     tables = lut.build(chosen, grid, outputs, jobs=args.jobs)
     for table in tables:
         worst = table.worst()
         loaded = table.meta.get("loaded_s")
         how = f"loaded in {loaded:.2f} s" if loaded is not None else f"swept in {table.meta['seconds']:.0f} s"
-        print(f"lut {table.corner.name}: {table.meta['points']} points, {how}; worst of "
+        served = ", ".join(item.name for item in chosen if lut.condition_of(item) == table.condition)
+        print(f"lut {table.condition.name} ({served}): {table.meta['points']} points, {how}; worst of "
               f"{len(table.meta['check'])} checks against ngspice {100 * worst['error']:.2f}% "
-              f"({worst['flavour']} {worst['quantity']} at L = {worst['l']:g} um)")
+              f"({worst['flavour']} W = {worst['w']:g} um {worst['quantity']} at L = {worst['l']:g} um)")
+        for row in table.meta["off_grid"]:
+            verdict = "taken" if row["passed"] else "refused"
+            print(f"  {row['flavour']} W = {row['w']:g} um L = {row['l']:g} um: {verdict}, worst "
+                  f"{100 * row['error']:.2f}% in {row['quantity']}")
     if args.report:
         opamp = design.load(root() / args.design)
         vcm = spec.load(args.spec)["supply"]["vcm_v"]
-        print(lut.format_report(*lut.report(chosen, tables, outputs, opamp, vcm, jobs=args.jobs)))
+        held = [lut.table_for(item, tables) for item in chosen]
+        print(lut.format_report(*lut.report(chosen, held, outputs, opamp, vcm, jobs=args.jobs)))
 
 
 def stage_run(args, outputs):
@@ -163,9 +169,9 @@ def parser():
     snr = commands.add_parser("snr", help="DT simulation, peak SNDR and MSA")
     snr.add_argument("spec")
     snr.add_argument("--points", type=int, default=None, help="record length (default 4096)")
-    tables = commands.add_parser("lut", help="gm/ID tables of nfet_01v8 and pfet_01v8 from ngspice")
-    tables.add_argument("--corner", action="append", help="a corner to build (default: every corner of "
-                        f"{lut.LIMITS}, and of the crossings file when given)")
+    tables = commands.add_parser("lut", help="gm/ID tables of nfet_01v8 and pfet_01v8 per process and temperature")
+    tables.add_argument("--corner", action="append", help="a corner whose condition to build (default: every "
+                        f"corner of {lut.CI}, and of the crossings file when given)")
     tables.add_argument("--crossings", nargs="?", const=str(lut.CROSSINGS), default=None, metavar="FILE",
                         help=f"also the corners of a crossings file (default {lut.CROSSINGS})")
     tables.add_argument("--grid", choices=sorted(lut.GRIDS), default="full", help="bias grid (default full)")
