@@ -517,7 +517,10 @@ def test_the_command_prints_each_condition(tiny, monkeypatch, capsys):
     assert cli.main(["lut", "--corner", "tt", "--grid", "reduced"]) == 0
     printed = capsys.readouterr().out
     assert "lut tt_27 (tt): 2640 points, swept in" in printed
-    assert "nfet_01v8 W = 10 um L = 0.7 um: " in printed
+    lines = printed.splitlines()
+    assert lines[1].startswith("  taken off the grid: ") and lines[2].startswith("  refused off the grid: ")
+    verdict = next(row for row in tiny.meta["off_grid"] if (row["flavour"], row["w"]) == ("nfet_01v8", 10.0))
+    assert "nfet_01v8 W = 10 um L = 0.7 um" in lines[1 if verdict["passed"] else 2]
 
 
 # ------------------------------------------------------------------------------

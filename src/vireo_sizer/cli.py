@@ -105,10 +105,12 @@ def stage_lut(args, outputs):
         print(f"lut {table.condition.name} ({served}): {table.meta['points']} points, {how}; worst of "
               f"{len(table.meta['check'])} checks against ngspice {100 * worst['error']:.2f}% "
               f"({worst['flavour']} W = {worst['w']:g} um {worst['quantity']} at L = {worst['l']:g} um)")
-        for row in table.meta["off_grid"]:
-            verdict = "taken" if row["passed"] else "refused"
-            print(f"  {row['flavour']} W = {row['w']:g} um L = {row['l']:g} um: {verdict}, worst "
-                  f"{100 * row['error']:.2f}% in {row['quantity']}")
+        taken = [row for row in table.meta["off_grid"] if row["passed"]]
+        refused = [row for row in table.meta["off_grid"] if not row["passed"]]
+        print("  taken off the grid: " + ("; ".join(f"{row['flavour']} W = {row['w']:g} um L = {row['l']:g} um"
+                                                   for row in taken) or "none"))
+        print("  refused off the grid: " + ("; ".join(f"{row['flavour']} W = {row['w']:g} um L = {row['l']:g} um "
+                                                     f"({100 * row['error']:.2f}%)" for row in refused) or "none"))
     if args.report:
         opamp = design.load(root() / args.design)
         vcm = spec.load(args.spec)["supply"]["vcm_v"]

@@ -830,7 +830,7 @@ class Table:
         return tuple(row["l"] for row in self.meta.get("off_grid", [])
                      if row["flavour"] == flavour and same(row["w"], width) and row["passed"])
 
-    def refuse_length(self, flavour, width, length):
+    def require_length(self, flavour, width, length):
         if any(same(length, held) for held in self.grid.lengths + self.checked_lengths(flavour, width)):
             return
         failed = [row for row in self.meta.get("off_grid", []) if row["flavour"] == flavour
@@ -958,7 +958,7 @@ class Table:
             raise LutError(f"L = {lengths.min():.6g} is not positive")
         self.bracket(self.axes()[0], np.log(lengths), "L", lengths)
         for length in set(lengths.ravel().tolist()):
-            self.refuse_length(flavour, width, length)
+            self.require_length(flavour, width, length)
         if GM_ID is not None:
             points = np.broadcast_arrays(*(np.asarray(value, float) for value in (L, GM_ID, VDS, VSB)))
             VGS = np.array([self.vgs_at(flavour, width, g, l, d, s)
