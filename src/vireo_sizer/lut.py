@@ -425,7 +425,7 @@ def saves(items):
     return ["save " + " ".join(saved[start:start + 40]) for start in range(0, len(saved), 40)]
 
 
-def preamble(condition, grid, items, what):
+def preamble(condition, items, what):
     widths = "; ".join(f"{flavour} W = {', '.join(f'{width:g}' for width in WIDTHS[flavour])} um"
                        for flavour in FLAVOURS)
     lines = [
@@ -454,7 +454,7 @@ def preamble(condition, grid, items, what):
 def deck(condition, grid):
     """The sweep of the table's devices: noise on the thinned axes, then op parameters."""
     tabled = [item for item in devices(grid) if item.on_grid]
-    lines = preamble(condition, grid, tabled, "sweep")
+    lines = preamble(condition, tabled, "sweep")
     lines += [
         "",
         "* drain currents read out as one voltage for the noise analysis",
@@ -511,7 +511,7 @@ def check_deck(condition, grid):
     they would cost a quarter more time and give nothing to the table.
     """
     every = devices(grid)
-    lines = preamble(condition, grid, every, "check")
+    lines = preamble(condition, every, "check")
     lines += ["", ".control", "set appendwrite"] + saves(every)
     for point_vgs, point_vds, point_vsb in grid.check_points():
         lines += [
@@ -836,9 +836,10 @@ class Table:
         failed = [row for row in self.meta.get("off_grid", []) if row["flavour"] == flavour
                   and same(row["w"], width) and same(row["l"], length)]
         why = f"; its check failed by {100 * failed[0]['error']:.2f}% in {failed[0]['quantity']}" if failed else ""
+        grid = ", ".join(f"{held:g}" for held in self.grid.lengths)
         checked = ", ".join(f"{held:g}" for held in self.checked_lengths(flavour, width)) or "none"
-        raise LutError(f"L = {length:.6g} um is neither a grid length ({', '.join(f'{held:g}' for held in self.grid.lengths)}) "
-                       f"nor a checked one ({checked}) for {flavour} W = {width:g} um at {self.condition.name}{why}")
+        raise LutError(f"L = {length:.6g} um is neither a grid length ({grid}) nor a checked one ({checked}) "
+                       f"for {flavour} W = {width:g} um at {self.condition.name}{why}")
 
     # ---- interpolation
 
