@@ -68,8 +68,9 @@ test: venv
 	$(call step,misses,$(PYTHON) -m pytest -q -rf tests/misses/test_*.py || echo "listed misses: failures above are recorded in tests/misses/README.md")
 	$(call step,pytest,$(PYTHON) -m pytest -q)
 	$(call step,build,$(MAKE) --no-print-directory build)
-	$(call step,lut,$(VIREO) lut --grid reduced --report)
+	$(call step,lut,$(VIREO) lut --grid reduced)
 	$(call step,signoff,$(SIGNOFF); status=$$?; echo "== pending"; cat signoff/pending; exit $$status)
+	$(call step,evaluate,$(VIREO) size --evaluate cells/opamp/opamp.toml --report)
 
 # Outside CI: every bench at the crossings as well as the table's corners, and
 # the benches that no row reads at every corner of both configurations. With

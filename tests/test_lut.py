@@ -1,16 +1,15 @@
 # ------------------------------------------------------------------------------
-# test_lut.py : gm/ID tables, lookup, cache and the opamp's report
+# test_lut.py : gm/ID tables, lookup, cache and the opamp's op report
 # ------------------------------------------------------------------------------
 
 import copy
 import math
 import re
-import tomllib
 
 import numpy as np
 import pytest
 
-from vireo_sizer import cli, design, lut, root
+from vireo_sizer import cli, design, lut, root, sizing
 from vireo_sizer.outputs import Outputs
 
 TINY = lut.Grid(lengths=(0.5, 1.0), vgs=lut.Axis(0.6, 0.9, 0.03), vds=lut.Axis(0.6, 0.75, 0.03),
@@ -642,33 +641,23 @@ def test_the_report_reads_the_opamp_at_its_operating_point(tiny, network_build):
     opamp = design.load(root() / "cells/opamp/opamp.toml")
     chosen = lut.select(["tt"])
     with Outputs(network_build) as outputs:
-        run, corners = lut.report(chosen, [tiny], outputs, opamp, 0.9)
-    assert run.startswith("signoff run signoff/integrator.toml at commit ")
+        corners = sizing.report(chosen, [tiny], outputs, opamp, 0.9)
     entry, = corners
     rows = {row["device"]: row for row in entry["rows"]}
-    assert set(rows) == set(lut.CORE)
+    assert set(rows) == set(sizing.CORE)
     assert rows["m1"]["id_ua"] == pytest.approx(rows["m2"]["id_ua"], rel=1e-3)
     assert rows["mtail"]["id_ua"] == pytest.approx(rows["m1"]["id_ua"] + rows["m2"]["id_ua"], rel=1e-3)
     for row in rows.values():
         assert 1 < row["gm_id"] < 1 / UT_27 and row["ft_ghz"] > 0
     assert entry["gbw_mhz"] == pytest.approx(entry["gm1"] / (2 * math.pi * entry["cc"]) / 1e6)
-    measured = tomllib.loads((root() / "cells/opamp/measured_gbw.toml").read_text())
-    assert entry["measured_mhz"] == measured["gbw_mhz"]["tt"]
-    assert "GBW from gm1" in lut.format_report(run, corners)
+    assert "GBW from gm1" in sizing.format_report(corners)
 
 
 def test_the_report_needs_the_schematic(tiny, tmp_path):
     opamp = design.load(root() / "cells/opamp/opamp.toml")
     with Outputs(tmp_path) as outputs:
-        with pytest.raises(lut.LutError, match="run vireo-sizer render first"):
-            lut.report(lut.select(["tt"]), [tiny], outputs, opamp, 0.9)
-
-
-@pytest.mark.parametrize("name, match", [("none.toml", "cannot read"), ("measured_gbw_garbled.toml", "garbled"),
-                                         ("measured_gbw_no_run.toml", "missing or garbled entry")])
-def test_measured_gbw_must_be_readable(name, match):
-    with pytest.raises(lut.LutError, match=match):
-        lut.measured_gbw(f"tests/cases/lut/{name}")
+        with pytest.raises(sizing.SizingError, match="run vireo-sizer render first"):
+            sizing.report(lut.select(["tt"]), [tiny], outputs, opamp, 0.9)
 
 
 @pytest.mark.parametrize("offset, passes", [(0.019, True), (0.021, False)])
@@ -676,10 +665,10 @@ def test_outputs_off_vcm_fail_the_report(offset, passes):
     corner = lut.select(["tt"])[0]
     voltages = {"v(vdd)": 1.8, "v(vss)": 0.0, "v(outp)": 0.9 + offset, "v(outn)": 0.9}
     if passes:
-        lut.check_operating_point(corner, voltages, 0.9)
+        sizing.check_operating_point(corner, voltages, 0.9)
     else:
-        with pytest.raises(lut.LutError, match="v\\(outp\\) = 0.921 V, not within 20 mV"):
-            lut.check_operating_point(corner, voltages, 0.9)
+        with pytest.raises(sizing.SizingError, match="v\\(outp\\) = 0.921 V, not within 20 mV"):
+            sizing.check_operating_point(corner, voltages, 0.9)
 
 
 @pytest.mark.parametrize("node, passes", [(1.899, True), (1.901, False), (-0.099, True), (-0.101, False)])
@@ -687,7 +676,7 @@ def test_a_node_beyond_the_rails_fails_the_report(node, passes):
     corner = lut.select(["tt"])[0]
     voltages = {"v(vdd)": 1.8, "v(vss)": 0.0, "v(outp)": 0.9, "v(outn)": 0.9, "v(xdut.tail)": node}
     if passes:
-        lut.check_operating_point(corner, voltages, 0.9)
+        sizing.check_operating_point(corner, voltages, 0.9)
     else:
-        with pytest.raises(lut.LutError, match="xdut.tail"):
-            lut.check_operating_point(corner, voltages, 0.9)
+        with pytest.raises(sizing.SizingError, match="xdut.tail"):
+            sizing.check_operating_point(corner, voltages, 0.9)

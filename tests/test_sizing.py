@@ -190,5 +190,5 @@ def test_network_record_at_a_corner_and_a_garbled_one_fails():
 
 def test_a_table_missing_for_a_corner_fails():
     point = sizing.ci_points()[0]
-    with pytest.raises(sizing.SizingError, match="no table for tt at 27 C"):
+    with pytest.raises(sizing.SizingError, match="no table at tt_27 for tt"):
         sizing.condition_table([], point.corner)

@@ -7,14 +7,14 @@ import json
 import sys
 from pathlib import Path
 
-from . import design, layout, lut, network, printed_path, project_path, render, root, spec
+from . import design, layout, lut, network, printed_path, project_path, render, root, sizing, spec
 from .modulator import stages
 from .outputs import Outputs
 
 DESCRIPTION = Path("cells/opamp/opamp.toml")
 INTEGRATOR  = Path("cells/integrator/integrator.toml")
 EXPECTED = (spec.SpecError, design.DesignError, stages.StageError, layout.LayoutError,
-            render.RenderError, network.NetworkError, lut.LutError, OSError)
+            render.RenderError, network.NetworkError, lut.LutError, sizing.SizingError, OSError)
 
 
 # ------------------------------------------------------------------------------
@@ -111,11 +111,46 @@ def stage_lut(args, outputs):
                                                    for row in taken) or "none"))
         print("  refused off the grid: " + ("; ".join(f"{row['flavour']} W = {row['w']:g} um L = {row['l']:g} um "
                                                      f"({100 * row['error']:.2f}%)" for row in refused) or "none"))
+
+
+def argv_of(args):
+    return getattr(args, "argv", None)
+
+
+def stage_size(args, outputs):
+    if not args.evaluate:
+        raise sizing.SizingError("the search is not built yet; vireo-sizer size --evaluate DESCRIPTION prints the "
+                                 "modelled rows of a description at every CI corner")
+    opamp = design.load(root() / args.evaluate)
+    record = network_record(outputs)
+    points = sizing.ci_points()
+    tables = lut.build([point.corner for point in points], lut.GRIDS[args.grid], outputs, jobs=args.jobs,
+                       echo=lambda text: print(text))
+    results = sizing.evaluate(opamp, tables, record, points)
+
+    values = root() / (args.values or sizing.VALUES)
+    measured = sizing.read_values(values)
+    measured.update(sizing.openloop_figures(values))
+    schematic = None
+    if args.schematic_values:
+        schematic = {}
+        for path in args.schematic_values:
+            schematic.update(sizing.read_values(root() / path))
+        schematic.update(sizing.openloop_figures(root() / args.schematic_values[0]))
+    rows = sizing.compare(results, measured, sizing.senses(), schematic)
+    print(sizing.format_evaluation(results, rows, args.evaluate, printed_path(values),
+                                   ", ".join(args.schematic_values or []) or None))
+    if args.calibration:
+        command = "vireo-sizer " + " ".join(argv_of(args))
+        runs = args.runs or f"{printed_path(values)} and {', '.join(args.schematic_values or [])}"
+        path = root() / args.calibration
+        path.write_text(sizing.format_calibration(rows, command, runs) + "\n")
+        print(f"wrote {printed_path(path)}")
     if args.report:
-        opamp = design.load(root() / args.design)
         vcm = spec.load(args.spec)["supply"]["vcm_v"]
-        held = [lut.table_for(item, tables) for item in chosen]
-        print(lut.format_report(*lut.report(chosen, held, outputs, opamp, vcm, jobs=args.jobs)))
+        chosen = [point.corner for point in points]
+        print()
+        print(sizing.format_report(sizing.report(chosen, tables, outputs, opamp, vcm, jobs=args.jobs)))
 
 
 def stage_run(args, outputs):
@@ -147,6 +182,7 @@ HANDLERS = {
     "snr": stage_snr,
     "network": stage_network,
     "lut": stage_lut,
+    "size": stage_size,
 }
 
 
@@ -178,13 +214,27 @@ def parser():
                         help=f"also the corners of a crossings file (default {lut.CROSSINGS})")
     tables.add_argument("--grid", choices=sorted(lut.GRIDS), default="full", help="bias grid (default full)")
     tables.add_argument("--jobs", type=int, default=lut.JOBS, help=f"ngspice runs at once (default {lut.JOBS})")
-    tables.add_argument("--report", action="store_true", help="operating point of the opamp's core devices")
-    tables.add_argument("--spec", default="specs/receiver.toml", help="spec whose vcm the report uses")
+    size = commands.add_parser("size", help="opamp row models at every CI corner")
+    size.add_argument("--evaluate", metavar="DESCRIPTION", help="a device description to model, beside the last "
+                      "sign-off's values")
+    size.add_argument("--values", default=None, help=f"sign-off values file (default {sizing.VALUES})")
+    size.add_argument("--schematic-values", action="append", metavar="FILE", help="values of signoff sim "
+                      "--schematic on the same design, for the model's own error and the extraction's shift; "
+                      "the first file's folder must hold the openloop runs")
+    size.add_argument("--grid", choices=sorted(lut.GRIDS), default="reduced", help="table grid (default reduced)")
+    size.add_argument("--jobs", type=int, default=lut.JOBS, help=f"ngspice runs at once (default {lut.JOBS})")
+    size.add_argument("--report", action="store_true", help="ngspice operating point of the rendered opamp's "
+                      "core devices beside the tables")
+    size.add_argument("--spec", default="specs/receiver.toml", help="spec whose vcm the report uses")
+    size.add_argument("--calibration", metavar="FILE", help="write each row's model error and extraction shift "
+                      "by corner (needs --schematic-values)")
+    size.add_argument("--runs", help="words naming the runs of the values files, for the calibration's banner")
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
+    args.argv = list(argv) if argv is not None else sys.argv[1:]
     try:
         with Outputs() as outputs:
             HANDLERS[args.stage](args, outputs)

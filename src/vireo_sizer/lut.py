@@ -37,7 +37,7 @@ N_MOST     = 1.8
 BOLTZMANN  = 1.380649e-23
 CHARGE     = 1.602176634e-19
 JOBS       = 2
-FORMAT     = 2
+FORMAT     = 3
 
 # One inner finger of the layout generator, as Magic extracts it: half of each
 # shared source/drain stripe, its edge along the gate and the stripe's width.
@@ -46,9 +46,9 @@ SD_UM      = SD / 1000
 SQUARES_UM = 0.14
 
 # Stored per unit width, except the two voltages
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat", "sth", "sfl")
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cm", "vth", "vdsat", "sth", "sfl")
 VOLTAGES   = ("vth", "vdsat")
-PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat",
+PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdg", "cdd", "vth", "vdsat",
               "cgso", "cgdo", "cgbo", "capbd")
 CHECKED    = ("GM_ID", "ID_W", "CGG_W")
 
@@ -613,6 +613,10 @@ def quantities(plot, item, where):
         "cgs": -get["cgs"] + get["cgso"],
         "cgd": -get["cgd"] + get["cgdo"],
         "cdd": get["cdd"] + get["cgdo"] + get["capbd"],
+        # The drain's charge that follows the gate beyond the reciprocal gate-drain
+        # capacitance (the charge partition), which lags a stage's gm at high
+        # frequency by about atan(omega cm / gm)
+        "cm": get["cgd"] - get["cdg"],
         "vth": get["vth"],
         "vdsat": get["vdsat"],
     }
@@ -740,6 +744,7 @@ def assemble(folder, grid):
 # Sweep
 # ------------------------------------------------------------------------------
 
+PRINTED    = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M | re.I)
 ERROR_LINE = re.compile(r"^\s*(error|.*\berror:)", re.I)
 
 
@@ -1144,186 +1149,3 @@ def build(chosen, grid, outputs, jobs=JOBS, echo=print):
             outputs.adopt("lut", temporary, corner=item.name, key=name)
             tables[item] = table
     return [tables[item] for item in wanted]
-
-
-# ------------------------------------------------------------------------------
-# Operating-point report of the opamp
-# ------------------------------------------------------------------------------
-
-CORE = ("m1", "m2", "mtail", "m3", "m4", "m6p", "m6n", "m7p", "m7n", "mc1", "mc2")
-MILLER = "ccp"
-INPUT = "m1"
-MEASURED = Path("cells/opamp/measured_gbw.toml")
-OPAMP_PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss"]
-IBIAS_A = 20e-6
-OUTPUT_BAND_V = 0.02
-OP_PARAMETERS = ("id", "gm", "gds", "vdsat", "vds", "vgs", "vbs", "cgg", "cgso", "cgdo", "cgbo")
-def measured_gbw(path=None):
-    path = root() / (path or MEASURED)
-    data = read_toml(path, LutError, "measured GBW")
-    try:
-        run = str(data["run"])
-        figures = {str(name): float(value) for name, value in data["gbw_mhz"].items()}
-    except (KeyError, TypeError, ValueError, AttributeError) as error:
-        raise LutError(f"{path}: missing or garbled entry: {error}") from error
-    if not figures or min(figures.values()) <= 0:
-        raise LutError(f"{path}: GBW figures must be positive")
-    return run, figures
-
-
-def opamp_deck(item, netlist, opamp, vcm):
-    from .render import operating_point_nodes
-
-    nodes = operating_point_nodes(opamp, [("xdut", OPAMP_PORTS)])
-    logic = {"pdb": item.vdd, "dly": item.vdd, "pdd": 0.0, "norm": item.vdd, "holdb": item.vdd, "hold": 0.0}
-    guesses = [f"v(outp)={vcm:g}", f"v(outn)={vcm:g}"]
-    if "sense" in opamp.nets:
-        guesses.append(f"v(xdut.sense)={vcm:g}")
-    guesses += [f"v(xdut.{net})={level:g}" for net, level in logic.items() if net in opamp.logic_nets]
-    lines = [
-        f"opamp operating point at {item.name} ({item.process}, {item.vdd:g} V, {item.temp:g} C, "
-        f"res {item.res}, cap {item.cap})",
-        corner_models(item)[0],
-        f".temp {item.temp:g}",
-        f".include {netlist}",
-        "",
-        "* supplies and the benches' external bias",
-        f"vsup vdd 0 {item.vdd:g}",
-        "vgnd vss 0 0",
-        f"vcmr vcm 0 {vcm:g}",
-        "vpd pd 0 0",
-        f"iref nbref 0 {IBIAS_A:g}",
-        "xmbref nbref nbref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2",
-        "xmbout ibias nbref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2",
-        "xdut inp inn outp outn vcm ibias pd vdd vss opamp",
-        "",
-        "* unity-gain DC feedback, differential mode only",
-        "efbp inp vcm outn outp 0.5",
-        "efbn inn vcm outp outn 0.5",
-        ".nodeset " + " ".join(guesses),
-        "",
-        ".control",
-        "op",
-    ]
-    lines += [f"print {node}" for node in nodes]
-    for name in CORE:
-        kind = opamp.device(name).kind
-        lines += [f"print @m.xdut.x{name}.msky130_fd_pr__{kind}[{parameter}]" for parameter in OP_PARAMETERS]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines), nodes
-
-
-PRINTED = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M | re.I)
-
-
-def operating_point(item, netlist, opamp, vcm):
-    """Node voltages and core-device parameters of the opamp in unity-gain feedback at one corner."""
-    text, nodes = opamp_deck(item, netlist, opamp, vcm)
-    with tempfile.TemporaryDirectory(prefix=f"lut-op-{item.name}-") as name:
-        folder = Path(name)
-        (folder / "op.sp").write_text(text)
-        try:
-            log = run_ngspice(folder, "op.sp")
-        except LutError as error:
-            raise LutError(f"opamp operating point at {item.name}: {error}") from error
-    printed = {match.group(1).lower(): float(match.group(2)) for match in PRINTED.finditer(log)}
-    wanted = nodes + [f"@m.xdut.x{name}.msky130_fd_pr__{opamp.device(name).kind}[{parameter}]"
-                      for name in CORE for parameter in OP_PARAMETERS]
-    lost = [name for name in wanted if name.lower() not in printed]
-    if lost:
-        raise LutError(f"opamp operating point at {item.name}: ngspice printed no {', '.join(lost[:3])}")
-    voltages = {name: printed[name.lower()] for name in nodes}
-    devices = {name: {parameter: printed[f"@m.xdut.x{name}.msky130_fd_pr__{opamp.device(name).kind}"
-                                         f"[{parameter}]"]
-                      for parameter in OP_PARAMETERS} for name in CORE}
-    return voltages, devices
-
-
-def check_operating_point(item, voltages, vcm):
-    from .measure import MeasureError, rail_margin
-    from .post import RAIL_ALLOWANCE_V
-
-    try:
-        margin, node = rail_margin(voltages, item.vdd, 0.0, RAIL_ALLOWANCE_V)
-    except MeasureError as error:
-        raise LutError(f"opamp operating point at {item.name}: {error}") from error
-    if margin < 0:
-        raise LutError(f"opamp operating point at {item.name}: {node} = {voltages[node]:.4g} V lies beyond "
-                       f"the rails by more than {RAIL_ALLOWANCE_V:g} V")
-    for node in ("v(outp)", "v(outn)"):
-        if abs(voltages[node] - vcm) > OUTPUT_BAND_V:
-            raise LutError(f"opamp operating point at {item.name}: {node} = {voltages[node]:.4g} V, not within "
-                           f"{OUTPUT_BAND_V * 1e3:g} mV of vcm = {vcm:g} V")
-    return margin
-
-
-def device_rows(opamp, devices, table):
-    rows = []
-    for name in CORE:
-        part, values = opamp.device(name), devices[name]
-        capacitance = values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]
-        try:
-            predicted = table.look_up(part.kind, "GM_ID", part.l, W=part.w, VGS=values["vgs"],
-                                      VDS=values["vds"], VSB=-values["vbs"])
-        except LutError:
-            predicted = None
-        rows.append({"device": name, "role": part.role, "kind": part.kind, "w": part.w, "l": part.l,
-                     "m": part.nf, "id_ua": values["id"] * 1e6, "gm_id": values["gm"] / values["id"],
-                     "table_gm_id": predicted, "headroom_mv": (values["vds"] - values["vdsat"]) * 1e3,
-                     "ft_ghz": values["gm"] / (2 * math.pi * capacitance) / 1e9, "gm": values["gm"]})
-    return rows
-
-
-def report(chosen, tables, outputs, opamp, vcm, jobs=JOBS):
-    """Per corner: the core devices' op figures and the GBW that gm1 and Cc predict."""
-    from . import kit
-
-    netlist = outputs.path("netlist", cell="opamp")
-    if not netlist.is_file():
-        raise LutError(f"no {netlist}; run vireo-sizer render first")
-    run, measured = measured_gbw()
-    for name in CORE + (MILLER,):
-        try:
-            opamp.device(name)
-        except KeyError as error:
-            raise LutError(f"the opamp's description has no device {name}") from error
-    miller = opamp.device(MILLER)
-    try:
-        plates = kit.mim()
-    except kit.KitError as error:
-        raise LutError(str(error)) from error
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [(item, pool.submit(operating_point, item, netlist, opamp, vcm)) for item in chosen]
-        points = [(item, *future.result()) for item, future in futures]
-
-    corners_out = []
-    for (item, voltages, devices), table in zip(points, tables):
-        margin = check_operating_point(item, voltages, vcm)
-        rows = device_rows(opamp, devices, table)
-        gm1 = devices[INPUT]["gm"]
-        cc = plates.capacitance(miller.w, miller.l, item.cap) * max(miller.m, 1)
-        corners_out.append({"corner": item, "rows": rows, "margin_mv": margin * 1e3, "gm1": gm1, "cc": cc,
-                            "gbw_mhz": gm1 / (2 * math.pi * cc) / 1e6, "measured_mhz": measured.get(item.name)})
-    return run, corners_out
-
-
-def format_report(run, corners_out):
-    lines = []
-    for entry in corners_out:
-        item = entry["corner"]
-        lines.append(f"{item.name}: {item.process}, {item.vdd:g} V, {item.temp:g} C, res {item.res}, cap {item.cap}"
-                     f" (op margin {entry['margin_mv']:.0f} mV)")
-        lines.append(f"  {'device':<7}{'W/L x m':>16}{'ID uA':>9}{'gm/ID':>8}{'table':>8}{'VDS-VDSAT':>11}"
-                     f"{'fT GHz':>9}  role")
-        for row in entry["rows"]:
-            size = f"{row['w']:g}/{row['l']:g} x {row['m']}"
-            table = f"{row['table_gm_id']:.2f}" if row["table_gm_id"] is not None else "outside"
-            lines.append(f"  {row['device']:<7}{size:>16}{row['id_ua']:>9.1f}{row['gm_id']:>8.2f}{table:>8}"
-                         f"{row['headroom_mv']:>9.0f}mV{row['ft_ghz']:>9.2f}  {row['role']}")
-        measured = f"{entry['measured_mhz']:.1f} MHz" if entry["measured_mhz"] else "not measured"
-        lines.append(f"  GBW from gm1 = {entry['gm1'] * 1e3:.3f} mS and Cc = {entry['cc'] * 1e12:.3f} pF: "
-                     f"{entry['gbw_mhz']:.1f} MHz, measured {measured}")
-        lines.append("")
-    lines.append(f"measured GBW: {run}")
-    return "\n".join(lines)

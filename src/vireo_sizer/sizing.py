@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import csv
-import json
 import math
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -40,9 +41,13 @@ ROWS = {
     "cmfb_pole":      (None, "MHz"),
 }
 
-# Allowed model error per row before its cause must be found (phase margin in deg)
-ALLOWANCE = {"gbw": 0.10, "dc_gain": 0.10, "supply_current": 0.10, "input_noise": 0.10, "wakeup": 0.10,
-             "phase_margin": 3.0}
+# Allowed model error per row before its cause must be found (phase margin in
+# deg, common-mode error in mV, the rest as a fraction)
+ALLOWANCE = {"gbw": 0.10, "gain_at_probe": 0.10, "dc_gain": 0.10, "supply_current": 0.10, "input_noise": 0.10,
+             "wakeup": 0.10, "phase_margin": 3.0, "cm_error": 2.0}
+
+# Worst of the rows that no limit holds
+SENSES = {"gain_at_probe": "min", "cm_error": "abs"}
 
 # Devices by role in the opamp's description
 ROLES = {
@@ -63,6 +68,7 @@ ROLES = {
     "delay_c": "hold delay capacitor",
     "hold":    "input hold",
     "inverter": "hold delay inverter",
+    "reset":   "hold delay reset",
 }
 
 
@@ -297,10 +303,7 @@ class Fet:
 
 
 def table_widths(table, flavour):
-    widths = getattr(table, "widths", None)
-    if widths is None:
-        return (lut.WIDTH_UM,)
-    return tuple(widths[flavour]) if isinstance(widths, dict) else tuple(widths)
+    return table.widths(flavour)
 
 
 # ------------------------------------------------------------------------------
@@ -550,18 +553,32 @@ def holds_capacitance(opamp, table, notes):
     return total
 
 
-def switching_threshold(opamp, table, vdd, notes):
-    """Input level where the hold delay's inverter pulls as hard up as down."""
+def delay_inverter(opamp, table, notes):
     devices = [device for device in opamp.devices if device.role == ROLES["inverter"]]
     down = [Fet.of(table, device, notes) for device in devices if device.kind == "nfet_01v8"]
     up = [Fet.of(table, device, notes) for device in devices if device.kind != "nfet_01v8"]
     if len(down) != 1 or len(up) != 1:
         raise SizingError(f"the opamp's description needs one nfet and one pfet as {ROLES['inverter']}")
-    middle = bisect(lambda level: up[0].current(vdd - level, vdd - level) - down[0].current(level, level),
+    return down[0], up[0]
+
+
+def switching_threshold(opamp, table, vdd, notes):
+    """Input level where the hold delay's inverter pulls as hard up as down."""
+    down, up = delay_inverter(opamp, table, notes)
+    middle = bisect(lambda level: up.current(vdd - level, vdd - level) - down.current(level, level),
                     0.05, vdd - 0.05)
     if middle is None:
         raise SizingError("the hold delay's inverter has no switching threshold inside the supply")
     return middle
+
+
+def delay_load(opamp, table, vdd, threshold, notes):
+    """The delay node's capacitance beyond its MIM: the inverter's gates and the reset switch's drain."""
+    down, up = delay_inverter(opamp, table, notes)
+    gates = down.get("CGG_W", threshold, vdd / 2) + up.get("CGG_W", vdd - threshold, vdd / 2)
+    reset = [device for device in opamp.devices if device.role == ROLES["reset"]]
+    drains = sum(Fet.of(table, device, notes).get("CDD_W", 0.0, threshold) for device in reset)
+    return gates + drains
 
 
 TIE = {"w": 0.42, "l": 0.15}
@@ -625,6 +642,7 @@ def evaluate_point(opamp, table, record, point, resistor=None, mim=None):
     supply = currents["tail"] + 2 * currents["sink"] + currents["cm_tail"] + currents["bias"]
     room, room_device, _ = headroom(op)
     threshold = switching_threshold(opamp, table, corner.vdd, op["notes"])
+    extra["delay_c"] += delay_load(opamp, table, corner.vdd, threshold, op["notes"])
     wake, wake_parts = wakeup_estimate(op, extra, threshold, corner.vdd)
     figures = {
         "gbw": gbw / 1e6 if gbw else float("nan"),
@@ -670,8 +688,10 @@ def worst(values, sense):
     for corner, value in values.items():
         if value is None or not math.isfinite(value):
             raise SizingError(f"corner {corner} has no figure ({value!r})")
+    if sense not in ("min", "max", "abs"):
+        raise SizingError(f"no worst sense {sense!r}")
     pick = min if sense == "min" else max
-    corner = pick(values, key=values.get)
+    corner = pick(values, key=(lambda name: abs(values[name])) if sense == "abs" else values.get)
     return corner, values[corner]
 
 
@@ -707,10 +727,10 @@ def read_values(path=None):
 
 def condition_table(tables, corner):
     """The table of a corner's process and temperature from a built set."""
-    for table in tables:
-        if table.corner.process == corner.process and table.corner.temp == corner.temp:
-            return table
-    raise SizingError(f"no table for {corner.process} at {corner.temp:g} C (corner {corner.name}); run vireo-sizer lut")
+    try:
+        return lut.table_for(corner, tables)
+    except lut.LutError as error:
+        raise SizingError(f"{error}; run vireo-sizer lut") from error
 
 
 def evaluate(opamp, tables, record, points):
@@ -728,25 +748,38 @@ def evaluate(opamp, tables, record, points):
 PROBE_FIGURE = "gain_200mhz_db"
 
 
-def probe_gains(values_path):
-    """The openloop bench's gain at 200 MHz by corner, from the run logs beside a values file."""
+def openloop_figures(values_path):
+    """Per corner, from the openloop runs beside a values file: the gain at 200 MHz, as a ratio,
+    and the output common mode's distance from vcm at the operating point, mV."""
     folder = Path(values_path).parent / "openloop"
-    gains = {}
-    for log in sorted(folder.glob("*/run.log")):
-        for line in log.read_text(errors="replace").splitlines():
+    gains, modes = {}, {}
+    for run in sorted(path for path in folder.glob("*") if path.is_dir()):
+        log = run / "run.log"
+        for line in (log.read_text(errors="replace").splitlines() if log.is_file() else []):
             name, _, value = line.partition("=")
             if name.strip() == PROBE_FIGURE:
                 try:
-                    gains[log.parent.name] = 10 ** (float(value) / 20)
+                    gains[run.name] = 10 ** (float(value) / 20)
                 except ValueError as error:
                     raise SizingError(f"{log}: garbled {PROBE_FIGURE} {value.strip()!r}") from error
-    if not gains:
-        raise SizingError(f"{folder}: no openloop run printed {PROBE_FIGURE}")
-    return gains
+        point = run / "openloop_op.dat"
+        if point.is_file():
+            lines = point.read_text().split("\n")
+            try:
+                held = dict(zip(lines[0].split(), (float(value) for value in lines[1].split())))
+                modes[run.name] = ((held["v(outp)"] + held["v(outn)"]) / 2 - held["v(vcm)"]) * 1e3
+            except (IndexError, KeyError, ValueError) as error:
+                raise SizingError(f"{point}: garbled operating point: {error}") from error
+    if not gains or not modes:
+        raise SizingError(f"{folder}: no openloop run printed {PROBE_FIGURE} and kept its operating point")
+    return {"gain_at_probe": gains, "cm_error": modes}
+
+
+ABSOLUTE = ("phase_margin", "cm_error")
 
 
 def error_of(row, model, simulated):
-    if row == "phase_margin":
+    if row in ABSOLUTE:
         return model - simulated
     return model / simulated - 1.0 if simulated else math.inf
 
@@ -759,7 +792,7 @@ def compare(results, measured, limits, schematic=None):
     """
     rows = []
     for row, (_, unit) in ROWS.items():
-        if row not in limits and row != "gain_at_probe":
+        if row not in limits and row not in SENSES:
             continue
         seen = measured.get(row)
         if seen is None:
@@ -781,7 +814,7 @@ def compare(results, measured, limits, schematic=None):
                 entry.update(schematic=drawn[corner], model_error=error_of(row, model, drawn[corner]),
                              shift=error_of(row, simulated, drawn[corner]))
             entries.append(entry)
-        sense = limits[row][0] if row in limits else "min"
+        sense = limits[row][0] if row in limits else SENSES[row]
         rows.append({"row": row, "unit": unit, "sense": sense, "limit": limits.get(row, (None, None))[1],
                      "entries": entries, "allowance": ALLOWANCE.get(row, 0.10),
                      "model_worst": worst({entry["corner"]: entry["model"] for entry in entries}, sense),
@@ -796,13 +829,13 @@ def format_evaluation(results, rows, description, values_path, schematic_path=No
         lines.append(f"schematic values: {schematic_path}")
     lines.append("")
     for row in rows:
-        degrees = row["row"] == "phase_margin"
+        degrees = row["row"] in ABSOLUTE
 
         def shown(value):
             return f"{value:+.1f}" if degrees else f"{value * 100:+.1f}%"
 
         bound = f", {row['sense']} {row['limit']:g}" if row["limit"] is not None else ""
-        allowance = f"{row['allowance']:g} deg" if degrees else f"{row['allowance'] * 100:g}%"
+        allowance = f"{row['allowance']:g} {row['unit']}" if degrees else f"{row['allowance'] * 100:g}%"
         lines.append(f"{row['row']} ({row['unit'] or 'ratio'}{bound}; model allowance {allowance})")
         header = f"  {'corner':<19}{'model':>9}{'sign-off':>10}{'error':>9}"
         if schematic_path:
@@ -828,4 +861,191 @@ def format_evaluation(results, rows, description, values_path, schematic_path=No
     if notes:
         lines.append("")
         lines += [f"note: {note}" for note in notes]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Operating-point report of the opamp
+# ------------------------------------------------------------------------------
+
+CORE = ("m1", "m2", "mtail", "m3", "m4", "m6p", "m6n", "m7p", "m7n", "mc1", "mc2")
+MILLER = "ccp"
+INPUT = "m1"
+OPAMP_PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss"]
+OUTPUT_BAND_V = 0.02
+OP_PARAMETERS = ("id", "gm", "gds", "vdsat", "vds", "vgs", "vbs", "cgg", "cgso", "cgdo", "cgbo")
+
+
+def opamp_deck(item, netlist, opamp, vcm):
+    from .render import operating_point_nodes
+
+    nodes = operating_point_nodes(opamp, [("xdut", OPAMP_PORTS)])
+    logic = {"pdb": item.vdd, "dly": item.vdd, "pdd": 0.0, "norm": item.vdd, "holdb": item.vdd, "hold": 0.0}
+    guesses = [f"v(outp)={vcm:g}", f"v(outn)={vcm:g}"]
+    if "sense" in opamp.nets:
+        guesses.append(f"v(xdut.sense)={vcm:g}")
+    guesses += [f"v(xdut.{net})={level:g}" for net, level in logic.items() if net in opamp.logic_nets]
+    lines = [
+        f"opamp operating point at {item.name} ({item.process}, {item.vdd:g} V, {item.temp:g} C, "
+        f"res {item.res}, cap {item.cap})",
+        lut.corner_models(item)[0],
+        f".temp {item.temp:g}",
+        f".include {netlist}",
+        "",
+        "* supplies and the benches' external bias",
+        f"vsup vdd 0 {item.vdd:g}",
+        "vgnd vss 0 0",
+        f"vcmr vcm 0 {vcm:g}",
+        "vpd pd 0 0",
+        f"iref nbref 0 {IBIAS_A:g}",
+        "xmbref nbref nbref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2",
+        "xmbout ibias nbref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2",
+        "xdut inp inn outp outn vcm ibias pd vdd vss opamp",
+        "",
+        "* unity-gain DC feedback, differential mode only",
+        "efbp inp vcm outn outp 0.5",
+        "efbn inn vcm outp outn 0.5",
+        ".nodeset " + " ".join(guesses),
+        "",
+        ".control",
+        "op",
+    ]
+    lines += [f"print {node}" for node in nodes]
+    for name in CORE:
+        kind = opamp.device(name).kind
+        lines += [f"print @m.xdut.x{name}.msky130_fd_pr__{kind}[{parameter}]" for parameter in OP_PARAMETERS]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), nodes
+
+
+
+
+def simulated_point(item, netlist, opamp, vcm):
+    """Node voltages and core-device parameters of the opamp in unity-gain feedback at one corner."""
+    text, nodes = opamp_deck(item, netlist, opamp, vcm)
+    with tempfile.TemporaryDirectory(prefix=f"lut-op-{item.name}-") as name:
+        folder = Path(name)
+        (folder / "op.sp").write_text(text)
+        try:
+            log = lut.run_ngspice(folder, "op.sp")
+        except SizingError as error:
+            raise SizingError(f"opamp operating point at {item.name}: {error}") from error
+    printed = {match.group(1).lower(): float(match.group(2)) for match in lut.PRINTED.finditer(log)}
+    wanted = nodes + [f"@m.xdut.x{name}.msky130_fd_pr__{opamp.device(name).kind}[{parameter}]"
+                      for name in CORE for parameter in OP_PARAMETERS]
+    lost = [name for name in wanted if name.lower() not in printed]
+    if lost:
+        raise SizingError(f"opamp operating point at {item.name}: ngspice printed no {', '.join(lost[:3])}")
+    voltages = {name: printed[name.lower()] for name in nodes}
+    devices = {name: {parameter: printed[f"@m.xdut.x{name}.msky130_fd_pr__{opamp.device(name).kind}"
+                                         f"[{parameter}]"]
+                      for parameter in OP_PARAMETERS} for name in CORE}
+    return voltages, devices
+
+
+def check_operating_point(item, voltages, vcm):
+    from .measure import MeasureError, rail_margin
+    from .post import RAIL_ALLOWANCE_V
+
+    try:
+        margin, node = rail_margin(voltages, item.vdd, 0.0, RAIL_ALLOWANCE_V)
+    except MeasureError as error:
+        raise SizingError(f"opamp operating point at {item.name}: {error}") from error
+    if margin < 0:
+        raise SizingError(f"opamp operating point at {item.name}: {node} = {voltages[node]:.4g} V lies beyond "
+                       f"the rails by more than {RAIL_ALLOWANCE_V:g} V")
+    for node in ("v(outp)", "v(outn)"):
+        if abs(voltages[node] - vcm) > OUTPUT_BAND_V:
+            raise SizingError(f"opamp operating point at {item.name}: {node} = {voltages[node]:.4g} V, not within "
+                           f"{OUTPUT_BAND_V * 1e3:g} mV of vcm = {vcm:g} V")
+    return margin
+
+
+def device_rows(opamp, devices, table):
+    rows = []
+    for name in CORE:
+        part, values = opamp.device(name), devices[name]
+        capacitance = values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]
+        try:
+            predicted = table.look_up(part.kind, "GM_ID", part.l, W=part.w, VGS=values["vgs"],
+                                      VDS=values["vds"], VSB=-values["vbs"])
+        except lut.LutError:
+            predicted = None
+        rows.append({"device": name, "role": part.role, "kind": part.kind, "w": part.w, "l": part.l,
+                     "m": part.nf, "id_ua": values["id"] * 1e6, "gm_id": values["gm"] / values["id"],
+                     "table_gm_id": predicted, "headroom_mv": (values["vds"] - values["vdsat"]) * 1e3,
+                     "ft_ghz": values["gm"] / (2 * math.pi * capacitance) / 1e9, "gm": values["gm"]})
+    return rows
+
+
+def report(chosen, tables, outputs, opamp, vcm, jobs=lut.JOBS):
+    """Per corner: the core devices' ngspice op figures beside the tables, and gm1 / 2 pi Cc."""
+    netlist = outputs.path("netlist", cell="opamp")
+    if not netlist.is_file():
+        raise SizingError(f"no {netlist}; run vireo-sizer render first")
+    for name in CORE + (MILLER,):
+        try:
+            opamp.device(name)
+        except KeyError as error:
+            raise SizingError(f"the opamp's description has no device {name}") from error
+    miller = opamp.device(MILLER)
+    try:
+        plates = kit.mim()
+    except kit.KitError as error:
+        raise SizingError(str(error)) from error
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(item, pool.submit(simulated_point, item, netlist, opamp, vcm)) for item in chosen]
+        points = [(item, *future.result()) for item, future in futures]
+
+    corners_out = []
+    for item, voltages, devices in points:
+        table = lut.table_for(item, tables)
+        margin = check_operating_point(item, voltages, vcm)
+        rows = device_rows(opamp, devices, table)
+        gm1 = devices[INPUT]["gm"]
+        cc = plates.capacitance(miller.w, miller.l, item.cap) * max(miller.m, 1)
+        corners_out.append({"corner": item, "rows": rows, "margin_mv": margin * 1e3, "gm1": gm1, "cc": cc,
+                            "gbw_mhz": gm1 / (2 * math.pi * cc) / 1e6})
+    return corners_out
+
+
+def format_report(corners_out):
+    lines = []
+    for entry in corners_out:
+        item = entry["corner"]
+        lines.append(f"{item.name}: {item.process}, {item.vdd:g} V, {item.temp:g} C, res {item.res}, cap {item.cap}"
+                     f" (op margin {entry['margin_mv']:.0f} mV)")
+        lines.append(f"  {'device':<7}{'W/L x m':>16}{'ID uA':>9}{'gm/ID':>8}{'table':>8}{'VDS-VDSAT':>11}"
+                     f"{'fT GHz':>9}  role")
+        for row in entry["rows"]:
+            size = f"{row['w']:g}/{row['l']:g} x {row['m']}"
+            table = f"{row['table_gm_id']:.2f}" if row["table_gm_id"] is not None else "outside"
+            lines.append(f"  {row['device']:<7}{size:>16}{row['id_ua']:>9.1f}{row['gm_id']:>8.2f}{table:>8}"
+                         f"{row['headroom_mv']:>9.0f}mV{row['ft_ghz']:>9.2f}  {row['role']}")
+        lines.append(f"  GBW from gm1 = {entry['gm1'] * 1e3:.3f} mS and Cc = {entry['cc'] * 1e12:.3f} pF: "
+                     f"{entry['gbw_mhz']:.1f} MHz")
+        lines.append("")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Calibration record
+# ------------------------------------------------------------------------------
+
+def format_calibration(rows, command, runs):
+    """Per row and corner, the model's error against the schematic and the extraction's shift."""
+    name = "calibration.toml"
+    lines = ["# " + "-" * 78, f"# {name} : opamp model error and extraction shift by corner", "# " + "-" * 78,
+             f"# Generated by {command}", f"# from {runs}; do not edit.",
+             "# Phase margin and common-mode error are differences (deg, mV), the rest fractions.", ""]
+    for key, label in (("model_error", "model against the schematic"), ("shift", "extraction against the schematic")):
+        for row in rows:
+            if not all(key in entry for entry in row["entries"]):
+                raise SizingError("a calibration needs the schematic run's values (--schematic-values)")
+            lines.append(f"# {row['row']}: {label}")
+            lines.append(f"[{key}.{row['row']}]")
+            width = max(len(entry["corner"]) for entry in row["entries"])
+            lines += [f"{entry['corner']:<{width}} = {entry[key]:+.4f}" for entry in row["entries"]]
+            lines.append("")
     return "\n".join(lines)
