@@ -368,3 +368,37 @@ the longer nulling resistor its zero flattens the gain near 0 dB at the
 fast and cold corners, so the crossing there lies far out (674 MHz at
 code0_cold). The row binds at code15_hot and ff_hot, where it lies at 209
 and 220 MHz.
+
+9. Load rule
+============
+
+The sizing stage scores each candidate opamp with its own input capacitance,
+so the record carries the first opamp's load as a rule of that capacitance
+(load_rule in build/network.json), and `network.load_for(rule, Cin)` rebuilds
+the load for any Cin. Cin is the opamp's whole input capacitance per side,
+input holds included. The rule holds C1's own rule (beta1 at its aim of 0.62
+at the nominal code, with the switch capacitance that grows with C1, the DAC
+output capacitance, the floor that R1's noise bound sets and the design's
+rounding to whole plates), R1's bound and k's limit, so that R1 is lowered
+as the mapping lowers it. At codes 0, nominal and 15 and each cap corner it
+holds C1 as drawn per farad of design C1, the trim switches' capacitance on
+the virtual ground, the a1 bank and the rest of the summing node. It also
+holds R2 and r_x1 with their strips, and lists the opamp's input holds by
+device, whose capacitance the sizing stage takes from its tables.
+
+The rule applied to the receiver's record is listed below (`vireo-sizer
+network specs/receiver.toml` at commit 65b20de). At the 896 fF of the opamp's
+figures it gives the record's own C1, R1 and Cvg back, which
+test_load_rule_gives_back_the_mapping requires within 1e-9.
+
+=========  =========  =========  =========  ==========
+Cin        C1         R1         Cvg        R1 lowered
+=========  =========  =========  =========  ==========
+0.600 pF   1.205 pF   18.75 kOhm 0.738 pF   yes
+0.896 pF   1.771 pF   12.76 kOhm 1.085 pF   yes
+1.200 pF   2.353 pF   9.61 kOhm  1.441 pF   yes
+=========  =========  =========  =========  ==========
+
+Each 1 fF of input capacitance thus costs about 1.9 fF of C1, and at 1.2 pF
+R1 falls to 9.6 kOhm, so a candidate with a large input pair pays for the
+larger C1 and the lower R1 that it causes.

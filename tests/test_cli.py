@@ -120,3 +120,28 @@ def test_build_folder_that_cannot_be_made_fails(monkeypatch, tmp_path, capsys):
     assert cli.main(["ntf", str(RECEIVER)]) == 2
     err = capsys.readouterr().err
     assert err.startswith("vireo-sizer: ") and str(blocker) in err and err.count("\n") == 1
+
+
+# ------------------------------------------------------------------------------
+# size
+# ------------------------------------------------------------------------------
+
+def test_size_without_evaluate_says_the_search_is_not_built(capsys):
+    assert cli.main(["size"]) == 2
+    assert "the search is not built yet" in capsys.readouterr().err
+
+
+def test_size_evaluate_fails_on_a_missing_values_file_before_any_sweep(network_build, capsys):
+    assert cli.main(["size", "--evaluate", "cells/opamp/opamp.toml", "--values", "tests/cases/sizing/none.csv"]) == 2
+    assert "no values of a sign-off run" in capsys.readouterr().err
+    assert not (network_build / "lut").exists()
+
+
+def test_size_evaluate_needs_the_network_record(capsys):
+    assert cli.main(["size", "--evaluate", "cells/opamp/opamp.toml"]) == 2
+    assert "run vireo-sizer network SPEC first" in capsys.readouterr().err
+
+
+def test_size_calibration_needs_a_schematic_run(capsys):
+    assert cli.main(["size", "--evaluate", "cells/opamp/opamp.toml", "--calibration", "x.toml"]) == 2
+    assert "--calibration needs --schematic-values" in capsys.readouterr().err

@@ -192,3 +192,108 @@ def test_a_table_missing_for_a_corner_fails():
     point = sizing.ci_points()[0]
     with pytest.raises(sizing.SizingError, match="no table at tt_27 for tt"):
         sizing.condition_table([], point.corner)
+
+
+# ------------------------------------------------------------------------------
+# Operating point on square-law devices
+# ------------------------------------------------------------------------------
+
+class SquareLaw:
+    """ID/W = K / L (VGS - VT)^2 in saturation, K (2 Vov VDS - VDS^2) / L in triode, no body effect."""
+
+    K, VT = 100e-6, 0.5
+
+    def __init__(self):
+        from vireo_sizer import lut
+        self.grid = lut.REDUCED
+
+    def widths(self, flavour):
+        return (2.0, 5.0, 10.0)
+
+    def look_up(self, flavour, name, L, W, VGS, VDS, VSB):
+        overdrive = max(VGS - self.VT, 0.0)
+        triode = VDS < overdrive
+        current = self.K / L * ((2 * overdrive - VDS) * VDS if triode else overdrive ** 2)
+        values = {"ID_W": current, "GM_W": 2 * self.K / L * (VDS if triode else overdrive),
+                  "GDS_W": 1e-3 * current + 1e-12, "CGG_W": 2e-15, "CGS_W": 1.5e-15, "CGD_W": 0.3e-15,
+                  "CDD_W": 1e-15, "CM_W": 0.5e-15, "STH_W": 1e-24, "SFL_W": 1e-24, "VDSAT": overdrive}
+        return values[name]
+
+
+def replica_point(cm_fingers=2):
+    opamp = design.load(root() / "cells/opamp/opamp.toml")
+    for device in opamp.devices:
+        if device.role == "common-mode load":
+            device.nf = cm_fingers
+    return opamp, sizing.operating_point(opamp, SquareLaw(), 1.8)
+
+
+def test_square_law_mirrors_and_common_mode_error_by_hand():
+    opamp, point = replica_point()
+    currents = point["currents"]
+
+    # Mirrors of 20 uA into the 2 x 2/0.5 diode: tail 14, second stage 56 and
+    # common-mode tail 4 fingers of 2/0.5
+    assert currents["tail"] == pytest.approx(140e-6, rel=1e-6)
+    assert currents["sink"] == pytest.approx(560e-6, rel=1e-6)
+    assert currents["cm_tail"] == pytest.approx(40e-6, rel=1e-6)
+
+    # The diode (2 x 1.85/0.5) copies the loads' (7 x 2/0.5) gate voltage, so its
+    # branch carries 70 uA over the replica ratio 3.784, 18.50 uA, and the other
+    # branch 21.50 uA. The pair (8 x 5/0.5, W/L = 80) then stands
+    # sqrt(18.50 u / 8 m) - sqrt(21.50 u / 8 m) = -3.75 mV off vcm.
+    assert currents["cm_branch"] == pytest.approx(70e-6 / sizing.replica_ratio(opamp), rel=1e-6)
+    hand = math.sqrt(18.5e-6 / (100e-6 * 80)) - math.sqrt(21.5e-6 / (100e-6 * 80))
+    assert currents["cm_branch"] == pytest.approx(18.5e-6, rel=1e-6)
+    assert (point["voltages"]["sense"] - 0.9) == pytest.approx(hand, rel=0.01)
+    assert hand == pytest.approx(-3.75e-3, abs=0.01e-3)
+
+
+def test_a_larger_diode_moves_the_common_mode_the_other_way():
+    # 3 fingers: ratio 2.52, branch 27.75 uA against 12.25 uA, +19.7 mV
+    _, point = replica_point(cm_fingers=3)
+    hand = math.sqrt(27.75e-6 / 8e-3) - math.sqrt(12.25e-6 / 8e-3)
+    assert (point["voltages"]["sense"] - 0.9) == pytest.approx(hand, rel=0.01)
+
+
+def test_a_diode_that_takes_the_whole_tail_fails():
+    with pytest.raises(sizing.SizingError, match="common-mode loop saturates"):
+        replica_point(cm_fingers=5)
+
+
+@pytest.mark.parametrize("order", [("tail", "load"), ("load", "tail")])
+def test_headroom_picks_the_least_in_either_order(order):
+    held = {"tail": {"vds": 0.30, "vdsat": 0.25}, "load": {"vds": 0.60, "vdsat": 0.20}}
+    point = {"bias": {name: held[name] for name in order}}
+    room, device, _ = sizing.headroom(point)
+    assert device == "tail" and room == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_common_mode_error_worst_is_the_largest_magnitude(order):
+    values = {"a": -6.5, "b": 3.3}
+    assert sizing.worst({name: values[name] for name in order}, "abs") == ("a", -6.5)
+
+
+def test_openloop_figures_beside_a_values_file_and_garbled_ones_fail(tmp_path):
+    figures = sizing.openloop_figures(root() / "tests/cases/sizing/run/values.csv")
+    assert figures["gain_at_probe"]["tt"] == pytest.approx(10 ** (3.116631 / 20), rel=1e-9)
+    assert figures["cm_error"]["tt"] == pytest.approx(2.21, rel=1e-6)
+    with pytest.raises(sizing.SizingError, match="garbled gain_200mhz_db 'about 3'"):
+        sizing.openloop_figures(root() / "tests/cases/sizing/garbled/values.csv")
+    with pytest.raises(sizing.SizingError, match="no openloop run printed"):
+        sizing.openloop_figures(tmp_path / "values.csv")
+
+
+def test_compare_names_a_missing_corner():
+    results = {"tt": ({row: 1.0 for row in sizing.ROWS}, {}), "nokit_hot": ({row: 1.0 for row in sizing.ROWS}, {})}
+    measured = sizing.read_values(root() / VALUES)
+    measured.update(sizing.openloop_figures(root() / "tests/cases/sizing/run/values.csv"))
+    with pytest.raises(sizing.SizingError, match="hold no gbw at nokit_hot"):
+        sizing.compare(results, measured, sizing.senses())
+
+
+def test_model_error_and_shift_by_hand():
+    assert sizing.error_of("gbw", 220.0, 200.0) == pytest.approx(0.10)
+    assert sizing.error_of("phase_margin", 62.0, 56.0) == pytest.approx(6.0)
+    assert sizing.error_of("cm_error", -5.0, 2.0) == pytest.approx(-7.0)

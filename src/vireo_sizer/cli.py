@@ -121,13 +121,12 @@ def stage_size(args, outputs):
     if not args.evaluate:
         raise sizing.SizingError("the search is not built yet; vireo-sizer size --evaluate DESCRIPTION prints the "
                                  "modelled rows of a description at every CI corner")
+    if args.calibration and not args.schematic_values:
+        raise sizing.SizingError("--calibration needs --schematic-values")
+
+    # Every input is read before the tables, which may have to be swept
     opamp = design.load(root() / args.evaluate)
     record = network_record(outputs)
-    points = sizing.ci_points()
-    tables = lut.build([point.corner for point in points], lut.GRIDS[args.grid], outputs, jobs=args.jobs,
-                       echo=lambda text: print(text))
-    results = sizing.evaluate(opamp, tables, record, points)
-
     values = root() / (args.values or sizing.VALUES)
     measured = sizing.read_values(values)
     measured.update(sizing.openloop_figures(values))
@@ -137,6 +136,11 @@ def stage_size(args, outputs):
         for path in args.schematic_values:
             schematic.update(sizing.read_values(root() / path))
         schematic.update(sizing.openloop_figures(root() / args.schematic_values[0]))
+    points = sizing.ci_points()
+
+    tables = lut.build([point.corner for point in points], lut.GRIDS[args.grid], outputs, jobs=args.jobs,
+                       echo=lambda text: print(text))
+    results = sizing.evaluate(opamp, tables, record, points)
     rows = sizing.compare(results, measured, sizing.senses(), schematic)
     print(sizing.format_evaluation(results, rows, args.evaluate, printed_path(values),
                                    ", ".join(args.schematic_values or []) or None))

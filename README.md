@@ -77,13 +77,15 @@ The commands and their outputs are listed below.
 | `vireo-sizer layout` | build/gds/opamp.gds through Magic, from the opamp's description |
 | `vireo-sizer benches SPEC` | build/bench/*.sp, the testbenches, loaded by the network of build/network.json |
 | `vireo-sizer run SPEC` | every stage above, in the order ntf, loop, snr, network, render, layout, benches |
-| `vireo-sizer lut` | build/lut/CORNER-KEY.npz, gm/ID tables of nfet_01v8 and pfet_01v8 at the corners of signoff/integrator.limits.toml (`--crossings` adds the crossings' corners), checked against ngspice (`--grid full`, the default, or `--grid reduced`); `--report` prints the opamp's operating point from build/netlist/opamp.spice |
+| `vireo-sizer lut` | build/lut/TABLE-KEY.npz, gm/ID tables of nfet_01v8 (fingers of 2, 5 and 10 um) and pfet_01v8 (2 and 5 um), one per process and temperature of the corners of signoff/integrator.toml (six tables; `--crossings` adds the crossings' corners), checked against ngspice (`--grid full`, the default, or `--grid reduced`) |
+| `vireo-sizer size --evaluate DESCRIPTION` | the opamp's rows modelled from the tables at the ten CI corners, beside the last sign-off's values (build/signoff/integrator/spec/values.csv) and, with `--schematic-values`, a schematic run's; `--report` adds ngspice's operating point of build/netlist/opamp.spice beside the tables, and `--calibration FILE` writes each row's model error and extraction shift |
 
 `run` does not build the tables. CI builds the reduced grid, which is the full
-grid at every second VDS point, for the three corners and prints the report
-(`make test`), since the full grid takes more than 5 minutes on the two cores
-of CI. `make lut` builds the full grid. A table is swept again only when its
-corner, its grid or a kit model file it reads has changed.
+grid at every second VDS point (`make test`, about 2 minutes on two cores),
+and after the sign-off prints `size --evaluate` of the committed opamp against
+it. `make lut` builds the full grid. A table is swept again only when its
+process, temperature, grid, finger geometry or a kit model file it reads has
+changed. The sizing search (`vireo-sizer size SPEC`) is not built yet.
 
 The Makefile runs the same commands as
 `PYTHONPATH=src .venv/bin/python -m vireo_sizer`, so that a copy of the
@@ -149,5 +151,6 @@ below.
 | doc/benches.rst | the operating-point check of every bench, the logic-level row, the power-down entry bench, the fault-draw survivors with the bank-level and logic-delay rows, and the wake-up window |
 | doc/crossings.rst | the crossing corners, the figures before and after their mend, and the attempts |
 | doc/extraction.rst | each row with wire resistance against capacitance only, the solver of each deck and the DC solutions |
-| doc/network.rst | the network mapping, the noise shares, k and both feedback factors, the trim table and the integrator bench |
-| doc/lut.rst | the gm/ID tables, their lookup and check against ngspice, their cost, and the opamp's operating point |
+| doc/network.rst | the network mapping, the noise shares, k and both feedback factors, the trim table, the integrator bench and the load rule |
+| doc/lut.rst | the gm/ID tables, their finger geometry, lookup and check against ngspice, and their cost |
+| doc/sizing.rst | the opamp's row models, their calibration against the schematic and the extraction, each row's model allowance, and the opamp's operating point |
