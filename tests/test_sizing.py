@@ -297,3 +297,116 @@ def test_model_error_and_shift_by_hand():
     assert sizing.error_of("gbw", 220.0, 200.0) == pytest.approx(0.10)
     assert sizing.error_of("phase_margin", 62.0, 56.0) == pytest.approx(6.0)
     assert sizing.error_of("cm_error", -5.0, 2.0) == pytest.approx(-7.0)
+
+
+# ------------------------------------------------------------------------------
+# Phase margin, wake-up and the calibration
+# ------------------------------------------------------------------------------
+
+def test_phase_margin_against_a_hand_calculation():
+    # beta = 0.1 pF / (0.1 + 0.1) pF at high frequency, the load 2 pF plus C1 in
+    # series with the virtual ground (0.05 pF); the loop gain is beta A(s) with
+    # the two poles and the right-half-plane zero of test_gain_at_200_mhz
+    g1, g2, gm1, gm6, c1, cc = 10e-6, 40e-6, 1e-3, 5e-3, 0.2e-12, 0.5e-12
+    cl = 2e-12 + 0.05e-12
+    p1, p2, zero = g1 * g2 / (gm6 * cc), gm6 * cc / (c1 * cc + c1 * cl + cc * cl), gm6 / cc
+
+    def loop(frequency):
+        s = 2j * math.pi * frequency
+        return 0.5 * gm1 / g1 * gm6 / g2 * (1 - s / zero) / ((1 + s / p1) * (1 + s / p2))
+
+    frequencies = np.logspace(6, 10, 4001)
+    magnitude = np.abs(loop(frequencies))
+    unity = frequencies[np.argmin(np.abs(magnitude - 1))]
+    hand = 180 + math.degrees(np.angle(loop(unity)))
+
+    network = hand_network(c1_fixed=0.1e-12, r1=1e9, a1_series=2e-12)
+    extra = dict(EXTRA, holds=0.1e-12)
+    _, model = sizing.responses(hand_point(), network, extra, frequencies)
+    index = np.argmin(np.abs(np.abs(model) - 1))
+    assert frequencies[index] == pytest.approx(unity, rel=0.03)
+    assert 180 + math.degrees(np.angle(model[index])) == pytest.approx(hand, abs=1.5)
+
+
+def calibrated_rows(model, simulated, shift, model_error, row="gbw"):
+    results = {"tt": ({name: model for name in sizing.ROWS}, {})}
+    measured = {name: {"tt": simulated} for name in sizing.ROWS}
+    calibration = {"model_error": {name: {"tt": model_error} for name in sizing.ROWS},
+                   "shift": {name: {"tt": shift} for name in sizing.ROWS}}
+    rows = sizing.compare(results, measured, sizing.senses(), None, calibration)
+    return {entry_row["row"]: entry_row["entries"][0] for entry_row in rows}[row]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_calibration_allowance_just_inside_and_just_past(sign):
+    # Model 100 moved by a shift of -20% reads 80; with a recorded model error of
+    # 3% and the floor of 5% the sign-off may lie 8% either way of that
+    inside = calibrated_rows(100.0, 80.0 / (1 + sign * 0.079), -0.20, 0.03)
+    past = calibrated_rows(100.0, 80.0 / (1 + sign * 0.081), -0.20, 0.03)
+    assert not inside["miss"] and past["miss"]
+    assert sizing.misses_of([{"row": "gbw", "entries": [past]}]) == [("gbw", "tt", past["residual"], past["allowed"])]
+
+
+def test_calibration_of_an_absolute_row_moves_by_the_difference():
+    entry = calibrated_rows(62.0, 55.8, -6.0, -1.0, row="phase_margin")
+    assert entry["corrected"] == pytest.approx(56.0)
+    assert entry["residual"] == pytest.approx(0.2)
+    assert entry["allowed"] == pytest.approx(2.0)
+
+
+def test_calibration_file_missing_garbled_or_short_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        sizing.read_calibration(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[model_error.gbw]\ntt = 'small'\n[shift.gbw]\ntt = -0.2\n")
+    with pytest.raises(sizing.SizingError, match="model_error.gbw.tt is 'small'"):
+        sizing.read_calibration(garbled)
+    short = tmp_path / "short.toml"
+    short.write_text("[model_error.gbw]\ntt = 0.01\n[shift.gbw]\ntt = -0.2\n")
+    calibration = sizing.read_calibration(short)
+    with pytest.raises(sizing.SizingError, match="no gbw at ss_hot"):
+        sizing.calibration_entry(calibration, "gbw", "ss_hot")
+
+
+def test_committed_calibration_covers_every_row_and_corner():
+    calibration = sizing.read_calibration()
+    for row in ("gbw", "gain_at_probe", "dc_gain", "phase_margin", "supply_current", "input_noise", "wakeup",
+                "cm_error"):
+        for point in sizing.ci_points():
+            sizing.calibration_entry(calibration, row, point.corner.name)
+
+
+@pytest.mark.parametrize("path, value, match", [
+    (("parts", "integrator1", "c", "plate"), None, "plate is None, not a plate"),
+    (("parts", "integrator1", "c", "lsb"), 2.7, "lsb is 2.7, not a whole number"),
+    (("parts", "integrator1", "r_in", "l"), "drop", "lacks l"),
+    (("dac_output", "w"), "drop", "lacks w"),
+])
+def test_garbled_record_entries_fail(path, value, match):
+    record = json.loads((root() / RECORD).read_text())
+    held = record
+    for key in path[:-1]:
+        held = held[key]
+    if value == "drop":
+        del held[path[-1]]
+    else:
+        held[path[-1]] = value
+    point = sizing.ci_points()[0]
+    with pytest.raises(sizing.SizingError, match=match):
+        sizing.passives(record, point)
+
+
+def test_a_common_mode_outside_the_wake_up_band_reads_the_trace_end():
+    record = json.loads((root() / RECORD).read_text())
+    point = {item.corner.name: item for item in sizing.ci_points()}["tt"]
+    readings = {}
+    for fingers in (2, 1):
+        opamp, _ = replica_point(cm_fingers=fingers)
+        figures, detail = sizing.evaluate_point(opamp, SquareLaw(), record, point)
+        readings[fingers] = (figures["wakeup"], figures["cm_error"])
+    # 2 fingers: -3.75 mV, inside the 9 mV band; 1 finger: branch 9.25 uA
+    # against 30.75 uA, 28 mV low
+    assert abs(readings[2][1]) < 9 and readings[2][0] < 200
+    hand = (math.sqrt(9.25e-6 / 8e-3) - math.sqrt(30.75e-6 / 8e-3)) * 1e3
+    assert readings[1][1] == pytest.approx(hand, rel=0.01)
+    assert readings[1][0] == pytest.approx(sizing.WAKEUP_TRACE_NS, rel=1e-12)

@@ -126,7 +126,8 @@ def stage_size(args, outputs):
 
     # Every input is read before the tables, which may have to be swept
     opamp = design.load(root() / args.evaluate)
-    record = network_record(outputs)
+    record = network_record(outputs, args.spec)
+    vcm = spec.load(args.spec)["supply"]["vcm_v"]
     values = root() / (args.values or sizing.VALUES)
     measured = sizing.read_values(values)
     measured.update(sizing.openloop_figures(values))
@@ -134,14 +135,16 @@ def stage_size(args, outputs):
     if args.schematic_values:
         schematic = {}
         for path in args.schematic_values:
-            schematic.update(sizing.read_values(root() / path))
+            schematic.update(sizing.read_values(root() / path, netlist="schematic"))
         schematic.update(sizing.openloop_figures(root() / args.schematic_values[0]))
     points = sizing.ci_points()
+    calibration = None if args.calibration else sizing.read_calibration(
+        root() / args.calibrated if args.calibrated else None)
 
     tables = lut.build([point.corner for point in points], lut.GRIDS[args.grid], outputs, jobs=args.jobs,
                        echo=lambda text: print(text))
-    results = sizing.evaluate(opamp, tables, record, points)
-    rows = sizing.compare(results, measured, sizing.senses(), schematic)
+    results = sizing.evaluate(opamp, tables, record, points, vcm)
+    rows = sizing.compare(results, measured, sizing.senses(), schematic, calibration)
     print(sizing.format_evaluation(results, rows, args.evaluate, printed_path(values),
                                    ", ".join(args.schematic_values or []) or None))
     if args.calibration:
@@ -151,10 +154,15 @@ def stage_size(args, outputs):
         path.write_text(sizing.format_calibration(rows, command, runs) + "\n")
         print(f"wrote {printed_path(path)}")
     if args.report:
-        vcm = spec.load(args.spec)["supply"]["vcm_v"]
         chosen = [point.corner for point in points]
         print()
         print(sizing.format_report(sizing.report(chosen, tables, outputs, opamp, vcm, jobs=args.jobs)))
+    misses = sizing.misses_of(rows)
+    if misses:
+        shown = "; ".join(f"{row} at {corner} {residual:+.3g} against {allowed:.3g}"
+                          for row, corner, residual, allowed in misses[:4])
+        raise sizing.SizingError(f"{len(misses)} modelled figures lie outside their allowance once moved by the "
+                                 f"extraction's recorded shift ({shown}); find why, or calibrate again")
 
 
 def stage_run(args, outputs):
@@ -229,7 +237,10 @@ def parser():
     size.add_argument("--jobs", type=int, default=lut.JOBS, help=f"ngspice runs at once (default {lut.JOBS})")
     size.add_argument("--report", action="store_true", help="ngspice operating point of the rendered opamp's "
                       "core devices beside the tables")
-    size.add_argument("--spec", default="specs/receiver.toml", help="spec whose vcm the report uses")
+    size.add_argument("--spec", default="specs/receiver.toml", help="spec of the network record, and its vcm "
+                      "(default specs/receiver.toml)")
+    size.add_argument("--calibrated", metavar="FILE", help=f"calibration to hold the model to (default "
+                      f"{sizing.CALIBRATION})")
     size.add_argument("--calibration", metavar="FILE", help="write each row's model error and extraction shift "
                       "by corner (needs --schematic-values)")
     size.add_argument("--runs", help="words naming the runs of the values files, for the calibration's banner")

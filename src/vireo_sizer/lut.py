@@ -37,7 +37,12 @@ N_MOST     = 1.8
 BOLTZMANN  = 1.380649e-23
 CHARGE     = 1.602176634e-19
 JOBS       = 2
-FORMAT     = 3
+FORMAT     = 5
+
+# ngspice's start-up lines. The sign-off's benches run with HSPICE behaviour
+# (ngbehavior=hsa), which moves the kit's devices (a diode-connected 4/0.5 nfet
+# at 20 uA, ff, 125 C, by 1.4 mV), so the tables and the report run with it too.
+STARTUP    = ("set num_threads=1", "set norefvalue", "set ngbehavior=hsa")
 
 # One inner finger of the layout generator, as Magic extracts it: half of each
 # shared source/drain stripe, its edge along the gate and the stripe's width.
@@ -50,7 +55,7 @@ QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cm", "vth",
 VOLTAGES   = ("vth", "vdsat")
 PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdg", "cdd", "vth", "vdsat",
               "cgso", "cgdo", "cgbo", "capbd")
-CHECKED    = ("GM_ID", "ID_W", "CGG_W")
+CHECKED    = ("GM_ID", "ID_W", "CGG_W", "GDS_W", "CDD_W", "CM_W")
 
 # Fractions of each bias axis at which the direct operating points are taken,
 # each moved to the middle of its grid cell, so that every checked value is
@@ -377,7 +382,7 @@ def model_digest(files):
 
 
 def key(condition, grid, digest):
-    record = {"format": FORMAT, "condition": asdict(condition), "grid": grid.record(),
+    record = {"format": FORMAT, "condition": asdict(condition), "grid": grid.record(), "startup": list(STARTUP),
               "widths": {flavour: list(widths) for flavour, widths in WIDTHS.items()},
               "geometry": {"sd_um": SD_UM, "squares_um": SQUARES_UM}, "noise_hz": NOISE_HZ, "models": digest}
     return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()[:12]
@@ -734,7 +739,8 @@ def assemble(folder, grid):
                                item.width)
             direct.append({"flavour": item.flavour, "w": item.width, "l": item.length, "vgs": vgs, "vds": vds,
                            "vsb": vsb, "gm_id": values["gm"] / values["id"], "id_w": values["id"],
-                           "cgg_w": values["cgg"]})
+                           "cgg_w": values["cgg"], "gds_w": values["gds"], "cdd_w": values["cdd"],
+                           "cm_w": values["cm"]})
     return arrays, direct
 
 
@@ -749,7 +755,7 @@ ERROR_LINE = re.compile(r"^\s*(error|.*\berror:)", re.I)
 
 
 def run_ngspice(folder, name):
-    (folder / ".spiceinit").write_text("set num_threads=1\nset norefvalue\n")
+    (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
     env = os.environ | {"OMP_NUM_THREADS": "1"}
     try:
         with open(folder / "ngspice.log", "w") as log:

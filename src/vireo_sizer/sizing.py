@@ -13,16 +13,20 @@ import numpy as np
 
 from . import design, kit, lut, network, read_toml, root
 
-CONFIG       = Path("signoff/integrator.toml")
-VALUES       = Path("build/signoff/integrator/spec/values.csv")
-DESCRIPTION  = Path("cells/opamp/opamp.toml")
-IBIAS_A      = 20e-6
-VCM_V        = 0.9
-PROBE_HZ     = 200e6
-NOISE_HZ     = 1e6
-HEADROOM_MIN = 0.05
-BOLTZMANN    = 1.380649e-23
-SOLVE_STEPS  = 40
+CONFIG          = Path("signoff/integrator.toml")
+VALUES          = Path("build/signoff/integrator/spec/values.csv")
+DESCRIPTION     = Path("cells/opamp/opamp.toml")
+CALIBRATION     = Path("cells/opamp/calibration.toml")
+IBIAS_A         = 20e-6
+VCM_V           = 0.9
+PROBE_HZ        = 200e6
+NOISE_HZ        = 1e6
+HEADROOM_MIN    = 0.05     # VDS - VDSAT of every core device, V
+CM_ERROR_MAX    = 0.002    # systematic output common-mode error that the replica must hold, V
+SETTLE_BAND     = 0.01     # the wake-up bench's common-mode band, a share of vcm
+WAKEUP_TRACE_NS = 459.95   # the wake-up bench's trace after pd falls, read by a cell that never settles
+BOLTZMANN       = 1.380649e-23
+SOLVE_STEPS     = 40
 
 # Sweep of the small-signal model, as the openloop and loop benches take it
 FREQUENCIES = np.logspace(3, math.log10(3e9), 260)
@@ -41,10 +45,19 @@ ROWS = {
     "cmfb_pole":      (None, "MHz"),
 }
 
-# Allowed model error per row before its cause must be found (phase margin in
-# deg, common-mode error in mV, the rest as a fraction)
-ALLOWANCE = {"gbw": 0.10, "gain_at_probe": 0.10, "dc_gain": 0.10, "supply_current": 0.10, "input_noise": 0.10,
-             "wakeup": 0.10, "phase_margin": 3.0, "cm_error": 2.0}
+# Model error per row beyond which its cause must be found (phase margin in
+# deg, DC gain in dB, common-mode error in mV, the rest as a fraction)
+INVESTIGATE = {"gbw": 0.10, "gain_at_probe": 0.10, "dc_gain": 1.0, "supply_current": 0.10, "input_noise": 0.10,
+               "wakeup": 0.10, "phase_margin": 3.0, "cm_error": 2.0}
+
+# Added to each corner's recorded model error to make its allowance. Two runs
+# of one design differ by this much: the cold corners' DC solutions follow
+# their convergence path (up to 2.6% in the GBW crossing, Wire resistance in
+# the opamp extraction, Section 6), and the crossing is ill-conditioned where
+# the nulling zero holds the gain near 0 dB.
+FLOOR = {"gbw": 0.05, "gain_at_probe": 0.03, "dc_gain": 0.3, "supply_current": 0.02, "input_noise": 0.02,
+         "wakeup": 0.03, "phase_margin": 1.0, "cm_error": 1.0}
+
 
 # Worst of the rows that no limit holds
 SENSES = {"gain_at_probe": "min", "cm_error": "abs"}
@@ -144,14 +157,42 @@ def number(value, where):
     return float(value)
 
 
+def whole(value, where):
+    value = number(value, where)
+    if value != int(value) or value < 0:
+        raise SizingError(f"network record: {where} is {value!r}, not a whole number")
+    return int(value)
+
+
+def plate_of(item, where, optional=False):
+    """A MIM plate {w, l} of the record; None only where the record may leave it out."""
+    if item is None and optional:
+        return None
+    if not isinstance(item, dict):
+        raise SizingError(f"network record: {where} is {item!r}, not a plate")
+    for key in ("w", "l"):
+        if number(part(item, key), f"{where}.{key}") <= 0:
+            raise SizingError(f"network record: {where}.{key} must be positive")
+    return item
+
+
 def bank_of(record, keys):
+    where = ".".join(keys)
     bank = part(record, *keys)
-    plate = part(bank, "plate")
-    return network.Bank(design=number(part(bank, "design_f"), ".".join(keys) + ".design_f"),
-                        units=number(part(bank, "units"), ".".join(keys) + ".units"),
-                        plate=plate, lsb=int(number(part(bank, "lsb"), "lsb")),
-                        full=int(number(part(bank, "full"), "full")), fraction=bank.get("fraction"),
-                        offset=number(part(bank, "offset_f"), ".".join(keys) + ".offset_f"))
+    return network.Bank(design=number(part(bank, "design_f"), where + ".design_f"),
+                        units=number(part(bank, "units"), where + ".units"),
+                        plate=plate_of(part(bank, "plate"), where + ".plate"),
+                        lsb=whole(part(bank, "lsb"), where + ".lsb"), full=whole(part(bank, "full"), where + ".full"),
+                        fraction=plate_of(bank.get("fraction"), where + ".fraction", optional=True),
+                        offset=number(part(bank, "offset_f"), where + ".offset_f"))
+
+
+def plates_farads(mim, item, where, cap):
+    """A {w, l, m} entry of the record at a cap corner; a missing entry is none."""
+    if not item:
+        return 0.0
+    plate = plate_of(item, where)
+    return mim.capacitance(plate["w"], plate["l"], cap) * whole(item.get("m", 1), where + ".m")
 
 
 def switch_ron(corner):
@@ -160,16 +201,19 @@ def switch_ron(corner):
     data = read_toml(path, SizingError, "the switch record")
     try:
         table = {name: float(value) for name, value in data["ron_ohm_um"].items()}
-        name = "ss_cold" if corner.temp < 0 else "ss_hot" if corner.temp > 100 else "tt"
+        name = "tt" if corner.process != "ss" else "ss_cold" if corner.temp < 27 else "ss_hot"
         return table[name]
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise SizingError(f"{path}: missing or garbled on-resistance: {error}") from error
 
 
 def strip_ohms(resistor, item, point, scaled=True):
-    length = number(item["l"], "strip length") * (point.res_scale if scaled else 1.0)
-    return resistor.resistance(number(item["w"], "strip width"), length, point.corner.res, point.corner.temp,
-                               flat=True)
+    length = number(part(item, "l"), "strip length") * (point.res_scale if scaled else 1.0)
+    try:
+        return resistor.resistance(number(part(item, "w"), "strip width"), length, point.corner.res,
+                                   point.corner.temp, flat=True)
+    except kit.KitError as error:
+        raise SizingError(f"network record: {error}") from error
 
 
 def passives(record, point, resistor=None, mim=None):
@@ -197,8 +241,9 @@ def passives(record, point, resistor=None, mim=None):
     off = (network.CODES - 1 - code) * bank.lsb * plate
 
     # Every bit's switch is as wide as its weight, so each on bit has the same
-    # RC. The switch record holds ss hot and cold and tt, so a hot or cold
-    # corner takes the ss figure and the rest take tt.
+    # RC. The switch record holds ss hot, ss cold and tt, so an ss corner
+    # takes the ss figure of its temperature and the rest take tt, which is
+    # high for ff (about 17% at ff, -40 C, 1.98 V).
     from . import switches
 
     record_switch = switches.load()
@@ -208,25 +253,19 @@ def passives(record, point, resistor=None, mim=None):
     switch_cap = lsb_width * (bits_on * record_switch["con_f_per_um"]
                               + (network.CODES - 1 - bits_on) * record_switch["coff_f_per_um"])
 
-    dac = 0.0
-    if record.get("dac_output"):
-        item = record["dac_output"]
-        dac = mim.capacitance(number(item["w"], "dac_output.w"), number(item["l"], "dac_output.l"), corner.cap) \
-            * int(item.get("m", 1))
+    dac = plates_farads(mim, record.get("dac_output"), "dac_output", corner.cap)
 
     load = part(record, "load")
     r2 = strip_ohms(resistor, part(load, "r2"), point)
     r_x1 = strip_ohms(resistor, part(load, "r_x1"), point)
     a1 = network.bank_capacitance(mim, bank_of(record, ("load", "a1", "bank")), code, corner.cap, drawn=True)
-    rest_plate = network.plate_farads(mim, part(load, "rest", "plate"), corner.cap)
-    rest = (int(number(part(load, "rest", "full"), "rest.full"))
-            + code * int(number(part(load, "rest", "lsb"), "rest.lsb"))) * rest_plate
-    if load.get("input"):
-        item = load["input"]
-        rest += mim.capacitance(number(item["w"], "input.w"), number(item["l"], "input.l"), corner.cap) \
-            * int(item.get("m", 1))
-    return Passives(r1=r1, code=code, c1_fixed=fixed, c1_on=on, c1_off=off, bits_off=sum(1 for bit in range(network.BITS) if not code >> bit & 1), switch_tau=tau, switch_cap=switch_cap,
-                    dac=dac, r2=r2, r_x1=r_x1, a1_series=a1 * rest / (a1 + rest))
+    rest_plate = network.plate_farads(mim, plate_of(part(load, "rest", "plate"), "load.rest.plate"), corner.cap)
+    rest = (whole(part(load, "rest", "full"), "load.rest.full")
+            + code * whole(part(load, "rest", "lsb"), "load.rest.lsb")) * rest_plate
+    rest += plates_farads(mim, load.get("input"), "load.input", corner.cap)
+    bits_off = sum(1 for bit in range(network.BITS) if not code >> bit & 1)
+    return Passives(r1=r1, code=code, c1_fixed=fixed, c1_on=on, c1_off=off, bits_off=bits_off, switch_tau=tau,
+                    switch_cap=switch_cap, dac=dac, r2=r2, r_x1=r_x1, a1_series=a1 * rest / (a1 + rest))
 
 
 # ------------------------------------------------------------------------------
@@ -408,6 +447,11 @@ class Circuit:
         """A current value times v(control) drawn out of node into."""
         self.g[self.nodes[into], self.nodes[control]] += value
 
+    def cross_capacitor(self, a, b, value):
+        """A capacitor from a to the inverse of b."""
+        for x, y in ((a, a), (b, b), (a, b), (b, a)):
+            self.c[self.nodes[x], self.nodes[y]] += value
+
     def transcapacitance(self, into, control, value):
         """A drain's charge that follows its gate alone (the charge partition), out of node into."""
         self.c[self.nodes[into], self.nodes[control]] -= value
@@ -435,7 +479,9 @@ def build(op, passives_, extra, closed=False):
     # First stage
     circuit.conductance("o1", None, b["pair"]["gds"] + b["load"]["gds"])
     circuit.capacitor("o1", None, b["pair"]["cdd"] + b["load"]["cdd"] + b["driver"]["cgg"] - b["driver"]["cgd"])
-    circuit.capacitor("vg", "o1", b["pair"]["cgd"])
+    # The pair's gate-drain capacitance ends on the other half's drain, which
+    # moves against o1 in this drawing, so it is stamped cross-coupled.
+    circuit.cross_capacitor("vg", "o1", b["pair"]["cgd"])
     if closed:
         circuit.transconductance("o1", "vg", -b["pair"]["gm"])
         circuit.transcapacitance("o1", "vg", -b["pair"]["cm"])
@@ -543,13 +589,13 @@ def opamp_passives(opamp, point, resistor, mim):
             "bypass": farads("bypass"), "delay_r": ohms("delay_r"), "delay_c": farads("delay_c")}
 
 
-def holds_capacitance(opamp, table, notes):
+def holds_capacitance(opamp, table, notes, vcm=VCM_V):
     """Off input holds on one virtual ground: drain capacitance with the gate at its off rail."""
     total = 0.0
     for device in by_role(opamp, "hold"):
         fet = Fet.of(table, device, notes)
         vsb = table.grid.vsb.stop
-        total += fet.get("CDD_W", 0.0, VCM_V, vsb)
+        total += fet.get("CDD_W", 0.0, vcm, vsb)
     return total
 
 
@@ -584,13 +630,13 @@ def delay_load(opamp, table, vdd, threshold, notes):
 TIE = {"w": 0.42, "l": 0.15}
 
 
-def tie_resistance(table, vdd, notes):
+def tie_resistance(table, vdd, notes, vcm=VCM_V):
     """On-resistance of a trim bank node's tie (nfet_01v8 0.42/0.15, gate at vdd, source at vcm)."""
     widths = table_widths(table, "nfet_01v8")
     finger = min(widths, key=lambda width: abs(width - TIE["w"]))
     notes.append(f"bank ties: {TIE['w']:g} um looked up at the {finger:g} um table")
-    conductance = table.look_up("nfet_01v8", "GDS_W", TIE["l"], W=finger, VGS=vdd - VCM_V, VDS=0.0,
-                                VSB=min(VCM_V, table.grid.vsb.stop)) * TIE["w"]
+    conductance = table.look_up("nfet_01v8", "GDS_W", TIE["l"], W=finger, VGS=vdd - vcm, VDS=0.0,
+                                VSB=min(vcm, table.grid.vsb.stop)) * TIE["w"]
     return 1.0 / conductance
 
 
@@ -620,15 +666,15 @@ def cmfb_pole(op):
     return b["cm_load"]["gm"] / (2 * math.pi * capacitance)
 
 
-def evaluate_point(opamp, table, record, point, resistor=None, mim=None):
+def evaluate_point(opamp, table, record, point, resistor=None, mim=None, vcm=VCM_V):
     """Every modelled row of one description at one CI corner."""
     resistor, mim = resistor or kit.resistor(), mim or kit.mim()
     corner = point.corner
-    op = operating_point(opamp, table, corner.vdd)
+    op = operating_point(opamp, table, corner.vdd, vcm)
     network_ = passives(record, point, resistor, mim)
     extra = opamp_passives(opamp, point, resistor, mim)
-    extra["holds"] = holds_capacitance(opamp, table, op["notes"])
-    extra["tie"] = tie_resistance(table, corner.vdd, op["notes"])
+    extra["holds"] = holds_capacitance(opamp, table, op["notes"], vcm)
+    extra["tie"] = tie_resistance(table, corner.vdd, op["notes"], vcm)
 
     gain, loop_gain = responses(op, network_, extra)
     gbw = crossing(FREQUENCIES, np.abs(gain))
@@ -644,6 +690,13 @@ def evaluate_point(opamp, table, record, point, resistor=None, mim=None):
     threshold = switching_threshold(opamp, table, corner.vdd, op["notes"])
     extra["delay_c"] += delay_load(opamp, table, corner.vdd, threshold, op["notes"])
     wake, wake_parts = wakeup_estimate(op, extra, threshold, corner.vdd)
+    # A common mode outside the wake-up bench's band never settles there, and
+    # the bench reads its trace's end
+    cm_error = op["voltages"]["sense"] - vcm
+    if abs(cm_error) > SETTLE_BAND * vcm:
+        op["notes"].append(f"{corner.name}: output common mode {cm_error * 1e3:+.1f} mV off vcm, outside the "
+                           f"wake-up band of {SETTLE_BAND * vcm * 1e3:.0f} mV, so wake-up reads the trace's end")
+        wake = WAKEUP_TRACE_NS * 1e-9
     figures = {
         "gbw": gbw / 1e6 if gbw else float("nan"),
         "gain_at_probe": probe,
@@ -653,7 +706,7 @@ def evaluate_point(opamp, table, record, point, resistor=None, mim=None):
         "input_noise": noise_density(op, network_, extra) * 1e9,
         "wakeup": wake * 1e9,
         "headroom": room * 1e3,
-        "cm_error": (op["voltages"]["sense"] - VCM_V) * 1e3,
+        "cm_error": (op["voltages"]["sense"] - vcm) * 1e3,
         "cmfb_pole": cmfb_pole(op) / 1e6,
     }
     detail = {"code": network_.code, "headroom_device": room_device, "loop_unity_mhz": (unity or 0) / 1e6,
@@ -695,8 +748,9 @@ def worst(values, sense):
     return corner, values[corner]
 
 
-def read_values(path=None):
-    """{row: {corner: value}} from a sign-off's values.csv; a missing or garbled file fails."""
+def read_values(path=None, netlist="layout"):
+    """{row: {corner: value}} of the modelled rows from a values.csv of signoff; a missing or garbled
+    file, a modelled value of another netlist than the one asked for, or one given twice fails."""
     path = Path(path) if path else root() / VALUES
     try:
         text = path.read_text()
@@ -715,9 +769,16 @@ def read_values(path=None):
             raise SizingError(f"{path}:{line}: garbled value {entry['value']!r}") from error
         if not entry.get("row") or not entry.get("where"):
             raise SizingError(f"{path}:{line}: a value without its row or corner")
+        if entry["row"] not in ROWS:
+            continue
+        if entry.get("netlist", netlist) != netlist:
+            raise SizingError(f"{path}:{line}: {entry['row']} at {entry['where']} is of the {entry.get('netlist')} "
+                              f"netlist, where the {netlist} is read")
+        if entry["where"] in values.get(entry["row"], {}):
+            raise SizingError(f"{path}:{line}: {entry['row']} at {entry['where']} given twice")
         values.setdefault(entry["row"], {})[entry["where"]] = value
     if not values:
-        raise SizingError(f"{path}: holds no values")
+        raise SizingError(f"{path}: holds no value of a modelled row")
     return values
 
 
@@ -733,13 +794,13 @@ def condition_table(tables, corner):
         raise SizingError(f"{error}; run vireo-sizer lut") from error
 
 
-def evaluate(opamp, tables, record, points):
+def evaluate(opamp, tables, record, points, vcm=VCM_V):
     resistor, mim = kit.resistor(), kit.mim()
     results = {}
     for point in points:
         table = condition_table(tables, point.corner)
         try:
-            results[point.corner.name] = evaluate_point(opamp, table, record, point, resistor, mim)
+            results[point.corner.name] = evaluate_point(opamp, table, record, point, resistor, mim, vcm)
         except (lut.LutError, kit.KitError) as error:
             raise SizingError(f"corner {point.corner.name}: {error}") from error
     return results
@@ -775,7 +836,7 @@ def openloop_figures(values_path):
     return {"gain_at_probe": gains, "cm_error": modes}
 
 
-ABSOLUTE = ("phase_margin", "cm_error")
+ABSOLUTE = ("phase_margin", "cm_error", "dc_gain")
 
 
 def error_of(row, model, simulated):
@@ -784,7 +845,12 @@ def error_of(row, model, simulated):
     return model / simulated - 1.0 if simulated else math.inf
 
 
-def compare(results, measured, limits, schematic=None):
+def corrected(row, model, shift):
+    """The model moved by the extraction's recorded shift, as the sign-off should read it."""
+    return model + shift if row in ABSOLUTE else model * (1.0 + shift)
+
+
+def compare(results, measured, limits, schematic=None, calibration=None):
     """Model against the last sign-off and, when given, a schematic run, row by row and corner by corner.
 
     The model's own error is taken against the schematic, and the shift from the
@@ -813,13 +879,53 @@ def compare(results, measured, limits, schematic=None):
             if drawn is not None:
                 entry.update(schematic=drawn[corner], model_error=error_of(row, model, drawn[corner]),
                              shift=error_of(row, simulated, drawn[corner]))
+            if calibration is not None:
+                recorded = calibration_entry(calibration, row, corner)
+                moved = corrected(row, model, recorded["shift"])
+                residual = error_of(row, moved, simulated)
+                allowed = abs(recorded["model_error"]) + FLOOR[row]
+                entry.update(corrected=moved, residual=residual, allowed=allowed, miss=abs(residual) > allowed)
             entries.append(entry)
         sense = limits[row][0] if row in limits else SENSES[row]
         rows.append({"row": row, "unit": unit, "sense": sense, "limit": limits.get(row, (None, None))[1],
-                     "entries": entries, "allowance": ALLOWANCE.get(row, 0.10),
+                     "entries": entries, "allowance": INVESTIGATE[row],
                      "model_worst": worst({entry["corner"]: entry["model"] for entry in entries}, sense),
                      "simulated_worst": worst({entry["corner"]: entry["simulated"] for entry in entries}, sense)})
     return rows
+
+
+def misses_of(rows):
+    return [(row["row"], entry["corner"], entry["residual"], entry["allowed"])
+            for row in rows for entry in row["entries"] if entry.get("miss")]
+
+
+def read_calibration(path=None):
+    """model_error and shift by row and corner; a missing or garbled file fails."""
+    path = Path(path) if path else root() / CALIBRATION
+    data = read_toml(path, SizingError, "the opamp model's calibration")
+    record = {}
+    for key in ("model_error", "shift"):
+        table = data.get(key)
+        if not isinstance(table, dict):
+            raise SizingError(f"{path}: no [{key}] tables")
+        record[key] = {}
+        for row, corners in table.items():
+            if not isinstance(corners, dict):
+                raise SizingError(f"{path}: [{key}.{row}] is not a table of corners")
+            for corner, value in corners.items():
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise SizingError(f"{path}: {key}.{row}.{corner} is {value!r}, not a number")
+            record[key][row] = {corner: float(value) for corner, value in corners.items()}
+    record["path"] = path
+    return record
+
+
+def calibration_entry(calibration, row, corner):
+    try:
+        return {key: calibration[key][row][corner] for key in ("model_error", "shift")}
+    except KeyError as error:
+        raise SizingError(f"{calibration.get('path', 'the calibration')}: no {row} at {corner} ({error}); "
+                          "calibrate again with --schematic-values and --calibration") from error
 
 
 def format_evaluation(results, rows, description, values_path, schematic_path=None):
@@ -835,28 +941,48 @@ def format_evaluation(results, rows, description, values_path, schematic_path=No
             return f"{value:+.1f}" if degrees else f"{value * 100:+.1f}%"
 
         bound = f", {row['sense']} {row['limit']:g}" if row["limit"] is not None else ""
-        allowance = f"{row['allowance']:g} {row['unit']}" if degrees else f"{row['allowance'] * 100:g}%"
-        lines.append(f"{row['row']} ({row['unit'] or 'ratio'}{bound}; model allowance {allowance})")
+        threshold = f"{row['allowance']:g} {row['unit']}" if degrees else f"{row['allowance'] * 100:g}%"
+        lines.append(f"{row['row']} ({row['unit'] or 'ratio'}{bound}; cause sought beyond {threshold})")
         header = f"  {'corner':<19}{'model':>9}{'sign-off':>10}{'error':>9}"
         if schematic_path:
             header += f"{'schematic':>11}{'model err':>11}{'shift':>9}"
+        calibrated = all("residual" in entry for entry in row["entries"])
+        if calibrated:
+            header += f"{'corrected':>11}{'residual':>10}{'allowed':>9}"
         lines.append(header)
         for entry in row["entries"]:
             line = f"  {entry['corner']:<19}{entry['model']:>9.4g}{entry['simulated']:>10.4g}{shown(entry['error']):>9}"
+            flags = []
             if schematic_path:
-                flag = "  over allowance" if abs(entry["model_error"]) > row["allowance"] else ""
-                line += f"{entry['schematic']:>11.4g}{shown(entry['model_error']):>11}{shown(entry['shift']):>9}{flag}"
-            lines.append(line)
+                if abs(entry["model_error"]) > row["allowance"]:
+                    flags.append("model error to be found")
+                line += f"{entry['schematic']:>11.4g}{shown(entry['model_error']):>11}{shown(entry['shift']):>9}"
+            if calibrated:
+                line += f"{entry['corrected']:>11.4g}{shown(entry['residual']):>10}{shown(entry['allowed']):>9}"
+                if entry["miss"]:
+                    flags.append("outside the allowance")
+            lines.append(line + ("  " + ", ".join(flags) if flags else ""))
         (mc, mv), (sc, sv) = row["model_worst"], row["simulated_worst"]
         lines.append(f"  worst: model {mv:.4g} at {mc}, sign-off {sv:.4g} at {sc}")
+        lines.append("")
+    misses = misses_of(rows)
+    if any("residual" in entry for row in rows for entry in row["entries"]):
+        total = sum(len(row["entries"]) for row in rows)
+        lines.append(f"calibration: {total - len(misses)} of {total} figures within their allowance")
         lines.append("")
     lines.append("other modelled figures")
     lines.append(f"  {'corner':<19}{'code':>5}{'headroom':>16}{'CM error':>10}{'CMFB pole':>11}{'p2':>9}"
                  f"{'Cin':>8}{'gm1':>9}{'hold':>9}")
     for corner, (figures, detail) in results.items():
+        flags = []
+        if figures["headroom"] < HEADROOM_MIN * 1e3:
+            flags.append(f"headroom under {HEADROOM_MIN * 1e3:.0f} mV")
+        if abs(figures["cm_error"]) > CM_ERROR_MAX * 1e3:
+            flags.append(f"common mode over {CM_ERROR_MAX * 1e3:.0f} mV")
         lines.append(f"  {corner:<19}{detail['code']:>5}{figures['headroom']:>6.0f} mV {detail['headroom_device']:<7}"
                      f"{figures['cm_error']:>7.2f} mV{figures['cmfb_pole']:>7.0f} MHz{detail['second_pole_mhz']:>5.0f} MHz"
-                     f"{detail['cin_ff']:>5.0f} fF{detail['gm1_ms']:>6.3f} mS{detail['hold_release_ns']:>6.1f} ns")
+                     f"{detail['cin_ff']:>5.0f} fF{detail['gm1_ms']:>6.3f} mS{detail['hold_release_ns']:>6.1f} ns"
+                     + ("  " + ", ".join(flags) if flags else ""))
     notes = sorted({note for _, detail in results.values() for note in detail["notes"]})
     if notes:
         lines.append("")
