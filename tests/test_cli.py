@@ -137,9 +137,12 @@ def test_size_evaluate_fails_on_a_missing_values_file_before_any_sweep(network_b
     assert not (network_build / "lut").exists()
 
 
-def test_size_evaluate_needs_the_network_record(capsys):
+def test_size_evaluate_needs_the_network_record_of_its_spec(network_build, capsys):
+    assert cli.main(["size", "--evaluate", "cells/opamp/opamp.toml", "--spec", "specs/paper.toml"]) == 2
+    assert "made from this spec; run vireo-sizer network specs/paper.toml first" in capsys.readouterr().err
+    (network_build / "network.json").unlink()
     assert cli.main(["size", "--evaluate", "cells/opamp/opamp.toml"]) == 2
-    assert "run vireo-sizer network SPEC first" in capsys.readouterr().err
+    assert "run vireo-sizer network specs/receiver.toml first" in capsys.readouterr().err
 
 
 def test_size_calibration_needs_a_schematic_run(capsys):
