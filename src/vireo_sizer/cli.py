@@ -148,7 +148,11 @@ def stage_size(args, outputs):
     print(sizing.format_evaluation(results, rows, args.evaluate, printed_path(values),
                                    ", ".join(args.schematic_values or []) or None))
     if args.calibration:
-        command = "vireo-sizer " + " ".join(argv_of(args))
+        words = argv_of(args)
+        if "--runs" in words:
+            at = words.index("--runs")
+            words = words[:at] + words[at + 2:]
+        command = "vireo-sizer " + " ".join(words)
         runs = args.runs or f"{printed_path(values)} and {', '.join(args.schematic_values or [])}"
         path = root() / args.calibration
         path.write_text(sizing.format_calibration(rows, command, runs) + "\n")
