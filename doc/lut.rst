@@ -27,8 +27,8 @@ ff_m40      ff, -40 C     ff_cold
 ff_125      ff, 125 C     ff_hot, ff_hot_low_supply
 ==========  ============  ================================================
 
-Every figure below comes from `vireo-sizer lut --grid reduced --jobs 4` at
-commit 65b20de unless another run is named.
+Every figure below comes from `vireo-sizer lut --grid reduced --jobs 6` at
+commit 7325dac unless another run is named.
 
 1. Grid
 =======
@@ -135,7 +135,12 @@ axes within 3%.
 
 Each table runs in one ngspice process with one thread (`set num_threads=1`
 and OMP_NUM_THREADS=1) in a temporary folder of its own, and at most two at
-once (`--jobs`, default 2). With no corner named, `lut` builds the tables of
+once (`--jobs`, default 2). ngspice starts with HSPICE behaviour
+(`set ngbehavior=hsa`), as the sign-off runs every bench, because the kit's
+devices read differently without it. A diode-connected 4/0.5 nfet at 20 uA,
+ff, 125 C, stood 1.4 mV lower, and tables swept without it put the modelled
+DC gain 1.5 dB under the schematic bench's at the ff corners (Opamp sizing
+models, Section 4). With no corner named, `lut` builds the tables of
 the corners of signoff/integrator.toml. `--corner NAME` builds one corner's
 table, and `--crossings FILE` adds the tables of a crossings file's corners
 (signoff/integrator-crossings.toml when FILE is left out).
@@ -190,45 +195,42 @@ grid length nor a checked one is therefore refused.
 A second, short deck in the same folder takes three direct operating points
 of every table device, each in the middle of a grid cell in VGS, VDS and VSB,
 so that each checked value is interpolated along those three axes. At each
-point the lookup must agree with the direct value within 2% in gm/ID, ID/W
-and cgg/W, or the command fails and stores no table. Each table thus has 450
-checks (3 points, 50 devices, 3 quantities), at every width, so the check
-covers the real finger width of every core device of the opamp. The worst
-deviation of each table is listed below.
+point the lookup must agree with the direct value within 2% in gm/ID, ID/W,
+cgg/W, gds/W, cdd/W and cm/W, or the command fails and stores no table. Each
+table thus has 900 checks (3 points, 50 devices, 6 quantities), at every
+width, so the check covers the real finger width of every core device of the
+opamp. The worst deviation of each table is listed below.
 
 ==========  ========  ====================================
 table       worst     quantity and device
 ==========  ========  ====================================
-tt_27       0.73%     ID/W, nfet W = 5 um, L = 0.25 um
-ss_125      0.51%     ID/W, nfet W = 2 um, L = 0.25 um
-ss_m40      1.26%     ID/W, pfet W = 5 um, L = 1 um
+tt_27       0.78%     gds/W, pfet W = 5 um, L = 4 um
+ss_125      0.53%     gds/W, pfet W = 5 um, L = 4 um
+ss_m40      1.27%     ID/W, pfet W = 5 um, L = 1 um
 tt_m40      1.21%     ID/W, pfet W = 5 um, L = 1 um
-ff_m40      1.13%     ID/W, pfet W = 5 um, L = 1 um
-ff_125      0.41%     ID/W, nfet W = 5 um, L = 0.25 um
+ff_m40      1.12%     ID/W, pfet W = 5 um, L = 1 um
+ff_125      0.51%     gds/W, pfet W = 2 um, L = 0.5 um
 ==========  ========  ====================================
 
 The same deck holds devices at the off-grid lengths 0.3, 0.7 and 1.2 um at
-every width, which get the same three points and the same 2% rule. A length
+every width, which get the same three points and the same rule. A length
 that passes for a flavour and width is accepted by look_up there, and one
 that fails is refused, with its worst error, and does not fail the build.
 The lengths taken in each table are listed below (n or p, then W/L in um).
-0.3 um, between the 0.25 and 0.35 um bins, passes only for nfets at the ff
-tables, and pfet off-grid lengths pass only at 1.2 um and only at 27 C and
-above. The worst refused length reads 35% off (ff_m40). The sizing search
-therefore works on the grid lengths.
+0.3 um, between the 0.25 and 0.35 um bins, passes nowhere, and gds/W is what
+most often refuses a length that gm/ID and ID/W alone would pass (4.2% for
+the nfet of 5/0.7 at tt_27). The sizing search therefore works on the grid
+lengths.
 
 ==========  ==============================================  ==============
 table       off-grid lengths taken                          worst refused
 ==========  ==============================================  ==============
-tt_27       n2/0.7, n2/1.2, n5/0.7, n5/1.2, n10/0.7,        13.3%
-            p5/1.2
-ss_125      n2/0.7, n5/0.7, n10/0.7, p2/1.2, p5/1.2         11.7%
-ss_m40      n2/1.2, n5/0.7, n5/1.2, n10/0.7, n10/1.2        25.4%
-tt_m40      n2/1.2, n5/0.7, n5/1.2, n10/0.7, n10/1.2        22.1%
-ff_m40      n2/1.2, n5/0.3, n5/0.7, n5/1.2, n10/0.3,        35.1%
-            n10/0.7, n10/1.2
-ff_125      n2/0.3, n2/0.7, n2/1.2, n5/0.3, n5/0.7,         6.2%
-            n10/0.7, p2/1.2, p5/1.2
+tt_27       n2/0.7, n2/1.2, n5/1.2, n10/0.7                 15.7%
+ss_125      n2/0.7, n10/0.7, p5/1.2                         7.3%
+ss_m40      n2/1.2, n5/1.2, n10/0.7, n10/1.2                21.9%
+tt_m40      n2/1.2, n5/1.2, n10/0.7, n10/1.2                27.1%
+ff_m40      n2/1.2, n5/1.2, n10/0.7, n10/1.2                32.7%
+ff_125      n2/0.7, n10/0.7, p5/1.2                         15.0%
 ==========  ==============================================  ==============
 
 The hand check uses the weak-inversion slope. gm/ID is the slope of ln ID over
@@ -244,10 +246,10 @@ outside 1 to 1.8.
 Every sweep repeats this check on its own table at the interior VGS of the
 highest gm/ID of any flavour and width, at L = 1 um, the VDS nearest 0.99 V
 and VSB = 0, and fails when gm/ID and the slope differ by more than 5% or n
-lies outside 1 to 1.8. The pfet of W = 2 um sets the point in every table,
-with n = 1.236 to 1.239 (gm/ID 31.26 /V at tt_27, 23.53 /V at ss_125 and
-40.2 /V at the -40 C tables), and gm/ID equals the slope to every printed
-digit.
+lies outside 1 to 1.8. The pfet of W = 2 um set the point in every table of
+commit 65b20de, with n = 1.236 to 1.239 (gm/ID 31.26 /V at tt_27, 23.53 /V
+at ss_125 and 40.2 /V at the -40 C tables), and gm/ID equalled the slope to
+every printed digit.
 
 5. Benchmark
 ============
@@ -263,13 +265,19 @@ cores                       commit   wall time  sweep per table
 `--jobs 2`)
 4 (`taskset -c 0-3`,        65b20de  90 s       28 to 38 s
 `--jobs 4`)
+6 (`taskset -c 0-5`,        7325dac  63 s       31 to 45 s
+`--jobs 6`)
 ==========================  =======  =========  ==========================
 
 The run at b308af2 was the last before the transcapacitance was saved, one
-parameter more per device. Before the noise sub-grid, one reduced table of
-the fifty devices took 80 s on one core, of which the noise analyses took
-most, and ngspice spent 30 s of it looking up named vectors for `write`, so
-the deck now writes each noise plot whole.
+parameter more per device, and the one at 65b20de the last without HSPICE
+behaviour and with three checked quantities. The CI budget gives the step's
+time on two cores (CI budget, Section 6).
+
+Before the noise sub-grid, one reduced table of the fifty devices took 80 s
+on one core, most of it in the noise analyses, and ngspice spent 30 s of it
+looking up named vectors for `write`, so the deck now writes each noise plot
+whole.
 
 The full grid of the six tables has not been timed. The former three
 single-width tables of seven lengths took 12 min 35 s on two cores for the
