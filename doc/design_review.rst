@@ -857,3 +857,171 @@ now a patch and a [[fault]] entry, caught by a measurement of its own
        project row entry_logic holds the slowest to 5 ns at tt, ss_hot,
        ff_cold and code0_cold; healthy cells read 0.76 to 1.80 ns.
      - tests/test_measure.py; the minvn_drain_on_nb fault.
+
+12. Sizing, part 1: tables, load rule and row models
+====================================================
+
+The plan's review of the sizing stage (R18 to R22 of the design review
+document) is answered in part here. The tables, the load rule and the row
+models then went, with the issue's text alone, to a review that had no part
+in them and tried to break them with worked cases at commit 65b20de. The
+items of the plan's review are listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding of the plan's review
+     - answer in this part
+     - covered by
+   * - R18
+     - One worst-corner margin breaks the supply row and a planted fault.
+     - The extraction's shift is recorded per row and per corner in
+       cells/opamp/calibration.toml (GBW -16.5% at code15_hot against -42%
+       at code0_cold). The search that takes its margins from it is not
+       built.
+     - test_committed_calibration_covers_every_row_and_corner; the margins
+       themselves wait for the search (plan:stage:size).
+   * - R19
+     - The check runs at the wrong corners with one correction factor.
+     - Every row is modelled at each of the ten CI corners with the corner's
+       supply, passives and code, the GBW also as the gain at 200 MHz, and
+       each corner has its own model error and shift. The openloop bench
+       prints its gain at 200 MHz.
+     - test_every_ci_corner_is_a_point_with_its_bench_parameters; the
+       calibration run of Opamp sizing models, Section 4; the evaluate step
+       of `make test`.
+   * - R20
+     - The common-mode loop through the first-stage loads is not sized.
+     - The model solves the common-mode loop (diode as a replica of the
+       loads, its branch and the pair's VGS difference) and the CMFB pole,
+       and a common mode outside the wake-up band reads the bench's trace
+       end. The systematic error is modelled within 1.9 mV of the
+       schematic's at the ten corners.
+     - test_square_law_mirrors_and_common_mode_error_by_hand,
+       test_a_larger_diode_moves_the_common_mode_the_other_way,
+       test_a_diode_that_takes_the_whole_tail_fails,
+       test_a_common_mode_outside_the_wake_up_band_reads_the_trace_end.
+   * - R21
+     - The network and sizing iteration scores candidates on a stale load.
+     - The record carries the load rule, and network.load_for rebuilds C1,
+       R1 and the load for any input capacitance. The iteration is not
+       built.
+     - test_load_rule_gives_back_the_mapping,
+       test_larger_input_capacitance_by_hand.
+   * - R22
+     - The binding-corner list is today's, and tables keyed per corner cost
+       too much.
+     - Tables are keyed on process and temperature, six for the ten
+       corners, and every row's worst corner is picked over all ten.
+     - test_the_ten_ci_corners_need_six_conditions,
+       test_worst_picks_the_least_and_the_greatest_in_either_order,
+       test_headroom_picks_the_least_in_either_order; the lut step of
+       `make test`.
+
+The findings of the review of the change are listed below with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - `size --evaluate` always exited 0, with one flat allowance per row,
+       while the model missed the sign-off by 12 to 48% in GBW.
+     - high
+     - The calibration file holds each corner's model error and shift, and
+       evaluate moves the model by the shift and fails when the sign-off
+       lies outside the corner's allowance. CI runs it after the sign-off.
+     - test_calibration_allowance_just_inside_and_just_past,
+       test_calibration_file_missing_garbled_or_short_fails.
+   * - S2
+     - The wake-up estimate ignored the common-mode error: with one diode
+       finger the common mode stood 58 mV off and wake-up still read
+       85.7 ns.
+     - high
+     - A common mode outside the bench's 1% band reads the trace's end.
+     - test_a_common_mode_outside_the_wake_up_band_reads_the_trace_end.
+   * - S3
+     - The DC gain's error was a ratio of decibels, so 6 dB (a factor of 2)
+       read 9.4%.
+     - medium
+     - The DC gain's error is a difference in dB, sought beyond 1 dB.
+     - test_model_error_and_shift_by_hand.
+   * - S4
+     - The pair's gate-drain capacitance was stamped to o1 in phase, where
+       the other half's drain moves against it. Cross-coupled, the phase
+       margin at code15_hot moved from 62.46 to 60.69 deg.
+     - medium
+     - Stamped cross-coupled.
+     - The calibration of Opamp sizing models, Section 4 (phase margin
+       within 1.9 deg of the schematic at every corner).
+   * - S5
+     - Widths outside the tables are snapped to the nearest table width
+       with only a note: the diode's 1.85 um fingers read 1.7% low in ID/W,
+       about 0.8 mV of common mode, and the lvt holds are read as standard
+       pfets.
+     - medium
+     - Not fixed. The notes print with every evaluation, and the common
+       mode's model error (1.3 to 1.9 mV) holds the diode's share. The
+       search is to draw the diode in the loads' own finger width.
+     - Listed under plan:stage:size.
+   * - S6
+     - Headroom, common mode and the CMFB pole were printed but judged
+       against nothing.
+     - medium
+     - Headroom under 50 mV and a common mode over 2 mV are flagged on
+       every evaluation (the committed opamp's common mode is flagged at
+       all ten corners, 4.2 to 6.4 mV). The common-mode loop's crossing is
+       not computed, so the pole is not judged.
+     - The evaluate printout; the crossing is listed under plan:stage:size.
+   * - S7
+     - An off-grid length was accepted on gm/ID, ID/W and cgg/W alone, and
+       the table's gds/W at nfet 5/0.7 um was 4.1% off ngspice.
+     - medium
+     - gds/W, cdd/W and cm/W are checked too, on and off the grid (all
+       grid lengths within 1.3%). The 5/0.7 nfet is now refused at tt_27.
+     - tests/test_lut.py checks; the lut step.
+   * - S8
+     - A garbled network record (a strip without l, a plate of null, lsb
+       of 2.7) crashed or was truncated.
+     - low
+     - Every entry is read through checks that name the key, and counts
+       must be whole.
+     - test_garbled_record_entries_fail.
+   * - S9
+     - The ff corners used the ss switch on-resistance, twice ff's.
+     - low
+     - ss corners use ss, the others tt (17% high at ff, -40 C).
+     - Opamp sizing models, Section 2.
+   * - S10
+     - The values reader ignored the netlist column and overwrote
+       duplicates.
+     - low
+     - The sign-off's modelled rows must be of the layout, the schematic
+       run's of the schematic, and a duplicate fails.
+     - test_values_file_is_read_and_a_missing_or_garbled_one_fails.
+   * - S11
+     - Nothing tied the network record to a spec, and vcm was fixed.
+     - low
+     - The record must be made from the spec named (`--spec`), and vcm is
+       the spec's.
+     - test_size_evaluate_needs_the_network_record_of_its_spec.
+   * - S12
+     - The phase margin had no hand calculation, and the abs and least
+       picks no test in both orders.
+     - low
+     - Added.
+     - test_phase_margin_against_a_hand_calculation,
+       test_common_mode_error_worst_is_the_largest_magnitude,
+       test_headroom_picks_the_least_in_either_order.
+
+Calibrating the model found a further gap, outside the review: the tables and
+the report ran ngspice without the sign-off's HSPICE behaviour, and the
+modelled DC gain stood 1.5 dB under the bench at the ff corners. The tables
+are swept with it now (gm/ID tables, Section 2).

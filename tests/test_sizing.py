@@ -297,6 +297,8 @@ def test_model_error_and_shift_by_hand():
     assert sizing.error_of("gbw", 220.0, 200.0) == pytest.approx(0.10)
     assert sizing.error_of("phase_margin", 62.0, 56.0) == pytest.approx(6.0)
     assert sizing.error_of("cm_error", -5.0, 2.0) == pytest.approx(-7.0)
+    # 6 dB is a factor of 2, never a 9% error
+    assert sizing.error_of("dc_gain", 70.0, 64.0) == pytest.approx(6.0)
 
 
 # ------------------------------------------------------------------------------
