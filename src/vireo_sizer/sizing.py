@@ -321,17 +321,11 @@ class Fet:
     def vgs_for(self, current, vds, vsb=0.0, diode=False):
         """Gate-source voltage that carries current; a diode's VDS follows its VGS."""
         axis = self.table.grid.vgs
-        low, high = axis.start, axis.stop
-        if self.current(high, high if diode else vds, vsb) < current:
+        found = bisect(lambda vgs: current - self.current(vgs, vgs if diode else vds, vsb), axis.start, axis.stop)
+        if found is None:
             raise SizingError(f"{self.flavour} {self.width:g}/{self.l:g} cannot carry {current * 1e6:.1f} uA "
                               f"at VDS = {vds:.3f} V inside the table")
-        for _ in range(SOLVE_STEPS):
-            middle = 0.5 * (low + high)
-            if self.current(middle, middle if diode else vds, vsb) < current:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
+        return found
 
     def small(self, vgs, vds, vsb=0.0):
         names = ("ID_W", "GM_W", "GDS_W", "CGG_W", "CGS_W", "CGD_W", "CDD_W", "CM_W", "STH_W", "SFL_W")
