@@ -152,7 +152,9 @@ def stage_size(args, outputs):
         if "--runs" in words:
             at = words.index("--runs")
             words = words[:at] + words[at + 2:]
-        command = "vireo-sizer " + " ".join(words)
+        # Values files of another checkout are named from its build folder on
+        command = "vireo-sizer " + " ".join("build/" + word.split("/build/", 1)[1] if "/build/" in word else word
+                                             for word in words)
         runs = args.runs or f"{printed_path(values)} and {', '.join(args.schematic_values or [])}"
         path = root() / args.calibration
         path.write_text(sizing.format_calibration(rows, command, runs) + "\n")
