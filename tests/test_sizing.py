@@ -412,3 +412,24 @@ def test_a_common_mode_outside_the_wake_up_band_reads_the_trace_end():
     hand = (math.sqrt(9.25e-6 / 8e-3) - math.sqrt(30.75e-6 / 8e-3)) * 1e3
     assert readings[1][1] == pytest.approx(hand, rel=0.01)
     assert readings[1][0] == pytest.approx(sizing.WAKEUP_TRACE_NS, rel=1e-12)
+
+
+def test_cmfb_pole_by_hand():
+    # 100 uS into 2 x 30 fF of load gates, 8 fF of diode gate, 4 + 6 fF of drains: 204 MHz
+    bias = {"load": device(cgg=30e-15), "cm_load": device(gm=100e-6, cgg=8e-15, cdd=4e-15),
+            "cm_pair": device(cdd=6e-15)}
+    assert sizing.cmfb_pole({"bias": bias}) == pytest.approx(100e-6 / (2 * math.pi * 78e-15), rel=1e-9)
+    assert sizing.cmfb_pole({"bias": bias}) == pytest.approx(204.0e6, rel=0.01)
+
+
+def test_wake_up_estimate_by_hand():
+    # 400 kOhm and 300 fF to half of 1.8 V: 120 ns ln 2 = 83.2 ns; the bias gates
+    # (1 pF of sink gates, 0.2 pF else) at 0.75 V from 20 uA take 45 ns
+    bias = {"tail": device(cgg=0.1e-12), "diode": device(cgg=0.05e-12), "cm_tail": device(cgg=0.05e-12),
+            "sink": device(cgg=0.5e-12)}
+    point = {"bias": bias, "voltages": {"nb": 0.75}}
+    wake, parts = sizing.wakeup_estimate(point, {"delay_r": 400e3, "delay_c": 300e-15}, 0.9, 1.8)
+    assert wake == pytest.approx(120e-9 * math.log(2), rel=1e-9)
+    assert parts["bias_charge_ns"] == pytest.approx(1.2e-12 * 0.75 / 20e-6 * 1e9, rel=1e-9)
+    slow = {"delay_r": 400e3, "delay_c": 30e-15}
+    assert sizing.wakeup_estimate(point, slow, 0.9, 1.8)[0] == pytest.approx(45e-9, rel=1e-9)

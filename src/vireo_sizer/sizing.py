@@ -15,7 +15,6 @@ from . import design, kit, lut, network, read_toml, root
 
 CONFIG          = Path("signoff/integrator.toml")
 VALUES          = Path("build/signoff/integrator/spec/values.csv")
-DESCRIPTION     = Path("cells/opamp/opamp.toml")
 CALIBRATION     = Path("cells/opamp/calibration.toml")
 IBIAS_A         = 20e-6
 VCM_V           = 0.9
@@ -25,7 +24,6 @@ HEADROOM_MIN    = 0.05     # VDS - VDSAT of every core device, V
 CM_ERROR_MAX    = 0.002    # systematic output common-mode error that the replica must hold, V
 SETTLE_BAND     = 0.01     # the wake-up bench's common-mode band, a share of vcm
 WAKEUP_TRACE_NS = 459.95   # the wake-up bench's trace after pd falls, read by a cell that never settles
-BOLTZMANN       = 1.380649e-23
 SOLVE_STEPS     = 40
 
 # Sweep of the small-signal model, as the openloop and loop benches take it
@@ -653,10 +651,9 @@ def headroom(op):
 
 
 def cmfb_pole(op):
+    """The diode's gm over pcm: both loads' gates, the diode's gate and drain, and the pair's drain."""
     b = op["bias"]
-    fets = op["fet"]
-    capacitance = 2 * b["load"]["cgg"] + 2 * b["cm_load"]["cgg"] + b["cm_pair"]["cdd"] + b["cm_load"]["cdd"]
-    del fets
+    capacitance = 2 * b["load"]["cgg"] + b["cm_load"]["cgg"] + b["cm_load"]["cdd"] + b["cm_pair"]["cdd"]
     return b["cm_load"]["gm"] / (2 * math.pi * capacitance)
 
 
