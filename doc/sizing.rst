@@ -268,4 +268,6 @@ test_phase_margin_against_a_hand_calculation          beta A(s) at its unity cro
 test_transcapacitance_lags_the_loop_gain              atan(omega cm / gm1)
 test_square_law_mirrors_and_common_mode_error_...     mirrors and the replica's error, square law
 test_replica_ratio_of_the_committed_description_...   7 x 2/0.5 against 2 x 1.85/0.5, 3.784
+test_cmfb_pole_by_hand                                the diode's gm over the pcm node
+test_wake_up_estimate_by_hand                         RC ln(VDD / (VDD - VM)) and C V / 20 uA
 ====================================================  ==========================================
