@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design, kit, lut, network, read_toml, root
+from . import kit, lut, network, read_toml, root
 
 CONFIG          = Path("signoff/integrator.toml")
 VALUES          = Path("build/signoff/integrator/spec/values.csv")
@@ -56,7 +56,6 @@ INVESTIGATE = {"gbw": 0.10, "gain_at_probe": 0.10, "dc_gain": 1.0, "supply_curre
 FLOOR = {"gbw": 0.05, "gain_at_probe": 0.03, "dc_gain": 0.3, "supply_current": 0.02, "input_noise": 0.02,
          "wakeup": 0.03, "phase_margin": 1.0, "cm_error": 1.0}
 
-
 # Worst of the rows that no limit holds
 SENSES = {"gain_at_probe": "min", "cm_error": "abs"}
 
@@ -78,7 +77,7 @@ ROLES = {
     "delay_r": "hold delay resistor",
     "delay_c": "hold delay capacitor",
     "hold":    "input hold",
-    "inverter": "hold delay inverter",
+    "inverter":"hold delay inverter",
     "reset":   "hold delay reset",
 }
 
@@ -195,7 +194,9 @@ def plates_farads(mim, item, where, cap):
 
 def switch_ron(corner):
     """On-resistance times width of a trim switch at a corner, from its measured record."""
-    path = root() / "cells/integrator/switch.toml"
+    from .switches import RECORD
+
+    path = root() / RECORD
     data = read_toml(path, SizingError, "the switch record")
     try:
         table = {name: float(value) for name, value in data["ron_ohm_um"].items()}
@@ -293,7 +294,7 @@ class Fet:
     @classmethod
     def of(cls, table, device, notes):
         flavour = FLAVOUR[device.kind]
-        widths = table_widths(table, flavour)
+        widths = table.widths(flavour)
         finger = device.w
         if not any(abs(finger - width) < 1e-9 for width in widths):
             nearest = min(widths, key=lambda width: abs(width - finger))
@@ -331,10 +332,6 @@ class Fet:
         values["vdsat"] = float(self.get("VDSAT", vgs, vds, vsb))
         values.update(vgs=vgs, vds=vds, vsb=vsb)
         return values
-
-
-def table_widths(table, flavour):
-    return table.widths(flavour)
 
 
 # ------------------------------------------------------------------------------
@@ -624,7 +621,7 @@ TIE = {"w": 0.42, "l": 0.15}
 
 def tie_resistance(table, vdd, notes, vcm=VCM_V):
     """On-resistance of a trim bank node's tie (nfet_01v8 0.42/0.15, gate at vdd, source at vcm)."""
-    widths = table_widths(table, "nfet_01v8")
+    widths = table.widths("nfet_01v8")
     finger = min(widths, key=lambda width: abs(width - TIE["w"]))
     notes.append(f"bank ties: {TIE['w']:g} um looked up at the {finger:g} um table")
     conductance = table.look_up("nfet_01v8", "GDS_W", TIE["l"], W=finger, VGS=vdd - vcm, VDS=0.0,
