@@ -24,7 +24,7 @@ HEADROOM_MIN    = 0.05     # VDS - VDSAT of every core device, V
 CM_ERROR_MAX    = 0.002    # systematic output common-mode error that the replica must hold, V
 SETTLE_BAND     = 0.01     # the wake-up bench's common-mode band, a share of vcm
 WAKEUP_TRACE_NS = 459.95   # the wake-up bench's trace after pd falls, read by a cell that never settles
-SOLVE_STEPS     = 40
+SOLVE_POINTS    = 64
 
 # Sweep of the small-signal model, as the openloop and loop benches take it
 FREQUENCIES = np.logspace(3, math.log10(3e9), 260)
@@ -308,9 +308,9 @@ class Fet:
         # A bracket of a solve can reach past the table's bias axes, where the
         # device is off or reversed; the edge values keep the search monotonic.
         grid = self.table.grid
-        vgs = min(max(vgs, grid.vgs.start), grid.vgs.stop)
-        vds = min(max(vds, grid.vds.start), grid.vds.stop)
-        vsb = min(max(vsb, grid.vsb.start), grid.vsb.stop)
+        vgs = np.clip(vgs, grid.vgs.start, grid.vgs.stop)
+        vds = np.clip(vds, grid.vds.start, grid.vds.stop)
+        vsb = np.clip(vsb, grid.vsb.start, grid.vsb.stop)
         value = self.table.look_up(self.flavour, name, self.l, W=self.w, VGS=vgs, VDS=vds, VSB=vsb)
         return value * self.width if name.upper().endswith("_W") else value
 
@@ -338,18 +338,21 @@ class Fet:
 # Operating point from the tables
 # ------------------------------------------------------------------------------
 
-def bisect(function, low, high, steps=SOLVE_STEPS):
-    """Root of a function that falls from positive to negative between low and high."""
-    f_low, f_high = function(low), function(high)
-    if f_low < 0 or f_high > 0:
-        return None
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if function(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+def bisect(function, low, high, points=SOLVE_POINTS):
+    """Root of a function that falls from positive to negative between low and high.
+
+    The function takes an array, so each of two sweeps is one table lookup; the
+    root is then interpolated inside the last cell, about a microvolt from the
+    exact one.
+    """
+    for sweep in range(2):
+        grid = np.linspace(low, high, points)
+        values = np.asarray(function(grid), float)
+        if sweep == 0 and (values[0] < 0 or values[-1] > 0):
+            return None
+        index = max(int(np.argmax(values <= 0)), 1)
+        low, high, above, below = grid[index - 1], grid[index], values[index - 1], values[index]
+    return float(low + (high - low) * above / (above - below)) if above != below else float(low)
 
 
 def operating_point(opamp, table, vdd, vcm=VCM_V):
