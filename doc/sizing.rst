@@ -30,15 +30,17 @@ nb                   the bias diode carrying the 20 uA reference (VDS = VGS)
 second stage         the sink's current at nb and VDS = vcm, and the driver's
                      VSG for that current at VSD = VDD - vcm, which sets o1
 tail                 the tail's current at nb equal to twice the pair's, with
-                     the pair's gate at vcm, bisected on the tail voltage
+                     the pair's gate at vcm, solved on the tail voltage
 first-stage loads    VSG that carries half the tail current at VSD = VDD - o1
 common-mode loop     the diode at the loads' VSG sets one branch, the common-
                      mode tail the other, and the pair's VGS difference gives
                      the sense node's distance from vcm
 ===================  ==========================================================
 
-A diode that asks for more than the common-mode tail gives fails the model
-(the loop saturates). The supply current is the tail, both second-stage
+Each solve sweeps its variable twice, 64 points each and one table lookup a
+sweep, and interpolates inside the last cell, about a microvolt from the
+root. A diode that asks for more than the common-mode tail gives fails the
+model (the loop saturates). The supply current is the tail, both second-stage
 branches, the common-mode tail and the 20 uA reference, as the supply bench
 counts it.
 
