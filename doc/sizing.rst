@@ -72,8 +72,8 @@ that C1 closes the loop within the half, and its gate-drain capacitance is
 then stamped to the inverse of o1, where the other half's drain lies.
 
 Each stage's drain current is gm vg less j omega cm vg, cm being the drain's
-charge that follows the gate (gm/ID tables, Section 1). Without it the loop's
-phase at 200 MHz read 14 deg short of the schematic's at tt.
+charge that follows the gate (gm/ID tables, Section 1). Without it the
+loop's phase lag at 200 MHz read 14 deg less than the schematic's at tt.
 
 The rows are read from the half circuit as listed below.
 
@@ -239,6 +239,10 @@ common mode         1 mV
 
 The sizing search is to take each corner's margin from the same file: the
 shift of that corner, and its model allowance.
+
+With the tables cached, `size --evaluate` of the ten corners took 5.4 s on
+one core at commit 3c80ab6, 1.4 s of it in the models and the rest in
+loading six tables and reading the values.
 
 6. Operating-point report
 =========================
