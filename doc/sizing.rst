@@ -240,9 +240,9 @@ common mode         1 mV
 The sizing search is to take each corner's margin from the same file: the
 shift of that corner, and its model allowance.
 
-With the tables cached, `size --evaluate` of the ten corners took 5.4 s on
-one core at commit 3c80ab6, 1.4 s of it in the models and the rest in
-loading six tables and reading the values.
+With the tables cached, `size --evaluate` of the ten corners took 5.4 s at
+commit 3c80ab6 under `taskset -c 4,5`, of which the models took 1.4 s and
+the rest went to starting Python, loading six tables and reading the values.
 
 6. Operating-point report
 =========================
