@@ -217,3 +217,41 @@ item on the pending list: gbw at code15_hot, the half_input_pair fault that
 it blocks, and the two rows held on the integrator's schematic). 807 tests
 passed, and the listed misses failed as listed. Its sign-off took 19 min 2 s
 (spec 386 s, faults 729 s).
+
+6. Tables for sizing and the model's calibration
+================================================
+
+The lut step now builds six tables, one per process and temperature of the
+ten CI corners, each with five finger widths and ten lengths (gm/ID tables,
+Section 5), and no longer prints the operating-point report. A new last
+step, evaluate, runs `vireo-sizer size --evaluate cells/opamp/opamp.toml
+--report` on the sign-off's values: the model at the ten corners, held to
+its calibration, and the report at each corner (Opamp sizing models,
+Sections 5 and 6).
+
+Run I was a whole `.ci/run` under `taskset -c 0,1` in a fresh clone of main
+at commit bc9403a, with an empty HOME and the shared folder beside it. Other
+work ran on the other six cores. It exited with 0 after 43 min 11 s, with
+SIGNOFF OPEN (every failing item pending) and 80 of 80 calibrated figures
+within their allowance. 900 tests passed, and the two listed misses failed as
+listed. The steps took the times listed below.
+
+=========================  ===========
+step                       run I
+=========================  ===========
+apt-get                    4 s
+tool check                 2 s
+make                       36 s
+misses                     30 s
+pytest                     1 min 38 s
+build                      6 s
+lut (reduced grid)         2 min 45 s
+signoff                    37 min 21 s
+evaluate                   8 s
+whole run                  43 min 11 s
+=========================  ===========
+
+Within the sign-off the spec check took 1030 s and the faults 1210 s, against
+1455 s and 1942 s in run G on the same two cores. The benches and the design
+are those of run G, so the difference is the machine's load, which was
+lighter during run I. The whole run stays 47 minutes inside the budget.
