@@ -278,20 +278,31 @@ def test_common_mode_error_worst_is_the_largest_magnitude(order):
     assert sizing.worst({name: values[name] for name in order}, "abs") == ("a", -6.5)
 
 
+def openloop_run(folder, gain="3.116631e+00"):
+    """A sign-off's spec folder as the openloop bench leaves it at tt, with its values file."""
+    run = folder / "openloop" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(f"gain_db = 6.398512e+01\ngbw_mhz = 3.302402e+02\ngain_200mhz_db = {gain}\n")
+    (run / "openloop_op.dat").write_text(" v(outp)           v(outn)           v(vcm)\n"
+                                         " 9.0221000000e-01  9.0221000000e-01  9.0000000000e-01\n")
+    (folder / "values.csv").write_text((root() / VALUES).read_text())
+    return folder / "values.csv"
+
+
 def test_openloop_figures_beside_a_values_file_and_garbled_ones_fail(tmp_path):
-    figures = sizing.openloop_figures(root() / "tests/cases/sizing/run/values.csv")
+    figures = sizing.openloop_figures(openloop_run(tmp_path / "good"))
     assert figures["gain_at_probe"]["tt"] == pytest.approx(10 ** (3.116631 / 20), rel=1e-9)
     assert figures["cm_error"]["tt"] == pytest.approx(2.21, rel=1e-6)
     with pytest.raises(sizing.SizingError, match="garbled gain_200mhz_db 'about 3'"):
-        sizing.openloop_figures(root() / "tests/cases/sizing/garbled/values.csv")
+        sizing.openloop_figures(openloop_run(tmp_path / "garbled", gain="about 3"))
     with pytest.raises(sizing.SizingError, match="no openloop run printed"):
         sizing.openloop_figures(tmp_path / "values.csv")
 
 
-def test_compare_names_a_missing_corner():
+def test_compare_names_a_missing_corner(tmp_path):
     results = {"tt": ({row: 1.0 for row in sizing.ROWS}, {}), "nokit_hot": ({row: 1.0 for row in sizing.ROWS}, {})}
     measured = sizing.read_values(root() / VALUES)
-    measured.update(sizing.openloop_figures(root() / "tests/cases/sizing/run/values.csv"))
+    measured.update(sizing.openloop_figures(openloop_run(tmp_path)))
     with pytest.raises(sizing.SizingError, match="hold no gbw at nokit_hot"):
         sizing.compare(results, measured, sizing.senses())
 
