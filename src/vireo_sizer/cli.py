@@ -113,10 +113,6 @@ def stage_lut(args, outputs):
                                                      f"({100 * row['error']:.2f}%)" for row in refused) or "none"))
 
 
-def argv_of(args):
-    return getattr(args, "argv", None)
-
-
 def stage_size(args, outputs):
     if not args.evaluate:
         raise sizing.SizingError("the search is not built yet; vireo-sizer size --evaluate DESCRIPTION prints the "
@@ -142,13 +138,13 @@ def stage_size(args, outputs):
         root() / args.calibrated if args.calibrated else None)
 
     tables = lut.build([point.corner for point in points], lut.GRIDS[args.grid], outputs, jobs=args.jobs,
-                       echo=lambda text: print(text))
+                       echo=print)
     results = sizing.evaluate(opamp, tables, record, points, vcm)
     rows = sizing.compare(results, measured, sizing.senses(), schematic, calibration)
     print(sizing.format_evaluation(results, rows, args.evaluate, printed_path(values),
                                    ", ".join(args.schematic_values or []) or None))
     if args.calibration:
-        words = argv_of(args)
+        words = args.argv
         if "--runs" in words:
             at = words.index("--runs")
             words = words[:at] + words[at + 2:]
