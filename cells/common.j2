@@ -46,6 +46,12 @@ x{{ name }}b{{ bit.index }} {{ name }}_s{{ bit.index }} {{ bottom }} {{ plate.mo
 x{{ name }} {{ from }} {{ to }} vss {{ part.model }} l={ {{- part.l }}*res_scale}
 {% endmacro %}
 
+{# The summing node is the fourth opamp's virtual ground. That opamp is drawn
+   as one pole of the network's summing GBW with an ideal output, so that C4
+   closes its loop as in the modulator and the node is held up to about its
+   feedback factor times that GBW. #}
+{% set summing_gm = 1e-3 %}
+{% set summing_gain = 1000 %}
 {% macro load(outp="outp", outn="outn") %}
 {% set load = network.load %}
 * next integrator's R2 and the path r_x1 into their virtual grounds, held at vcm
@@ -53,14 +59,22 @@ x{{ name }} {{ from }} {{ to }} vss {{ part.model }} l={ {{- part.l }}*res_scale
 {{ strip("r2n", outn, "vcm", load.r2) }}
 {{ strip("rx1p", outp, "vcm", load.r_x1) }}
 {{ strip("rx1n", outn, "vcm", load.r_x1) }}
-* a1 bank into the summing node, whose C4 and a0, a2, a3 banks go to vcm and
-* whose opamp input goes to vss; every bank takes the corner's code
+* a1 bank into the summing node, C4 from there to the summing opamp's output,
+* the a0, a2 and a3 banks and R4 to their quiet sources at vcm; every bank
+* takes the corner's code
 {% for side, out in (("p", outp), ("n", outn)) %}
 {{ bank("a1" ~ side, "sum" ~ side, out, load.a1) }}
+{{ bank("c4" ~ side, "sum" ~ side, "ysum" ~ side, load.c4) }}
 {{ bank("rest" ~ side, "sum" ~ side, "vcm", load.rest) }}
+{{ strip("r4" ~ side, "sum" ~ side, "vcm", load.r4) }}
 {% if load.input %}
 xsumin{{ side }} sum{{ side }} vss {{ load.input.model }} w={{ load.input.w }} l={{ load.input.l }} m={{ load.input.m }}
 {% endif %}
+* summing opamp, {{ (load.summing_gbw_hz / 1e9) | round(3) }} GHz GBW, {{ summing_gain }} at DC
+gsum{{ side }} sumx{{ side }} vcm sum{{ side }} vcm {{ summing_gm }}
+rsum{{ side }} sumx{{ side }} vcm {{ summing_gain / summing_gm }}
+csum{{ side }} sumx{{ side }} vcm {{ "%.6g" | format(summing_gm / (2 * 3.141592653589793 * load.summing_gbw_hz)) }}
+esum{{ side }} ysum{{ side }} vcm sumx{{ side }} vcm 1
 {% endfor %}
 {% endmacro %}
 

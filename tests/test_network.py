@@ -541,3 +541,23 @@ def test_opamp_without_input_holds_fails(tmp_path):
     path.write_text("cell = \n")
     with pytest.raises(network.NetworkError, match="cannot read"):
         network.input_holds(path)
+
+
+# ------------------------------------------------------------------------------
+# Summing node as the benches draw it
+# ------------------------------------------------------------------------------
+
+def test_summing_node_splits_c4_from_the_summed_paths(mapped, receiver):
+    load, parts = mapped["load"], mapped["parts"]
+    summing = parts["summation"]
+    assert load["c4"]["bank"] == parts["integrator4"]["c"]
+    assert load["r4"] == parts["integrator4"]["r_in"]
+    assert load["rest"]["design_f"] == pytest.approx(sum(summing[name]["design_f"] for name in ("a0", "a2", "a3")),
+                                                     rel=1e-12)
+    assert load["summing_gbw_hz"] == receiver["loop_filter"]["summing_gbw_hz"] == 2e9
+
+    drawn = network.bench_network(mapped)["load"]
+    assert drawn["c4"]["full"] == parts["integrator4"]["c"]["full"]
+    assert [bit["plates"] for bit in drawn["c4"]["bits"]] == [parts["integrator4"]["c"]["lsb"] * 2 ** bit
+                                                              for bit in range(4)]
+    assert drawn["r4"]["ohm"] == pytest.approx(390012.6, rel=1e-6)

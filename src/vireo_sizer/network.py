@@ -855,10 +855,12 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None, hold
     choice.beta_sum = min(beta_summing.values())
 
     # Load of the first opamp beyond its own C1: R2 into the second virtual ground,
-    # the path r_x1 into the third, and the a1 capacitor into the summing node,
-    # whose other capacitors and input stand between it and vcm
-    others = [parts["integrator4"]["c"]] + [summing[name] for name in ("a0", "a2", "a3")]
-    rest_plate = parts["integrator4"]["c"].plate
+    # the path r_x1 into the third, and the a1 capacitor into the summing node.
+    # That node is the fourth opamp's virtual ground, with C4 as its feedback and
+    # R4 from x3; the other summation capacitors go to quiet sources.
+    feedback = parts["integrator4"]["c"]
+    others = [summing[name] for name in ("a0", "a2", "a3")]
+    rest_plate = feedback.plate
     rest_unit = plate_farads(mim, rest_plate)
     rest_fixed = sum(bank_capacitance(mim, part, 0, "nom", drawn=True) for part in others)
     rest_lsb = sum(bank_capacitance(mim, part, 1, "nom") - bank_capacitance(mim, part, 0, "nom") for part in others)
@@ -868,12 +870,15 @@ def design(spec_data, record, ntf_record, where, figures=None, switch=None, hold
 
     load = {"r2": parts["integrator2"]["r_in"], "r_x1": parts["integrator3"]["r_x1"],
             "a1": {"bank": summing["a1"], "switch": switches_of(summing["a1"].design)},
+            "c4": {"bank": feedback, "switch": switches_of(feedback.design)},
+            "r4": parts["integrator4"]["r_in"],
             "rest": {"plate": rest_plate, "full": int(round(rest_fixed / rest_unit)),
                      "lsb": int(round(rest_lsb / rest_unit)),
                      "switch": switches_of(sum(part.design for part in others)),
                      "design_f": sum(part.design for part in others)},
             "input": plates(mim, input_sum) if input_sum > 0 else None,
-            "input_f": input_sum}
+            "input_f": input_sum,
+            "summing_gbw_hz": network["summing_gbw_hz"]}
 
     # Noise shares at the final choice
     r2 = parts["integrator2"]["r_in"]["ohm"]
@@ -1056,8 +1061,11 @@ def bench_network(record):
                                          "l": switch["lsb"]["l"]}, bits),
             "load": {"r2": load["r2"], "r_x1": load["r_x1"],
                      "a1": bank_for_bench(load["a1"]["bank"], load["a1"]["switch"], bits),
+                     "c4": bank_for_bench(load["c4"]["bank"], load["c4"]["switch"], bits),
+                     "r4": load["r4"],
                      "rest": bank_for_bench(load["rest"], load["rest"]["switch"], bits),
-                     "input": load["input"]},
+                     "input": load["input"],
+                     "summing_gbw_hz": load["summing_gbw_hz"]},
             "dac_output": record["dac_output"],
             "diffusion": DIFFUSION,
             "trim": {"target": first["r_in"]["ohm"] * bank_["design_f"], "offset": bank_["offset_f"],
@@ -1121,7 +1129,7 @@ def print_report(result, values, reference=None):
     load = result["load"]
     print(f"first_load: R2 {load['r2']['ohm'] / 1e3:.2f} kOhm, r_x1 {load['r_x1']['ohm'] / 1e3:.2f} kOhm, "
           f"a1 {load['a1']['bank']['design_f'] * 1e12:.4f} pF into the summing node's "
-          f"{(load['rest']['design_f'] + load['input_f']) * 1e12:.4f} pF")
+          f"{(load['c4']['bank']['design_f'] + load['rest']['design_f'] + load['input_f']) * 1e12:.4f} pF")
     print("beta1 at codes " + ", ".join(f"{code}: {value:.4f}" for code, value in result["beta1_codes"].items()))
     print("beta_summing at codes " + ", ".join(f"{code}: {value:.4f}"
                                               for code, value in result["beta_summing_codes"].items()))

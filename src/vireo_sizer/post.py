@@ -648,6 +648,15 @@ BENCHES = {
 }
 
 
+def figures(bench, folder):
+    """A bench's figures from its run folder, after its operating point has passed."""
+    checked = operating_check(bench, folder)
+    values = BENCHES[bench](folder) if BENCHES[bench] else {}
+    if bench not in BENCH_CELLS:
+        values |= trim_codes(folder)
+    return values | checked
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
@@ -658,16 +667,11 @@ def main(argv=None):
     # The operating point is checked before any figure is read, so that a run
     # from a point beyond the rails prints no figure at all.
     try:
-        folder = run_folder()
-        checked = operating_check(bench, folder)
-        figures = BENCHES[bench](folder) if BENCHES[bench] else {}
-        if bench not in BENCH_CELLS:
-            figures |= trim_codes(folder)
+        values = figures(bench, run_folder())
     except (MeasureError, design.DesignError, network.NetworkError) as error:
         print(f"post {bench}: {error}", file=sys.stderr)
         return 1
-    figures |= checked
-    for name, value in figures.items():
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
 

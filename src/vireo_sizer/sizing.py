@@ -262,6 +262,7 @@ def passives(record, point, resistor=None, mim=None):
     rest = (whole(part(load, "rest", "full"), "load.rest.full")
             + code * whole(part(load, "rest", "lsb"), "load.rest.lsb")) * rest_plate
     rest += plates_farads(mim, load.get("input"), "load.input", corner.cap)
+    rest += network.bank_capacitance(mim, bank_of(record, ("load", "c4", "bank")), code, corner.cap, drawn=True)
     bits_off = sum(1 for bit in range(network.BITS) if not code >> bit & 1)
     return Passives(r1=r1, code=code, c1_fixed=fixed, c1_on=on, c1_off=off, bits_off=bits_off, switch_tau=tau,
                     switch_cap=switch_cap, dac=dac, r2=r2, r_x1=r_x1, a1_series=a1 * rest / (a1 + rest))
