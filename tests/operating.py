@@ -3,8 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import json
+import math
 import os
 from pathlib import Path
+
+import numpy as np
 
 from vireo_sizer import post
 
@@ -71,3 +74,20 @@ def write_points(folder, bench, changes=None):
         values = healthy_point(bench, name)
         values.update((changes or {}).get(name, {}))
         write_point(folder / name, values)
+
+
+# The openloop bench's sweep (ac dec 40 1k 3g), spread by ngspice to end on 3 GHz
+AC_SWEEP = np.logspace(3, math.log10(3e9), 260)
+
+
+def two_pole(frequency, dc=2000.0, first=100e3, second=600e6):
+    s = 1j * np.asarray(frequency)
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def write_gain(folder, gain=None, frequency=AC_SWEEP):
+    """openloop_gain.dat as the openloop bench writes it, a 200 MHz two-pole gain unless given."""
+    gain = two_pole(frequency) if gain is None else gain
+    lines = [" frequency         gain              gain"]
+    lines += [f" {f: .10e} {g.real: .10e} {g.imag: .10e}" for f, g in zip(frequency, gain)]
+    (folder / "openloop_gain.dat").write_text("\n".join(lines) + "\n")

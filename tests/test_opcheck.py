@@ -16,7 +16,7 @@ import pytest
 from vireo_sizer import design, measure, post, render, spec
 from vireo_sizer.measure import MeasureError
 
-from operating import VCM, VDD, healthy_point, write_point, write_points
+from operating import VCM, VDD, healthy_point, write_gain, write_point, write_points
 
 ALLOWANCE = post.RAIL_ALLOWANCE_V
 # The opamp's benches; the integrator's trim bench has its own tests below
@@ -131,6 +131,8 @@ def test_post_prints_the_check(tmp_path, capsys, monkeypatch, bench):
     write_points(tmp_path, bench, {post.OPERATING_POINTS[bench][0]: {"v(xdut.sense)": VDD + ALLOWANCE - 1e-3}})
     if bench == "pdentry":
         entry_traces(tmp_path)
+    if bench == "openloop":
+        write_gain(tmp_path)
     code, output = run_post(bench, tmp_path, capsys, monkeypatch)
     assert code == 0, output.err
     assert "op_margin_mv = 1\n" in output.out and "op_nodes = " in output.out

@@ -412,6 +412,22 @@ def test_garbled_record_entries_fail(path, value, match):
         sizing.passives(record, point)
 
 
+def test_gbw_row_is_the_product_at_10_mhz_and_not_the_crossing(monkeypatch):
+    # 200 MHz of product with a zero at 400 MHz, which lifts the crossing to 230.9 MHz
+    def lifted(op, passives_, extra, frequencies=sizing.FREQUENCIES):
+        s = 1j * np.asarray(frequencies)
+        gain = 200e6 / s * (1 + s / 400e6)
+        return gain, gain
+
+    monkeypatch.setattr(sizing, "responses", lifted)
+    record = json.loads((root() / RECORD).read_text())
+    point = {item.corner.name: item for item in sizing.ci_points()}["tt"]
+    opamp = design.load(root() / "cells/opamp/opamp.toml")
+    figures, detail = sizing.evaluate_point(opamp, SquareLaw(), record, point)
+    assert figures["gbw"] == pytest.approx(200 * math.hypot(1, 10e6 / 400e6), rel=1e-9)
+    assert detail["gain_unity_mhz"] == pytest.approx(200 / math.sqrt(0.75), rel=1e-3)
+
+
 def test_a_common_mode_outside_the_wake_up_band_reads_the_trace_end():
     record = json.loads((root() / RECORD).read_text())
     point = {item.corner.name: item for item in sizing.ci_points()}["tt"]

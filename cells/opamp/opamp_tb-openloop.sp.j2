@@ -38,13 +38,14 @@ ac dec 40 1k 3g
 {{ common.write_kept_op("openloop_op.dat", [("xdut", dut_nets), ("xrep", replica_nets)]) }}
 let gain = v(outp, outn) / v(inp, inn)
 let gain_mag_db = db(gain)
+* The post script reads the gain-bandwidth product and the 0 dB crossing
+* from this file.
+wrdata openloop_gain.dat gain
 meas ac gain_db find gain_mag_db at=1k
-meas ac gbw_hz when gain_mag_db=0 fall=last
-let gbw_mhz = gbw_hz / 1e6
 * The gain at 200 MHz, which the sizing models predict, because the nulling
 * zero can hold the gain near 0 dB over an octave, where the crossing moves
 * by hundreds of megahertz for a fraction of a decibel.
 meas ac gain_200mhz_db find gain_mag_db at=200meg
-print gain_db gbw_mhz gain_200mhz_db
+print gain_db gain_200mhz_db
 .endc
 .end

@@ -152,6 +152,56 @@ def phase_margin(frequency, gain):
 
 
 # ------------------------------------------------------------------------------
+# Open-loop gain
+# ------------------------------------------------------------------------------
+
+def magnitude_at(frequency, gain, at):
+    """|gain| at a frequency inside the sweep, interpolated in log-log."""
+    frequency = sweep("frequency", frequency)
+    magnitude = np.abs(trace("gain", gain, complex))
+    same_length("frequency", frequency, gain=magnitude)
+    if frequency[0] <= 0:
+        raise MeasureError("frequency: not positive")
+    if np.any(magnitude == 0):
+        raise MeasureError("gain: zero magnitude")
+    at = float(at)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:.4g} Hz lies outside the sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    return float(10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(magnitude)))
+
+
+def gain_bandwidth(frequency, gain, at, checks, tolerance):
+    """|gain| f at the frequency at, and each check frequency's |gain| f against it.
+
+    Returns the product in Hz and a dict of check frequency to its fractional
+    deviation. A deviation beyond tolerance fails, because the gain then does
+    not fall at 20 dB per decade about at and the product is not the GBW.
+    """
+    product = magnitude_at(frequency, gain, at) * float(at)
+    deviations = {check: magnitude_at(frequency, gain, check) * float(check) / product - 1 for check in checks}
+    for check, deviation in deviations.items():
+        if abs(deviation) > tolerance:
+            raise MeasureError(f"|A| f at {check / 1e6:g} MHz is {deviation * 100:+.2f}% off its "
+                               f"{product / 1e6:.4g} MHz at {at / 1e6:g} MHz, beyond {tolerance * 100:g}%, "
+                               f"so the gain does not fall at 20 dB/decade there")
+    return product, deviations
+
+
+def last_unity_fall(frequency, gain):
+    """Frequency of the last fall of |gain| through 1, interpolated in log-log.
+
+    A gain that never falls through 1 in the sweep fails, since it either
+    stays above unity to the sweep's end or never reaches it.
+    """
+    falls = [at for at, _, direction in unity_crossings(frequency, gain) if direction == "fall"]
+    if not falls:
+        magnitude = np.abs(np.asarray(gain))
+        raise MeasureError(f"the gain never falls through 0 dB in the sweep ({20 * np.log10(magnitude[0]):.1f} dB "
+                           f"at its start, {20 * np.log10(magnitude[-1]):.1f} dB at its end)")
+    return falls[-1]
+
+
+# ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
 

@@ -23,6 +23,9 @@ PROBE_START_S    = 20e-9
 PROBE_STOP_S     = 120e-9
 PROBE_BEFORE_S   = 100e-9
 RAMP_BAND        = (0.9, 1.1)
+GBW_HZ           = 10e6
+GBW_CHECKS_HZ    = (5e6, 20e6)
+GBW_SPREAD       = 0.05
 
 
 # ------------------------------------------------------------------------------
@@ -191,6 +194,29 @@ def operating_check(bench, folder, cell=None):
     nodes = cell_nodes(cell, BENCH_NETS[bench], subcells)
     margin, count = check_points(folder, OPERATING_POINTS[bench], list(nodes.values()))
     return {"op_margin_mv": margin * 1e3, "op_nodes": count}
+
+
+# ------------------------------------------------------------------------------
+# openloop bench
+# ------------------------------------------------------------------------------
+
+def openloop(folder):
+    path = folder / "openloop_gain.dat"
+    scale, vectors = read_wrdata(path)
+    if scale != "frequency":
+        raise MeasureError(f"{path}: scale is {scale}, not frequency")
+    frequency, gain = pick(path, vectors, ["frequency", "gain"])
+    try:
+        product, deviations = measure.gain_bandwidth(frequency, gain, GBW_HZ, GBW_CHECKS_HZ, GBW_SPREAD)
+        unity = measure.last_unity_fall(frequency, gain)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from error
+
+    figures = {"gbw_mhz": product / 1e6, "ugf_mhz": unity / 1e6}
+    for check, deviation in deviations.items():
+        figures[f"gbw_spread_{check / 1e6:g}mhz_pct"] = deviation * 100
+    figures["gbw_spread_pct"] = max(abs(deviation) for deviation in deviations.values()) * 100
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -636,7 +662,7 @@ def run_folder():
 
 
 BENCHES = {
-    "openloop": None,
+    "openloop": openloop,
     "loop":     loop,
     "noise":    None,
     "cmstep":   cmstep,

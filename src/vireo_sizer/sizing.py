@@ -19,6 +19,7 @@ CALIBRATION     = Path("cells/opamp/calibration.toml")
 IBIAS_A         = 20e-6
 VCM_V           = 0.9
 PROBE_HZ        = 200e6
+GBW_HZ          = 10e6     # read in the gain's -20 dB/decade region, as the openloop bench reads it
 NOISE_HZ        = 1e6
 HEADROOM_MIN    = 0.05     # VDS - VDSAT of every core device, V
 CM_ERROR_MAX    = 0.002    # systematic output common-mode error that the replica must hold, V
@@ -668,13 +669,13 @@ def evaluate_point(opamp, table, record, point, resistor=None, mim=None, vcm=VCM
     extra["tie"] = tie_resistance(table, corner.vdd, op["notes"], vcm)
 
     gain, loop_gain = responses(op, network_, extra)
-    gbw = crossing(FREQUENCIES, np.abs(gain))
+    gain_unity = crossing(FREQUENCIES, np.abs(gain))
     unity = crossing(FREQUENCIES, np.abs(loop_gain))
     phase = np.unwrap(np.angle(loop_gain))
     margin = None
     if unity is not None:
         margin = 180.0 + math.degrees(float(np.interp(math.log(unity), np.log(FREQUENCIES), phase)))
-    probe = abs(responses(op, network_, extra, np.array([PROBE_HZ]))[0][0])
+    at_gbw, probe = np.abs(responses(op, network_, extra, np.array([GBW_HZ, PROBE_HZ]))[0])
     currents = op["currents"]
     supply = currents["tail"] + 2 * currents["sink"] + currents["cm_tail"] + currents["bias"]
     room, room_device, _ = headroom(op)
@@ -689,7 +690,7 @@ def evaluate_point(opamp, table, record, point, resistor=None, mim=None, vcm=VCM
                            f"wake-up band of {SETTLE_BAND * vcm * 1e3:.0f} mV, so wake-up reads the trace's end")
         wake = WAKEUP_TRACE_NS * 1e-9
     figures = {
-        "gbw": gbw / 1e6 if gbw else float("nan"),
+        "gbw": at_gbw * GBW_HZ / 1e6,
         "gain_at_probe": probe,
         "dc_gain": 20 * math.log10(abs(gain[0])),
         "phase_margin": margin if margin is not None else float("nan"),
@@ -701,6 +702,7 @@ def evaluate_point(opamp, table, record, point, resistor=None, mim=None, vcm=VCM
         "cmfb_pole": cmfb_pole(op) / 1e6,
     }
     detail = {"code": network_.code, "headroom_device": room_device, "loop_unity_mhz": (unity or 0) / 1e6,
+              "gain_unity_mhz": gain_unity / 1e6 if gain_unity else None,
               "gm1_ms": op["bias"]["pair"]["gm"] * 1e3, "cin_ff": input_capacitance(op, extra) * 1e15,
               "miller_ff": extra["miller"] * 1e15, "second_pole_mhz": second_pole(op, network_, extra) / 1e6, "notes": sorted(set(op["notes"])), **wake_parts,
               "voltages": op["voltages"]}
@@ -963,16 +965,18 @@ def format_evaluation(results, rows, description, values_path, schematic_path=No
         lines.append("")
     lines.append("other modelled figures")
     lines.append(f"  {'corner':<19}{'code':>5}{'headroom':>16}{'CM error':>10}{'CMFB pole':>11}{'p2':>9}"
-                 f"{'Cin':>8}{'gm1':>9}{'hold':>9}")
+                 f"{'Cin':>8}{'gm1':>9}{'hold':>9}{'0 dB':>10}")
     for corner, (figures, detail) in results.items():
         flags = []
         if figures["headroom"] < HEADROOM_MIN * 1e3:
             flags.append(f"headroom under {HEADROOM_MIN * 1e3:.0f} mV")
         if abs(figures["cm_error"]) > CM_ERROR_MAX * 1e3:
             flags.append(f"common mode over {CM_ERROR_MAX * 1e3:.0f} mV")
+        unity = detail["gain_unity_mhz"]
         lines.append(f"  {corner:<19}{detail['code']:>5}{figures['headroom']:>6.0f} mV {detail['headroom_device']:<7}"
                      f"{figures['cm_error']:>7.2f} mV{figures['cmfb_pole']:>7.0f} MHz{detail['second_pole_mhz']:>5.0f} MHz"
                      f"{detail['cin_ff']:>5.0f} fF{detail['gm1_ms']:>6.3f} mS{detail['hold_release_ns']:>6.1f} ns"
+                     + (f"{unity:>6.0f} MHz" if unity else f"{'none':>10}")
                      + ("  " + ", ".join(flags) if flags else ""))
     notes = sorted({note for _, detail in results.values() for note in detail["notes"]})
     if notes:
