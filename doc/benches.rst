@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------------------
-.. benches.rst : operating-point check, logic levels and power-down entry
+.. benches.rst : testbench checks, power-down entry and open-loop gain
 .. ------------------------------------------------------------------------------
 
 ==========================================
@@ -369,3 +369,65 @@ was. Those figures predate the hold condition. With it, the healthy cell
 reads 76 to 151 ns at the ten corners (`signoff sim signoff/integrator.toml
 wakeup`, commit 514ef16), 106.7 ns at tt, where the input holds let go
 106.6 ns after pd.
+
+6. Open-loop gain
+=================
+
+The openloop bench breaks the opamp's loop for AC at its inputs, loads the
+outputs with the integrator network (C1 ends on the virtual grounds of a
+replica opamp) and sweeps from 1 kHz to 3 GHz at 40 points a decade. The
+deck prints two figures and writes the differential gain v(outp, outn) /
+v(inp, inn) to openloop_gain.dat, from which the post script reads the
+others. Between sweep points \|A\| is interpolated in log-log.
+
+====================  ==============================================================
+figure                meaning
+====================  ==============================================================
+gain_db               \|A\| at 1 kHz in dB, read by the dc_gain row (deck)
+gain_200mhz_db        \|A\| at 200 MHz in dB, which the sizing models predict (deck)
+gbw_mhz               \|A\| f at 10 MHz, the gain-bandwidth product, read by the gbw row
+gbw_spread_5mhz_pct   \|A\| f at 5 MHz against gbw_mhz, signed
+gbw_spread_20mhz_pct  \|A\| f at 20 MHz against gbw_mhz, signed
+gbw_spread_pct        the larger magnitude of the two spreads
+ugf_mhz               last fall of \|A\| through 0 dB, printed for information
+====================  ==============================================================
+
+The gain-bandwidth product is \|A\| f in the gain's -20 dB/decade region,
+gm1 / 2 pi Cc for the Miller opamp. 10 MHz lies above the dominant pole and
+well below the second pole and the nulling zero. When \|A\| f at 5 MHz or at
+20 MHz differs from the product by more than 5%, 10 MHz is not in that
+region. The post script then fails with one line naming the frequency and
+the spread, and prints no figure. A gain that never falls through 0 dB in
+the sweep fails in the same way, because it points at a broken bench or
+cell and has no crossing to print.
+
+The 0 dB crossing is not the product. The nulling zero holds the gain near
+0 dB, so the crossing moves by a hundred megahertz for a fraction of a
+decibel. On the extracted opamp it lies above the product at eight of the
+ten corners (43% at ss_hot) and below it at code15_hot and ss_hot_low.
+The table below gives
+the figures of `signoff sim signoff/integrator.toml openloop` on the
+extracted opamp (after `signoff run signoff/integrator.toml --only
+drc,lvs,pex`) and of the same call with `--schematic`, at commit f0d9007.
+GBW and 0 dB are in MHz, and the spreads and the gain are those of the
+extracted opamp.
+
+==================  =======  =======  =======  =======  ========  ========  =======
+corner              GBW      GBW      0 dB     0 dB     5 MHz     20 MHz    gain
+                    extr.    sch.     extr.    sch.     spread %  spread %  dB
+==================  =======  =======  =======  =======  ========  ========  =======
+tt                  242.5    266.1    330.1    465.8    +0.44     -0.27     63.99
+ss_hot              180.7    195.8    258.0    337.1    +0.07     +0.23     62.29
+ff_cold             313.6    347.3    334.9    454.3    +0.26     -0.52     64.40
+code0_cold          246.1    267.8    569.3    986.4    -0.05     +0.38     64.19
+code15_hot          221.7    244.6    197.6    236.6    +0.35     -0.30     61.64
+ss_cold_low         304.1    336.4    338.3    452.0    +0.13     -0.05     63.76
+ss_hot_low          223.4    246.1    211.9    253.8    +0.23     -0.17     61.89
+tt_cold_low         306.7    339.5    347.1    465.4    +0.11     -0.02     63.25
+ff_hot              202.0    221.2    205.5    247.8    +1.01     -2.20     61.86
+ff_hot_low_supply   200.9    219.9    232.4    281.8    +0.25     -0.04     60.70
+==================  =======  =======  =======  =======  ========  ========  =======
+
+The gbw row (at least 200 MHz) is missed at ss_hot, by the extracted opamp
+(180.7 MHz) and by the schematic (195.8 MHz). The largest spread is at
+ff_hot (2.2% extracted, 1.6% schematic).

@@ -80,9 +80,10 @@ The rows are read from the half circuit as listed below.
 ================  ============================================================
 row               model
 ================  ============================================================
-GBW               last fall of the open-loop gain through 0 dB, with C1 ending
-                  on a virtual ground equal to the opamp's own, as the openloop
-                  bench's replica
+GBW               \|A\| f at 10 MHz of the open-loop gain, with C1 ending on a
+                  virtual ground equal to the opamp's own, as the openloop
+                  bench's replica (its last fall through 0 dB is printed
+                  among the other modelled figures)
 gain at 200 MHz   magnitude of the same gain at 200 MHz
 DC gain           the same gain at 1 kHz
 phase margin      return ratio about gm1 with the loop closed through C1 and
@@ -125,7 +126,10 @@ wake-up           122.2 ss_hot        129.8 ss_hot        151.1 ss_hot
 ================  ==================  ==================  ==================
 
 The units are MHz, a ratio, dB, deg, mA, nV/rtHz and ns, and ff_hot_low
-stands for ff_hot_low_supply. The model's error against the schematic is
+stands for ff_hot_low_supply. The GBW figures of this section, and the gbw
+entries of cells/opamp/calibration.toml, are the 0 dB crossing, which the
+GBW row read before commit f0d9007. They have not been recorded again
+against the product. The model's error against the schematic is
 listed below, corner by corner.
 
 ==================  ========  ========  ========  ========  ========  ========  ========  ========
@@ -276,4 +280,5 @@ test_square_law_mirrors_and_common_mode_error_...     mirrors and the replica's 
 test_replica_ratio_of_the_committed_description_...   7 x 2/0.5 against 2 x 1.85/0.5, 3.784
 test_cmfb_pole_by_hand                                the diode's gm over the pcm node
 test_wake_up_estimate_by_hand                         RC ln(VDD / (VDD - VM)) and C V / 20 uA
+test_gbw_row_is_the_product_at_10_mhz_and_not...      \|A\| f at 10 MHz of 200 MHz (1 + jf / 400 MHz) / jf
 ====================================================  ==========================================
