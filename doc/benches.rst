@@ -404,30 +404,95 @@ cell and has no crossing to print.
 The 0 dB crossing is not the product. The nulling zero holds the gain near
 0 dB, so the crossing moves by a hundred megahertz for a fraction of a
 decibel. On the extracted opamp it lies above the product at eight of the
-ten corners (43% at ss_hot) and below it at code15_hot and ss_hot_low.
-The table below gives
-the figures of `signoff sim signoff/integrator.toml openloop` on the
-extracted opamp (after `signoff run signoff/integrator.toml --only
-drc,lvs,pex`) and of the same call with `--schematic`, at commit f0d9007.
-GBW and 0 dB are in MHz, and the spreads and the gain are those of the
-extracted opamp.
+ten corners (131% at code0_cold) and below it at code15_hot and ss_hot_low.
+The table below gives the figures of `signoff run signoff/integrator.toml`
+(the extracted opamp with wire resistance) and of `signoff sim
+signoff/integrator.toml openloop --schematic`, both at commit ea0eed2. GBW
+and 0 dB are in MHz, and the spreads and the gain are those of the extracted
+opamp.
 
 ==================  =======  =======  =======  =======  ========  ========  =======
 corner              GBW      GBW      0 dB     0 dB     5 MHz     20 MHz    gain
                     extr.    sch.     extr.    sch.     spread %  spread %  dB
 ==================  =======  =======  =======  =======  ========  ========  =======
-tt                  242.5    266.1    330.1    465.8    +0.44     -0.27     63.99
-ss_hot              180.7    195.8    258.0    337.1    +0.07     +0.23     62.29
-ff_cold             313.6    347.3    334.9    454.3    +0.26     -0.52     64.40
-code0_cold          246.1    267.8    569.3    986.4    -0.05     +0.38     64.19
-code15_hot          221.7    244.6    197.6    236.6    +0.35     -0.30     61.64
-ss_cold_low         304.1    336.4    338.3    452.0    +0.13     -0.05     63.76
-ss_hot_low          223.4    246.1    211.9    253.8    +0.23     -0.17     61.89
-tt_cold_low         306.7    339.5    347.1    465.4    +0.11     -0.02     63.25
-ff_hot              202.0    221.2    205.5    247.8    +1.01     -2.20     61.86
-ff_hot_low_supply   200.9    219.9    232.4    281.8    +0.25     -0.04     60.70
+tt                  274.4    303.4    411.6    748.5    +0.40     -0.29     63.97
+ss_hot              205.3    223.9    324.9    541.5    +0.05     +0.23     62.24
+ff_cold             353.9    395.3    392.7    640.7    +0.25     -0.60     64.43
+code0_cold          277.7    304.6    641.4    1119.7   -0.08     +0.44     64.07
+code15_hot          251.5    279.3    207.7    255.2    +0.38     -0.59     61.63
+ss_cold_low         342.6    382.1    425.2    804.4    +0.14     -0.20     63.67
+ss_hot_low          253.6    281.1    228.8    283.2    +0.25     -0.37     61.87
+tt_cold_low         345.7    385.9    412.4    701.7    +0.10     -0.13     63.19
+ff_hot              229.8    253.3    240.2    310.0    +0.94     -2.12     61.90
+ff_hot_low_supply   228.4    251.7    269.5    356.5    +0.22     -0.11     60.68
 ==================  =======  =======  =======  =======  ========  ========  =======
 
-The gbw row (at least 200 MHz) is missed at ss_hot, by the extracted opamp
-(180.7 MHz) and by the schematic (195.8 MHz). The largest spread is at
-ff_hot (2.2% extracted, 1.6% schematic).
+The gbw row (at least 200 MHz) binds at ss_hot, where the Miller capacitor
+is at cap high and the pair's gm at its least. The largest spread is at
+ff_hot (2.1%).
+
+7. Loop gain
+============
+
+The loop bench breaks the loop between each opamp output and its network
+node and injects a balanced voltage and then a balanced current there, so
+only the differential mode is excited. The post script combines the two runs
+(Tian's method) and reads the phase margin at the last unity crossing of the
+loop gain. The network loads the outputs as in the modulator. R2 and the x1
+path end on the next integrators' virtual grounds at vcm. The a1 bank ends
+on the summing node, which is the fourth opamp's virtual ground. That opamp
+is drawn as one pole of the network's summing GBW (2 GHz) with 60 dB at DC
+and an ideal output, C4 from the node to its output and R4 from the node to
+vcm. A bank's switches and ties take the corner's code.
+
+ngspice 45 drops the body temperature coefficient of res_xhigh_po, so each
+strip keeps its 25 C resistance at every corner. The nulling resistors set
+the Miller zero, and their body falls by about 20% from 27 C to 125 C in
+the kit. The loop bench is therefore a command of the sign-off
+(`python -m vireo_sizer.tempco loop build/bench/loop.sp`). It writes run.sp
+from the sign-off's header and cells around the rendered deck and, first in
+the control block, sets on the body of every res_xhigh_po strip of each
+opamp instance the kit's coefficients: tc1 of the corner's sheet, tc2, and
+a dtemp that moves ngspice's TNOM of 27 C to the kit's 25 C. The corner's
+parameters are written again before .end so that they win over the deck's
+defaults, as in the sign-off's own runs. The command fails when ngspice
+prints an error, runs without the sign-off's HSPICE compatibility or at
+another TNOM, and when the cells hold no opamp strip. The network's strips
+keep their flat model, with res_scale at the two forced-code corners as
+before. The strips of the command's test cell read the kit's resistance
+within 0.01% at res low and 125 C, res high and -40 C, and nom and 27 C
+(tests/test_tempco.py).
+
+Before commit 2c0406a the summing node had no DC path. It sat at 1.619 V at
+code15_hot, so the banks' pfet switches ran at a gate drive that no circuit
+gives them. On the opamp of commit ad23d4f at code15_hot, the bench of that
+commit read 56.75 deg, the summing node at vcm with C4 to vcm 57.85 deg, the
+summing opamp 58.20 deg, and the opamp's strips at the kit's resistance
+55.66 deg (`signoff sim` with a configuration naming the command).
+
+The table below gives the phase margin of the opamp of commit ea0eed2 with
+its strips flat (the deck run as a plain deck) and at the kit's resistance
+(the loop bench), and the crossing of the latter, from `signoff sim` on the
+extraction of `signoff run signoff/integrator.toml` at that commit.
+
+==================  ===========  ===========  ===========
+corner              flat, deg    kit, deg     crossing,
+                                              MHz
+==================  ===========  ===========  ===========
+tt                  75.40        75.36        181.5
+ss_hot              81.16        77.01        125.3
+ff_cold             68.24        69.53        218.8
+code0_cold          81.02        58.03        367.4
+code15_hot          60.26        57.36        135.1
+ss_cold_low         65.81        67.06        217.6
+ss_hot_low          63.54        60.57        136.1
+tt_cold_low         65.85        66.70        226.5
+ff_hot              76.07        72.15        122.4
+ff_hot_low_supply   74.13        70.43        133.1
+==================  ===========  ===========  ===========
+
+The hot corners lose up to 4.1 deg, because the nulling resistor's body falls
+by about 20% and its zero moves away from the crossing. At code0_cold
+(-40 C, res high) the strip is 18% longer than flat, so the zero falls under
+the crossing, the gain stays near 0 dB up to several hundred megahertz, and
+the margin is 23 deg less.

@@ -1025,3 +1025,105 @@ Calibrating the model found a further gap, outside the review: the tables and
 the report ran ngspice without the sign-off's HSPICE behaviour, and the
 modelled DC gain stood 1.5 dB under the bench at the ff corners. The tables
 are swept with it now (gm/ID tables, Section 2).
+
+13. GBW as the gain-bandwidth product and the loop bench's load
+================================================================
+
+The openloop bench read GBW as the last 0 dB crossing, and the loop bench ran
+the opamp's strips flat with a summing node that had no DC path. The misses
+that this hid, and the mend, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - answer
+     - covered by
+   * - G1
+     - The 0 dB crossing read 258 MHz at ss_hot against 180.7 MHz of
+       \|A\| f.
+     - gbw reads \|A\| f at 10 MHz. More pair current gives 205.3 MHz.
+     - tests/test_openloop.py; the gbw row.
+   * - G2
+     - Flat nulling strips and a floating summing node overstated the
+       code15_hot margin.
+     - The loop bench sets the kit's coefficients and draws the summing
+       opamp. The margin there is 57.4 deg.
+     - tests/test_tempco.py; the phase_margin row.
+
+The bench changes (the tempco command, the summing opamp, the openloop
+product) then went, with the specification's rows and the diff alone, to a
+review that had no part in them and tried to break them with worked cases
+at commit d7a379d. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The sizing model kept the nulling strip flat (769.7 Ohm at
+       code15_hot) where the loop bench draws the kit's 619.8 Ohm.
+     - medium
+     - The model's loop gain takes the kit's strips, its open-loop rows the
+       flat ones, as the benches do.
+     - test_the_loop_gain_takes_the_kit_nulling_resistance; the
+       calibration of Opamp sizing models, Section 4.
+   * - V2
+     - The model put a1 in series with C4 to ground, 1.123 pF per output at
+       code15_hot, where an ngspice AC run of the rendered load read
+       1.857 pF up to 10 MHz.
+     - medium
+     - The model draws the summing node with C4 around a one-pole summing
+       opamp and R4.
+     - test_summing_node_against_a_hand_calculation,
+       test_a1_load_at_code15_hot_against_the_rendered_load.
+   * - V3
+     - The pending reasons for gbw named 197.7 MHz at code15_hot, and the
+       openloop table predated the summing node.
+     - medium
+     - Both recorded again on the resized opamp.
+     - signoff/pending; Testbench checks and the power-down entry,
+       Section 6.
+   * - V4
+     - Strips spelled with an uppercase model, l = 8.75, braces with spaces
+       or an inline comment kept their flat model unseen.
+     - low
+     - Lines are normalised before parsing and the model is matched in any
+       case.
+     - test_strips_of_every_spelling.
+   * - V5
+     - A strip in a subcell of the opamp, or an opamp inside a deck's
+       subcircuit, got no coefficients and no error.
+     - low
+     - Both are refused.
+     - test_a_strip_inside_a_subcell_is_reached_or_refused,
+       test_an_opamp_inside_a_deck_subcircuit_is_reached_or_refused.
+   * - V6
+     - The command's log check passed lines that the sign-off counts as a
+       failed run, and a deck's own .temp could override the corner's.
+     - low
+     - The sign-off's patterns, and every analysis at the corner's
+       temperature.
+     - test_logs_that_signoff_counts_as_failed,
+       test_a_deck_temperature_over_the_corner_fails.
+   * - V7
+     - Each side's summing opamp also held the summing node's common mode.
+     - low
+     - One fully differential summing opamp, its outputs about vcm. The
+       review's wakeup runs moved by at most 1.4 ns with it.
+     - the wakeup and loop rows.
+   * - V8
+     - The calibration's gbw entries were of the crossing, and a gain that
+       never falls through 0 dB also fails the dc_gain row.
+     - low
+     - The calibration was recorded again. The second is as designed: such
+       a gain points at a broken bench or cell.
+     - test_committed_calibration_covers_every_row_and_corner;
+       test_a_gain_that_never_falls_through_0_db_fails.

@@ -22,28 +22,31 @@ trim bench runs on its schematic.
 ============================
 
 CI judges every row with wire resistance. The table below gives each row's
-figure at the ten CI corners from the spec check of a whole `.ci/run` on a
-fresh clone of commit 213fa87 (`signoff run signoff/integrator.toml`, two
-cores). Every row holds at every corner but GBW at code15_hot, which stands
-in signoff/pending.
+figure at the ten CI corners from `signoff run signoff/integrator.toml` at
+commit ea0eed2, with GBW read as the gain-bandwidth product (\|A\| f at
+10 MHz) and the loop bench's opamp strips at the kit's resistance
+(Testbench checks and the power-down entry, Sections 6 and 7). Every row
+holds at every corner. GBW binds at ss_hot and the phase margin at
+code15_hot.
 
 ==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 corner              GBW MHz      gain dB      PM deg       idd mA       wake-up ns   noise nV     logic mV
 ==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-tt                  330.2        63.99        73.3         1.232        106.7        9.73         3.78
-ss_hot              258.1        62.29        79.9         1.243        151.1        11.87        3.82
-ff_cold             335.0        64.40        64.8         1.222        76.0         8.47         3.75
-code0_cold          569.4        64.19        86.5         1.185        139.3        8.43         3.64
-code15_hot          197.7        61.64        56.1         1.243        91.9         11.95        3.82
-ss_cold_low         338.3        63.76        60.5         1.185        86.9         8.48         3.64
-ss_hot_low          211.9        61.89        60.7         1.243        91.9         11.91        3.82
-tt_cold_low         347.2        63.25        61.8         1.194        82.1         8.48         3.67
-ff_hot              205.6        61.86        74.4         1.264        112.0        11.82        4.27
-ff_hot_low_supply   232.5        60.70        72.6         1.252        121.1        11.84        4.07
+tt                  274.4        63.97        75.4         1.365        107.7        9.32         4.53
+ss_hot              205.3        62.24        77.0         1.377        152.5        11.29        4.58
+ff_cold             353.9        64.43        69.5         1.353        76.6         8.17         4.49
+code0_cold          277.7        64.07        58.0         1.312        140.9        8.12         4.36
+code15_hot          251.5        61.63        57.4         1.377        92.9         11.37        4.58
+ss_cold_low         342.6        63.67        67.1         1.312        88.3         8.16         4.36
+ss_hot_low          253.6        61.87        60.6         1.377        92.9         11.33        4.58
+tt_cold_low         345.7        63.19        66.7         1.322        83.3         8.16         4.39
+ff_hot              229.8        61.90        72.1         1.401        113.0        11.25        5.04
+ff_hot_low_supply   228.4        60.68        70.4         1.388        122.2        11.26        4.83
 ==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 
-The next table gives each figure with wire resistance less the same figure
-with capacitance only, from `signoff run signoff/integrator.toml --only
+The next table, of the opamp before its resizing for the gain-bandwidth
+product, gives each figure with wire resistance less the same figure with
+capacitance only, from `signoff run signoff/integrator.toml --only
 spec` on a clone of commit ce7efa4 with parasitics = "c", whose decks for
 these rows are those of commit 213fa87. GBW is given in percent. Positive
 numbers are larger figures with wire resistance.

@@ -121,7 +121,10 @@ The first opamp is loaded by C1 in series with Cvg, by R2 (66.25 kOhm) and
 the path from x1 into integrator 3 (58.57 kOhm), both into virtual grounds,
 and by the a1 capacitor (1.213 pF) into the summing node, where C4, a0, a2,
 a3 and the summing opamp's input add 2.069 pF. The benches draw all of these
-at the corner's code.
+at the corner's code. The summing node is the fourth opamp's virtual ground,
+so the benches draw that opamp as one pole of 2 GHz with an ideal output, C4
+from the node to its output and R4 (390 kOhm) from the node to x3's quiet
+side at vcm, while a0, a2 and a3 end on vcm.
 
 4. Devices
 ==========
@@ -363,11 +366,13 @@ ff_hot_low_supply in the four runs, the largest supply current at ff_cold,
 ff_hot and ff_hot, the longest wake-up at ss_hot, ss_cold_low and
 code0_cold, and the largest noise at ss_hot, code15_hot and code15_hot.
 
-The GBW figure is the last falling 0 dB crossing of the open-loop gain. With
-the longer nulling resistor its zero flattens the gain near 0 dB at the
-fast and cold corners, so the crossing there lies far out (674 MHz at
-code0_cold). The row binds at code15_hot and ff_hot, where it lies at 209
-and 220 MHz.
+The GBW figures of this table are the last falling 0 dB crossing of the
+open-loop gain, which the benches of those commits read. The nulling zero
+lifts the gain over the one-pole line, so the crossing lay above the
+gain-bandwidth product at most corners (674 MHz at code0_cold). The gbw row
+now reads the product, \|A\| f at 10 MHz (Testbench checks and the power-down
+entry, Section 6), and the opamp was resized for it (Wire resistance in the
+opamp extraction, Section 2).
 
 9. Load rule
 ============

@@ -104,48 +104,44 @@ wake-up           the longer of the bias gates' charge from 20 uA and the hold
 4. Calibration
 ==============
 
-The model was run on cells/opamp/opamp.toml against two runs on a clone of
-commit 65b20de, whose benches and opamp description are those of the
-calibration: `signoff run signoff/integrator.toml --only drc,lvs,pex,spec`
-(the extracted opamp with wire resistance) and `signoff sim
-signoff/integrator.toml openloop loop noise supply wakeup --schematic`. The
-table of `vireo-sizer size --evaluate cells/opamp/opamp.toml
---schematic-values ...` at commit 69f7da0 gave the figures below, first each
-row's worst corner.
+The model was run on cells/opamp/opamp.toml against two runs at commit
+ea0eed2: `signoff run signoff/integrator.toml` (the extracted opamp with
+wire resistance) and `signoff sim signoff/integrator.toml openloop loop
+noise supply wakeup --schematic`. The table of `vireo-sizer size --evaluate
+cells/opamp/opamp.toml --schematic-values ...` gave the figures below, first
+each row's worst corner.
 
 ================  ==================  ==================  ==================
 row               model               schematic           extracted
 ================  ==================  ==================  ==================
-GBW               241.5 code15_hot    236.6 code15_hot    197.7 code15_hot
-gain at 200 MHz   1.221 code15_hot    1.165 ff_hot        0.987 code15_hot
-DC gain           60.84 ff_hot_low    60.87 ff_hot_low    60.70 ff_hot_low
-phase margin      60.81 code15_hot    62.24 code15_hot    56.13 code15_hot
-supply current    1.331 ff_hot        1.336 ff_hot        1.264 ff_hot
-input noise       11.52 ss_hot        11.73 code15_hot    11.95 code15_hot
-wake-up           122.2 ss_hot        129.8 ss_hot        151.1 ss_hot
+GBW               228.4 ss_hot        223.9 ss_hot        205.3 ss_hot
+gain at 200 MHz   1.474 code15_hot    1.261 code15_hot    1.041 code15_hot
+DC gain           60.83 ff_hot_low    60.86 ff_hot_low    60.68 ff_hot_low
+phase margin      38.78 code0_cold    32.62 code0_cold    57.36 code15_hot
+supply current    1.481 ff_hot        1.487 ff_hot        1.401 ff_hot
+input noise       10.92 ss_hot        11.12 code15_hot    11.37 code15_hot
+wake-up           122.2 ss_hot        129.8 ss_hot        152.5 ss_hot
 ================  ==================  ==================  ==================
 
 The units are MHz, a ratio, dB, deg, mA, nV/rtHz and ns, and ff_hot_low
-stands for ff_hot_low_supply. The GBW figures of this section, and the gbw
-entries of cells/opamp/calibration.toml, are the 0 dB crossing, which the
-GBW row read before commit f0d9007. They have not been recorded again
-against the product. The model's error against the schematic is
-listed below, corner by corner.
+stands for ff_hot_low_supply. GBW is the gain-bandwidth product, \|A\| f at
+10 MHz, in the model as on the benches. The model's error against the
+schematic is listed below, corner by corner.
 
 ==================  ========  ========  ========  ========  ========  ========  ========  ========
 corner              GBW       A(200M)   gain      PM        idd       noise     wake-up   CM
                     %         %         dB        deg       %         %         %         mV
 ==================  ========  ========  ========  ========  ========  ========  ========  ========
-tt                  +0.3      +2.5      -0.0      +0.5      +0.6      -1.2      -5.2      -1.6
-ss_hot              +4.2      +2.9      -0.1      +1.1      +0.9      -1.2      -5.9      -1.4
-ff_cold             +1.8      +3.1      -0.0      -0.9      +0.3      -1.0      -4.4      -1.6
-code0_cold          -10.4     +4.8      -0.1      -0.3      +3.0      -1.2      -7.9      -1.3
-code15_hot          +2.0      +2.7      -0.0      -1.4      +0.9      -1.8      -7.1      -1.4
-ss_cold_low         +5.3      +6.1      -0.1      -1.9      +3.0      -1.7      -9.8      -1.3
-ss_hot_low          +2.2      +2.7      -0.1      -0.8      +0.9      -1.5      -7.1      -1.4
-tt_cold_low         +5.4      +5.9      -0.1      -1.6      +2.4      -1.6      -7.2      -1.6
-ff_hot              +7.1      +4.9      -0.0      +0.5      -0.4      -1.0      -4.8      -1.9
-ff_hot_low_supply   +4.1      +3.3      -0.0      +0.0      +0.6      -1.4      -5.4      -1.9
+tt                  +2.2      +9.9      -0.1      -3.3      +0.5      -1.1      -5.2      -2.6
+ss_hot              +2.0      +10.4     -0.1      +6.5      +0.9      -1.2      -5.9      -2.4
+ff_cold             +2.8      +11.4     -0.0      -6.7      +0.2      -1.2      -4.1      -2.7
+code0_cold          +3.9      +8.8      -0.1      +6.2      +3.0      -1.3      -7.9      -2.3
+code15_hot          +3.1      +16.9     -0.1      -1.3      +0.9      -1.8      -7.0      -2.4
+ss_cold_low         +4.7      +15.1     -0.1      -9.8      +3.0      -1.8      -10.0     -2.3
+ss_hot_low          +2.7      +13.9     -0.1      +1.1      +0.9      -1.5      -7.0      -2.4
+tt_cold_low         +4.0      +14.1     -0.1      -8.9      +2.4      -1.5      -7.2      -2.6
+ff_hot              +2.6      +12.8     -0.0      +5.9      -0.4      -1.0      -4.8      -3.2
+ff_hot_low_supply   +2.6      +11.8     -0.0      +4.8      +0.6      -1.3      -5.4      -3.3
 ==================  ========  ========  ========  ========  ========  ========  ========  ========
 
 The extraction's shift, the sign-off against the schematic, is listed below.
@@ -154,40 +150,47 @@ The extraction's shift, the sign-off against the schematic, is listed below.
 corner              GBW       A(200M)   gain      PM        idd       noise     wake-up   CM
                     %         %         dB        deg       %         %         %         mV
 ==================  ========  ========  ========  ========  ========  ========  ========  ========
-tt                  -29.1     -9.8      -0.2      -7.2      -6.1      +2.0      +18.0     +5.9
-ss_hot              -23.5     -8.2      -0.2      -6.6      -5.2      +1.8      +16.4     +6.1
-ff_cold             -26.3     -13.3     -0.2      -7.2      -7.1      +2.0      +19.8     +6.0
-code0_cold          -42.3     -4.2      -0.2      -8.7      -6.8      +1.9      +23.9     +5.8
-code15_hot          -16.5     -17.0     -0.2      -6.1      -5.2      +1.9      +21.9     +6.1
-ss_cold_low         -25.2     -12.1     -0.3      -7.9      -6.8      +2.0      +32.1     +5.8
-ss_hot_low          -16.5     -15.1     -0.2      -6.0      -5.2      +1.9      +21.9     +6.1
-tt_cold_low         -25.4     -11.9     -0.2      -8.0      -6.9      +2.0      +25.4     +5.9
-ff_hot              -17.1     -12.3     -0.2      -5.3      -5.4      +1.9      +16.8     +6.3
-ff_hot_low_supply   -17.5     -11.0     -0.2      -6.1      -5.4      +1.9      +17.5     +6.3
+tt                  -9.5      -10.5     -0.2      -8.8      -6.6      +2.3      +19.2     +6.9
+ss_hot              -8.3      -9.0      -0.2      -6.5      -5.6      +2.1      +17.4     +7.1
+ff_cold             -10.5     -14.3     -0.2      -9.2      -7.6      +2.2      +21.0     +6.9
+code0_cold          -8.8      -5.1      -0.2      +25.4     -7.3      +2.2      +25.4     +6.8
+code15_hot          -9.9      -17.4     -0.3      -6.3      -5.6      +2.2      +23.1     +7.1
+ss_cold_low         -10.3     -13.2     -0.3      -9.7      -7.3      +2.2      +33.9     +6.8
+ss_hot_low          -9.8      -15.7     -0.2      -6.1      -5.6      +2.2      +23.1     +7.1
+tt_cold_low         -10.4     -13.3     -0.3      -9.6      -7.4      +2.2      +27.4     +6.9
+ff_hot              -9.3      -13.0     -0.2      -5.4      -5.8      +2.2      +17.8     +7.3
+ff_hot_low_supply   -9.2      -11.7     -0.2      -6.1      -5.8      +2.2      +18.5     +7.3
 ==================  ========  ========  ========  ========  ========  ========  ========  ========
 
-Against the schematic every row holds within the 10% (3 deg, 1 dB, 2 mV)
-beyond which the cause of a miss must be found, except the GBW crossing at
-code0_cold (-10.4%). There the nulling zero flattens the gain, which falls
-only 5.5 dB from 200 MHz to its crossing at 987 MHz (schematic), about
-8 dB per decade, so the crossing moves by a hundred megahertz for a fraction
-of a decibel, while the gain at 200 MHz is within 4.8%. The sizing therefore holds the GBW row by the gain at
-200 MHz.
+Against the schematic GBW, DC gain, supply current, noise and wake-up hold
+within the 10% (1 dB) beyond which the cause of a miss must be found, and
+the common mode within 3.3 mV of its 2 mV. The gain at 200 MHz (up to
++16.9%) and the phase margin (-9.8 to +6.5 deg) do not, for a cause that is
+known. The model draws the summing node as a1 in series with the rest of
+the node to vcm and the opamp's strips flat, while the benches hold the node
+with the summing opamp and the loop bench gives the opamp's strips the
+kit's resistance (Testbench checks and the power-down entry, Section 7).
+Neither is in the model yet (plan:stage:size).
 
 Every row misses the sign-off by more than the model misses the schematic,
 and the difference is the extraction's shift. Its causes, found here or in
 the extraction's own study, are listed below.
 
 * GBW and phase margin. Wire resistance and wiring capacitance (Wire
-  resistance in the opamp extraction, Section 2). The shift is least at the
-  corners that bind (-16.5% at code15_hot and ss_hot_low) and largest where
-  the crossing is ill-conditioned (-42% at code0_cold).
-* Wake-up. The extracted hold-delay node carries 49.9 fF of wiring beside its
-  295 fF MIM (68 capacitors in the rc netlist of the tt wakeup run), 17%
-  more, which the 16 to 32% shift follows.
+  resistance in the opamp extraction, Section 2). GBW moves by -8.3 to
+  -10.5%. The phase margin moves by -5.4 to -9.7 deg, except at code0_cold
+  (+25.4 deg), where the schematic's flatter gain carries the crossing to
+  1.1 GHz and the margin there is 32.6 deg. The extracted opamp crosses at
+  367 MHz with 58.0 deg.
+* Wake-up. The extracted hold-delay node carries wiring beside its MIM
+  (49.9 fF beside 295 fF in the rc netlist of the tt wakeup run at commit
+  65b20de), and the shift of 17 to 34% follows it.
 * Supply current. The wiring's resistance in the sources of the mirrors takes
-  5 to 7%.
-* Common mode. The output common mode moves 6 mV up in the extraction.
+  5.6 to 7.6%.
+* Common mode. The output common mode moves 6.8 to 7.3 mV up in the
+  extraction. The CMFB diodes were drawn at 1.76 um so that the schematic
+  (-0.9 to -3.3 mV) and the extracted opamp (+3.7 to +6.0 mV) both stay in
+  the wake-up band of 9 mV.
 
 The model's own errors have causes found as listed below.
 
@@ -196,11 +199,11 @@ The model's own errors have causes found as listed below.
   inverter's 1 um nfet from the 2 um table (0.858 V against 0.872 V at tt).
   The delay chain alone simulated at tt (the resistor, the capacitor and the
   inverter, pdb stepped) switched 87.7 ns after pdb, against 86.5 ns from
-  its RC and ngspice's threshold.
-* Common mode, -1.3 to -1.9 mV. The diode's 1.85 um fingers are read from the
-  2 um table. The review's direct operating point of the diode read its ID/W
-  1.7% off the table, about 0.8 mV of the error (Design review, Section 12,
-  S5).
+  its RC and ngspice's threshold (commit 65b20de).
+* Common mode, -2.3 to -3.3 mV. The diode's 1.76 um fingers are read from the
+  2 um table. The review's direct operating point of the 1.85 um diode read
+  its ID/W 1.7% off the table, about 0.8 mV of the error (Design review,
+  Section 12, S5).
 
 Three causes were found while calibrating and are now in the model or the
 tables. (1) An off trim bit loads the output only through its tie, and drawn
@@ -230,8 +233,7 @@ row                 floor   reason
 ==================  ======  ==================================================
 GBW                 5%      the cold corners' DC solutions follow their
                             convergence path (2.6% at most, Wire resistance
-                            in the opamp extraction, Section 6), and the
-                            crossing is ill-conditioned
+                            in the opamp extraction, Section 6)
 gain at 200 MHz     3%      the same DC solutions
 DC gain             0.3 dB  the same DC solutions
 phase margin        1 deg   the same DC solutions
@@ -271,13 +273,13 @@ tests/test_sizing.py.
 test                                                  hand calculation
 ====================================================  ==========================================
 test_dc_gain_is_the_product_of_both_stages            gm1 / g1 times gm6 / g2
-test_gain_at_200_mhz_against_the_two_pole_hand_...    two poles and the right-half-plane zero
-test_nulling_resistor_at_one_over_gm6_removes_...     two poles alone
+test_gain_at_200_mhz_against_the_two_pole_hand...     two poles and the right-half-plane zero
+test_nulling_resistor_at_one_over_gm6_removes...      two poles alone
 test_second_pole_against_a_hand_calculation           gm6 Cc / (C1 Cc + C1 CL + Cc CL)
 test_phase_margin_against_a_hand_calculation          beta A(s) at its unity crossing
 test_transcapacitance_lags_the_loop_gain              atan(omega cm / gm1)
-test_square_law_mirrors_and_common_mode_error_...     mirrors and the replica's error, square law
-test_replica_ratio_of_the_committed_description_...   7 x 2/0.5 against 2 x 1.85/0.5, 3.784
+test_square_law_mirrors_and_common_mode_error...      mirrors and the replica's error, square law
+test_replica_ratio_of_the_committed_description...    8 x 2/0.5 against 2 x 1.76/0.5, 4.545
 test_cmfb_pole_by_hand                                the diode's gm over the pcm node
 test_wake_up_estimate_by_hand                         RC ln(VDD / (VDD - VM)) and C V / 20 uA
 test_gbw_row_is_the_product_at_10_mhz_and_not...      \|A\| f at 10 MHz of 200 MHz (1 + jf / 400 MHz) / jf

@@ -9,7 +9,7 @@ import math
 import numpy as np
 import pytest
 
-from vireo_sizer import design, root, sizing
+from vireo_sizer import design, kit, root, sizing
 
 RECORD = "tests/cases/sizing/network.json"
 VALUES = "tests/cases/sizing/values.csv"
@@ -107,9 +107,9 @@ def test_crossing_is_the_last_fall_through_one():
 
 def test_replica_ratio_of_the_committed_description_by_hand():
     opamp = design.load(root() / "cells/opamp/opamp.toml")
-    # loads 7 fingers of 2/0.5 against the diode's 2 fingers of 1.85/0.5
-    assert sizing.replica_ratio(opamp) == pytest.approx((7 * 2.0 / 0.5) / (2 * 1.85 / 0.5), rel=1e-12)
-    assert sizing.replica_ratio(opamp) == pytest.approx(3.784, abs=1e-3)
+    # loads 8 fingers of 2/0.5 against the diode's 2 fingers of 1.76/0.5
+    assert sizing.replica_ratio(opamp) == pytest.approx((8 * 2.0 / 0.5) / (2 * 1.76 / 0.5), rel=1e-12)
+    assert sizing.replica_ratio(opamp) == pytest.approx(4.545, abs=1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -235,27 +235,27 @@ def test_square_law_mirrors_and_common_mode_error_by_hand():
     opamp, point = replica_point()
     currents = point["currents"]
 
-    # Mirrors of 20 uA into the 2 x 2/0.5 diode: tail 14, second stage 56 and
+    # Mirrors of 20 uA into the 2 x 2/0.5 diode: tail 17, second stage 62 and
     # common-mode tail 4 fingers of 2/0.5, to the solve's few parts per million
-    assert currents["tail"] == pytest.approx(140e-6, rel=1e-5)
-    assert currents["sink"] == pytest.approx(560e-6, rel=1e-5)
+    assert currents["tail"] == pytest.approx(170e-6, rel=1e-5)
+    assert currents["sink"] == pytest.approx(620e-6, rel=1e-5)
     assert currents["cm_tail"] == pytest.approx(40e-6, rel=1e-5)
 
-    # The diode (2 x 1.85/0.5) copies the loads' (7 x 2/0.5) gate voltage, so its
-    # branch carries 70 uA over the replica ratio 3.784, 18.50 uA, and the other
-    # branch 21.50 uA. The pair (8 x 5/0.5, W/L = 80) then stands
-    # sqrt(18.50 u / 8 m) - sqrt(21.50 u / 8 m) = -3.75 mV off vcm.
-    assert currents["cm_branch"] == pytest.approx(70e-6 / sizing.replica_ratio(opamp), rel=1e-5)
-    hand = math.sqrt(18.5e-6 / (100e-6 * 80)) - math.sqrt(21.5e-6 / (100e-6 * 80))
-    assert currents["cm_branch"] == pytest.approx(18.5e-6, rel=1e-5)
+    # The diode (2 x 1.76/0.5) copies the loads' (8 x 2/0.5) gate voltage, so its
+    # branch carries 85 uA over the replica ratio 4.545, 18.70 uA, and the other
+    # branch 21.30 uA. The pair (8 x 5/0.5, W/L = 80) then stands
+    # sqrt(18.70 u / 8 m) - sqrt(21.30 u / 8 m) = -3.25 mV off vcm.
+    assert currents["cm_branch"] == pytest.approx(85e-6 / sizing.replica_ratio(opamp), rel=1e-5)
+    hand = math.sqrt(18.70e-6 / (100e-6 * 80)) - math.sqrt(21.30e-6 / (100e-6 * 80))
+    assert currents["cm_branch"] == pytest.approx(18.70e-6, rel=1e-5)
     assert (point["voltages"]["sense"] - 0.9) == pytest.approx(hand, rel=0.01)
-    assert hand == pytest.approx(-3.75e-3, abs=0.01e-3)
+    assert hand == pytest.approx(-3.25e-3, abs=0.01e-3)
 
 
 def test_a_larger_diode_moves_the_common_mode_the_other_way():
-    # 3 fingers: ratio 2.52, branch 27.75 uA against 12.25 uA, +19.7 mV
+    # 3 fingers: ratio 3.030, branch 28.05 uA against 11.95 uA, +20.6 mV
     _, point = replica_point(cm_fingers=3)
-    hand = math.sqrt(27.75e-6 / 8e-3) - math.sqrt(12.25e-6 / 8e-3)
+    hand = math.sqrt(28.05e-6 / 8e-3) - math.sqrt(11.95e-6 / 8e-3)
     assert (point["voltages"]["sense"] - 0.9) == pytest.approx(hand, rel=0.01)
 
 
@@ -436,10 +436,10 @@ def test_a_common_mode_outside_the_wake_up_band_reads_the_trace_end():
         opamp, _ = replica_point(cm_fingers=fingers)
         figures, detail = sizing.evaluate_point(opamp, SquareLaw(), record, point)
         readings[fingers] = (figures["wakeup"], figures["cm_error"])
-    # 2 fingers: -3.75 mV, inside the 9 mV band; 1 finger: branch 9.25 uA
-    # against 30.75 uA, 28 mV low
+    # 2 fingers: -3.25 mV, inside the 9 mV band; 1 finger: branch 9.35 uA
+    # against 30.65 uA, 28 mV low
     assert abs(readings[2][1]) < 9 and readings[2][0] < 200
-    hand = (math.sqrt(9.25e-6 / 8e-3) - math.sqrt(30.75e-6 / 8e-3)) * 1e3
+    hand = (math.sqrt(9.35e-6 / 8e-3) - math.sqrt(30.65e-6 / 8e-3)) * 1e3
     assert readings[1][1] == pytest.approx(hand, rel=0.01)
     assert readings[1][0] == pytest.approx(sizing.WAKEUP_TRACE_NS, rel=1e-12)
 
@@ -463,3 +463,70 @@ def test_wake_up_estimate_by_hand():
     assert parts["bias_charge_ns"] == pytest.approx(1.2e-12 * 0.75 / 20e-6 * 1e9, rel=1e-9)
     slow = {"delay_r": 400e3, "delay_c": 30e-15}
     assert sizing.wakeup_estimate(point, slow, 0.9, 1.8)[0] == pytest.approx(45e-9, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# The loop bench's load and strips
+# ------------------------------------------------------------------------------
+
+def summing_load(passives_, frequency):
+    """Capacitance and conductance that the summing branch puts on the output."""
+    circuit = sizing.Circuit(["out", "sum", "sx", "ysum"])
+    sizing.summing(circuit, passives_)
+    solved = circuit.solve([frequency], {"out": 1.0})[0]
+    admittance = 1 / solved[circuit.nodes["out"]]
+    return admittance.imag / (2 * math.pi * frequency), admittance.real
+
+
+def test_summing_node_against_a_hand_calculation():
+    # a1 in series with the node: rest to ground, R4, and C4 times 1 + A, A one
+    # pole of 2 GHz with 1000 at DC
+    values = dict(a1=1.2e-12, sum_rest=1.6e-12, c4=0.5e-12, r4=390e3, summing_gbw=2e9)
+    passives_ = sizing.Passives(r1=1, code=0, c1_fixed=0, c1_on=0, c1_off=0, bits_off=0, switch_tau=0,
+                                switch_cap=0, dac=0, r2=1, r_x1=1, a1_series=0, **values)
+    for frequency in (10e6, 120e6):
+        omega = 2j * math.pi * frequency
+        gain = 1 / (1 / 1000 + omega / (2 * math.pi * 2e9))
+        node = omega * values["sum_rest"] + 1 / values["r4"] + omega * values["c4"] * (1 + gain)
+        hand = 1 / (1 / (omega * values["a1"]) + 1 / node)
+        capacitance, conductance = summing_load(passives_, frequency)
+        assert capacitance == pytest.approx(hand.imag / (2 * math.pi * frequency), rel=1e-4)
+        assert conductance == pytest.approx(hand.real, rel=1e-3)
+    # Held below its loop's bandwidth, the node gives the output nearly all of a1
+    assert summing_load(passives_, 10e6)[0] > 0.95 * values["a1"]
+
+
+def test_a1_load_at_code15_hot_against_the_rendered_load():
+    # An ngspice AC run of the rendered load at code15_hot read 1.857 pF per
+    # output up to 10 MHz (design review, Section 13); the model draws the
+    # banks without their switches, so it reads their plates alone
+    record = json.loads((root() / RECORD).read_text())
+    point = {item.corner.name: item for item in sizing.ci_points()}["code15_hot"]
+    passives_ = sizing.passives(record, point)
+    capacitance, _ = summing_load(passives_, 1e6)
+    assert capacitance == pytest.approx(1.857e-12, rel=0.03)
+    assert passives_.a1_series < 0.7 * capacitance
+
+
+def test_the_loop_gain_takes_the_kit_nulling_resistance(monkeypatch):
+    # The loop bench's nulling strip at code15_hot is the kit's (res low,
+    # 125 C), about 20% under the flat strip that the openloop bench draws
+    record = json.loads((root() / RECORD).read_text())
+    point = {item.corner.name: item for item in sizing.ci_points()}["code15_hot"]
+    opamp = design.load(root() / "cells/opamp/opamp.toml")
+    seen = []
+    real = sizing.responses
+
+    def spy(op, passives_, extra, frequencies=sizing.FREQUENCIES):
+        seen.append(extra["nulling"])
+        return real(op, passives_, extra, frequencies)
+
+    monkeypatch.setattr(sizing, "responses", spy)
+    sizing.evaluate_point(opamp, SquareLaw(), record, point)
+    resistor = kit.resistor()
+    device = sizing.by_role(opamp, "nulling")[0]
+    flat = resistor.resistance(device.w, device.l, "low", 125, flat=True)
+    kit_ohms = resistor.resistance(device.w, device.l, "low", 125)
+    assert seen[0] == pytest.approx(flat, rel=1e-12)
+    assert seen[1] == pytest.approx(kit_ohms, rel=1e-12)
+    assert kit_ohms < 0.85 * flat

@@ -111,14 +111,16 @@ def test_compose_refuses_odd_decks(deck, says):
     (GOOD_LOG.replace("hs a", "none"), "HSPICE"),
     ("Note: Compatibility modes selected: hs a\n", "no analysis"),
     (GOOD_LOG.replace("TNOM = 27", "TNOM = 25"), "TNOM"),
+    (GOOD_LOG.replace("TEMP = 125", "TEMP = 27"), "the corner is at 125"),
 ])
 def test_logs_that_fail(log, says):
     with pytest.raises(TempcoError, match=says):
-        tempco.check_log(log)
-    tempco.check_log(GOOD_LOG)
+        tempco.check_log(log, 125)
+    tempco.check_log(GOOD_LOG, 125)
 
 
-@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RES"])
+@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RES",
+                                     "SIGNOFF_TEMP"])
 def test_missing_environment_fails(tmp_path, monkeypatch, missing):
     setup(tmp_path, monkeypatch, "low", 125)
     monkeypatch.delenv(missing)
@@ -160,6 +162,7 @@ def setup(tmp_path, monkeypatch, res, temp):
     monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_RES", {"nom": "typ"}.get(res, res))
+    monkeypatch.setenv("SIGNOFF_TEMP", str(temp))
     return folder
 
 

@@ -51,9 +51,8 @@ INVESTIGATE = {"gbw": 0.10, "gain_at_probe": 0.10, "dc_gain": 1.0, "supply_curre
 
 # Added to each corner's recorded model error to make its allowance. Two runs
 # of one design differ by this much: the cold corners' DC solutions follow
-# their convergence path (up to 2.6% in the GBW crossing, Wire resistance in
-# the opamp extraction, Section 6), and the crossing is ill-conditioned where
-# the nulling zero holds the gain near 0 dB.
+# their convergence path (up to 2.6% in GBW, Wire resistance in the opamp
+# extraction, Section 6).
 FLOOR = {"gbw": 0.05, "gain_at_probe": 0.03, "dc_gain": 0.3, "supply_current": 0.02, "input_noise": 0.02,
          "wakeup": 0.03, "phase_margin": 1.0, "cm_error": 1.0}
 
@@ -137,6 +136,13 @@ class Passives:
     r2: float
     r_x1: float
     a1_series: float
+    # The summing node: a1 from the output, C4 to the summing opamp's output,
+    # R4 and the rest of the node to ground; no C4 leaves a1_series alone
+    a1: float = 0.0
+    sum_rest: float = 0.0
+    c4: float = 0.0
+    r4: float = math.inf
+    summing_gbw: float = 0.0
 
 
 def part(record, *keys):
@@ -263,10 +269,13 @@ def passives(record, point, resistor=None, mim=None):
     rest = (whole(part(load, "rest", "full"), "load.rest.full")
             + code * whole(part(load, "rest", "lsb"), "load.rest.lsb")) * rest_plate
     rest += plates_farads(mim, load.get("input"), "load.input", corner.cap)
-    rest += network.bank_capacitance(mim, bank_of(record, ("load", "c4", "bank")), code, corner.cap, drawn=True)
+    c4 = network.bank_capacitance(mim, bank_of(record, ("load", "c4", "bank")), code, corner.cap, drawn=True)
+    r4 = strip_ohms(resistor, part(load, "r4"), point)
+    summing_gbw = number(part(load, "summing_gbw_hz"), "load.summing_gbw_hz")
     bits_off = sum(1 for bit in range(network.BITS) if not code >> bit & 1)
     return Passives(r1=r1, code=code, c1_fixed=fixed, c1_on=on, c1_off=off, bits_off=bits_off, switch_tau=tau,
-                    switch_cap=switch_cap, dac=dac, r2=r2, r_x1=r_x1, a1_series=a1 * rest / (a1 + rest))
+                    switch_cap=switch_cap, dac=dac, r2=r2, r_x1=r_x1, a1_series=a1 * (rest + c4) / (a1 + rest + c4),
+                    a1=a1, sum_rest=rest, c4=c4, r4=r4, summing_gbw=summing_gbw)
 
 
 # ------------------------------------------------------------------------------
@@ -468,7 +477,7 @@ def build(op, passives_, extra, closed=False):
     openloop bench's replica) and the return ratio about gm1 (at vg).
     """
     b = op["bias"]
-    circuit = Circuit(["vg", "o1", "z", "out", "sw", "off"])
+    circuit = Circuit(["vg", "o1", "z", "out", "sw", "off", "sum", "sx", "ysum"])
 
     # First stage
     circuit.conductance("o1", None, b["pair"]["gds"] + b["load"]["gds"])
@@ -485,7 +494,8 @@ def build(op, passives_, extra, closed=False):
     circuit.transcapacitance("out", "o1", b["driver"]["cm"])
     circuit.conductance("out", None, b["driver"]["gds"] + b["sink"]["gds"] + 1 / extra["sense"]
                         + 1 / passives_.r2 + 1 / passives_.r_x1)
-    circuit.capacitor("out", None, b["driver"]["cdd"] + b["sink"]["cdd"] + extra["bypass"] + passives_.a1_series)
+    circuit.capacitor("out", None, b["driver"]["cdd"] + b["sink"]["cdd"] + extra["bypass"])
+    summing(circuit, passives_)
 
     # An off bit's plates reach vcm only through its narrow tie, which barely
     # conducts with its source at vcm, so they load the output through it.
@@ -503,6 +513,29 @@ def build(op, passives_, extra, closed=False):
     circuit.conductance("vg", None, 1 / passives_.r1)
     circuit.capacitor("vg", None, input_capacitance(op, extra) + passives_.switch_cap + passives_.dac)
     return circuit
+
+
+SUMMING_GAIN = 1000.0
+
+
+def summing(circuit, passives_):
+    """a1 into the summing node, held by a one-pole summing opamp through C4 as the benches draw it."""
+    if passives_.c4 <= 0:
+        circuit.capacitor("out", None, passives_.a1_series)
+        for node in ("sum", "sx", "ysum"):
+            circuit.conductance(node, None, 1.0)
+        return
+    gm = 1e-3
+    circuit.capacitor("out", "sum", passives_.a1)
+    circuit.capacitor("sum", None, passives_.sum_rest)
+    circuit.conductance("sum", None, 1 / passives_.r4)
+    circuit.capacitor("sum", "ysum", passives_.c4)
+    circuit.transconductance("sx", "sum", gm)
+    circuit.conductance("sx", None, gm / SUMMING_GAIN)
+    circuit.capacitor("sx", None, gm / (2 * math.pi * passives_.summing_gbw))
+    # An ideal output, as the benches' controlled source: ysum follows sx
+    circuit.transconductance("ysum", "sx", -10.0)
+    circuit.conductance("ysum", None, 10.0)
 
 
 def input_capacitance(op, extra):
@@ -568,12 +601,13 @@ def crossing(frequencies, magnitude):
 # Rows at one corner
 # ------------------------------------------------------------------------------
 
-def opamp_passives(opamp, point, resistor, mim):
+def opamp_passives(opamp, point, resistor, mim, flat=True):
+    """The opamp's strips and MIMs at a corner; flat strips as ngspice draws them, else the kit's."""
     corner = point.corner
 
     def ohms(role):
         device = by_role(opamp, role)[0]
-        return resistor.resistance(device.w, device.l, corner.res, corner.temp, flat=True) / max(device.m, 1)
+        return resistor.resistance(device.w, device.l, corner.res, corner.temp, flat=flat) / max(device.m, 1)
 
     def farads(role):
         device = by_role(opamp, role)[0]
@@ -669,7 +703,13 @@ def evaluate_point(opamp, table, record, point, resistor=None, mim=None, vcm=VCM
     extra["holds"] = holds_capacitance(opamp, table, op["notes"], vcm)
     extra["tie"] = tie_resistance(table, corner.vdd, op["notes"], vcm)
 
-    gain, loop_gain = responses(op, network_, extra)
+    # The loop bench gives the opamp's strips the kit's resistance, the
+    # openloop, noise and wakeup benches run them flat
+    loop_extra = dict(extra)
+    kit_strips = opamp_passives(opamp, point, resistor, mim, flat=False)
+    loop_extra.update(nulling=kit_strips["nulling"], sense=kit_strips["sense"])
+    gain, _ = responses(op, network_, extra)
+    _, loop_gain = responses(op, network_, loop_extra)
     gain_unity = crossing(FREQUENCIES, np.abs(gain))
     unity = crossing(FREQUENCIES, np.abs(loop_gain))
     phase = np.unwrap(np.angle(loop_gain))

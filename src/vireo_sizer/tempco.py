@@ -12,11 +12,13 @@ from . import design, kit, network, post, root
 from .measure import MeasureError
 
 CELL          = "opamp"
-STRIP_MODEL   = re.compile(r"^sky130_fd_pr__res_xhigh_po(_\d+p\d+)?$")
+STRIP_MODEL   = re.compile(r"^sky130_fd_pr__res_xhigh_po(_\d+p\d+)?$", re.I)
 NGSPICE_TNOM  = 27.0
 RES_CORNERS   = {"low": "low", "typ": "nom", "nom": "nom", "high": "high"}
-ERROR_LINE    = re.compile(r"^\s*(error|.*\berror:|.*fatal error)", re.I)
-TNOM_LINE     = re.compile(r"Doing analysis at TEMP = \S+ and TNOM = (\S+)")
+# Lines after which the sign-off counts a deck's run as failed
+FAILED_LINE   = re.compile(r"^\s*(error|.*\berror:|.*fatal error)|simulation\(s\) aborted|warning from checkvalid|"
+                           r"no such command|undefined parameter|ic on non-existent node|timestep too small", re.I)
+ANALYSIS_LINE = re.compile(r"Doing analysis at TEMP = (\S+) and TNOM = (\S+)")
 HSPICE_LINE   = "Compatibility modes selected: hs a"
 
 
@@ -29,12 +31,15 @@ class TempcoError(Exception):
 # ------------------------------------------------------------------------------
 
 def logical_lines(text):
-    """SPICE lines with their continuations joined, comments dropped."""
+    """SPICE lines with their continuations joined, comments dropped and
+    assignments written without spaces, so that l = 8.75 reads as l=8.75."""
     lines = []
     for raw in text.splitlines():
-        line = raw.strip()
+        line = re.split(r";|\s\$\s", raw, maxsplit=1)[0].strip()
         if not line or line.startswith("*"):
             continue
+        line = re.sub(r"\{[^}]*\}", lambda match: re.sub(r"\s+", "", match.group(0)), line)
+        line = re.sub(r"\s*=\s*", "=", line)
         if line.startswith("+"):
             if not lines:
                 raise TempcoError(f"continuation with no line before it: {raw!r}")
@@ -76,14 +81,23 @@ def model_of(line):
 
 
 def strips(text, cell=CELL):
-    """(instance, model) of every res_xhigh_po strip that the cell holds."""
+    """(instance, model) of every res_xhigh_po strip that the cell holds.
+
+    A cell that holds a subcell of the same netlist fails, because the
+    strips inside it would keep ngspice's flat model unseen.
+    """
+    defined = {line.split()[1].lower() for line in logical_lines(text)
+               if line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
     found = []
     for line in subckt_body(text, cell):
-        if not line[0] in "xX":
+        if line[0] not in "xX":
             continue
         model = model_of(line)
+        if model.lower() in defined:
+            raise TempcoError(f"subcircuit {cell} holds {line.split()[0]}, an instance of its own subcircuit "
+                              f"{model}, whose strips the command does not reach")
         if STRIP_MODEL.match(model):
-            found.append((line.split()[0].lower(), model))
+            found.append((line.split()[0].lower(), model.lower()))
     if not found:
         raise TempcoError(f"subcircuit {cell} holds no res_xhigh_po strip")
     return found
@@ -96,7 +110,7 @@ def body_source(top, instance, model):
 
 
 def cell_instances(deck, cell=CELL):
-    """Top-level instances of the cell in a deck."""
+    """Top-level instances of the cell in a deck; one inside a deck's own subcircuit fails."""
     names, depth = [], 0
     for line in logical_lines(deck)[1:]:
         keyword = line.split()[0].lower()
@@ -106,7 +120,10 @@ def cell_instances(deck, cell=CELL):
             depth -= 1
         elif keyword == ".control":
             break
-        elif depth == 0 and keyword[0] == "x" and model_of(line).lower() == cell:
+        elif keyword[0] == "x" and model_of(line).lower() == cell:
+            if depth:
+                raise TempcoError(f"{keyword} is an instance of {cell} inside a subcircuit of the deck, "
+                                  f"whose strips the command does not reach")
             names.append(keyword)
     if not names:
         raise TempcoError(f"the deck holds no instance of {cell}")
@@ -159,29 +176,37 @@ def compose(deck, header, netlist, lines):
 
 def environment():
     values = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RES"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RES", "SIGNOFF_TEMP"):
         value = os.environ.get(name)
         if not value:
             raise TempcoError(f"{name} is not set")
         values[name] = value
-    for name in ("SIGNOFF_DIR",):
-        if not Path(values[name]).is_dir():
-            raise TempcoError(f"{values[name]}: no such run folder")
+    if not Path(values["SIGNOFF_DIR"]).is_dir():
+        raise TempcoError(f"{values['SIGNOFF_DIR']}: no such run folder")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(values[name]).is_file():
             raise TempcoError(f"{values[name]}: no such file")
+    try:
+        values["SIGNOFF_TEMP"] = float(values["SIGNOFF_TEMP"])
+    except ValueError as error:
+        raise TempcoError(f"SIGNOFF_TEMP {values['SIGNOFF_TEMP']!r} is not a number") from error
     return values
 
 
-def check_log(text):
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.match(line)]
-    if errors:
-        raise TempcoError("ngspice: " + "; ".join(errors[:3]))
+def check_log(text, temp):
+    """The run's log as the sign-off judges a deck's, at the corner's temperature and TNOM."""
+    failed = [line.strip() for line in text.splitlines() if FAILED_LINE.search(line)]
+    if failed:
+        raise TempcoError("ngspice: " + "; ".join(failed[:3]))
     if HSPICE_LINE not in text:
         raise TempcoError("ngspice ran without the sign-off's HSPICE compatibility")
-    tnoms = {float(value) for value in TNOM_LINE.findall(text)}
-    if not tnoms:
+    analyses = [(float(run_temp), float(tnom)) for run_temp, tnom in ANALYSIS_LINE.findall(text)]
+    if not analyses:
         raise TempcoError("ngspice ran no analysis")
+    temps = {run_temp for run_temp, _ in analyses}
+    if temps != {float(temp)}:
+        raise TempcoError(f"ngspice ran at {sorted(temps)} C, the corner is at {temp} C")
+    tnoms = {tnom for _, tnom in analyses}
     if tnoms != {NGSPICE_TNOM}:
         raise TempcoError(f"ngspice ran at TNOM {sorted(tnoms)}, the alters assume {NGSPICE_TNOM}")
 
@@ -207,7 +232,7 @@ def simulate(deck_path):
     text = (folder / "ngspice.log").read_text(errors="replace")
     if result.returncode != 0:
         raise TempcoError(f"ngspice exited with {result.returncode}")
-    check_log(text)
+    check_log(text, values["SIGNOFF_TEMP"])
     return folder
 
 

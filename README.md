@@ -104,6 +104,11 @@ cells/opamp/figures.toml (measure them again after a change of the opamp or
 the network, then run the network stage). The stages
 name their outputs through one registry (src/vireo_sizer/outputs.py).
 
+The loop bench runs as a command of the sign-off, `python -m
+vireo_sizer.tempco loop build/bench/loop.sp`, which gives the opamp's own
+res_xhigh_po strips the kit's temperature coefficients that ngspice 45 drops
+(Testbench checks and the power-down entry, Section 7).
+
 ## 4. Spec
 
 A spec is a TOML file that names the kit and holds the sections below. Every
