@@ -47,10 +47,12 @@ x{{ name }} {{ from }} {{ to }} vss {{ part.model }} l={ {{- part.l }}*res_scale
 {% endmacro %}
 
 {# The summing node is the fourth opamp's virtual ground. That opamp is drawn
-   as one pole of the network's summing GBW with ideal outputs, so that C4
-   closes its loop as in the modulator and the node's differential mode is
-   held up to about its feedback factor times that GBW. Its common mode is
-   left to the capacitors and R4, as an opamp with its own CMFB leaves it. #}
+   as one pole of the network's summing GBW with an ideal output on each side,
+   so that C4 closes its loop as in the modulator and the node is held up to
+   about its feedback factor times that GBW. Each side also holds the node's
+   common mode, which a fully differential opamp leaves to its capacitors;
+   drawn that way, the loop bench's DC point at ff_cold failed source
+   stepping and ngspice's transient op ran past 10 minutes. #}
 {% set summing_gm = 1e-3 %}
 {% set summing_gain = 1000 %}
 {% macro load(outp="outp", outn="outn") %}
@@ -71,14 +73,12 @@ x{{ name }} {{ from }} {{ to }} vss {{ part.model }} l={ {{- part.l }}*res_scale
 {% if load.input %}
 xsumin{{ side }} sum{{ side }} vss {{ load.input.model }} w={{ load.input.w }} l={{ load.input.l }} m={{ load.input.m }}
 {% endif %}
+* summing opamp, {{ (load.summing_gbw_hz / 1e9) | round(3) }} GHz GBW, {{ summing_gain }} at DC
+gsum{{ side }} sumx{{ side }} vcm sum{{ side }} vcm {{ summing_gm }}
+rsum{{ side }} sumx{{ side }} vcm {{ summing_gain / summing_gm }}
+csum{{ side }} sumx{{ side }} vcm {{ "%.6g" | format(summing_gm / (2 * 3.141592653589793 * load.summing_gbw_hz)) }}
+esum{{ side }} ysum{{ side }} vcm sumx{{ side }} vcm 1
 {% endfor %}
-* summing opamp, fully differential: {{ (load.summing_gbw_hz / 1e9) | round(3) }} GHz GBW, {{ summing_gain }} at DC,
-* its outputs about vcm as its own CMFB holds them
-gsum sumx vcm sump sumn {{ summing_gm }}
-rsum sumx vcm {{ summing_gain / summing_gm }}
-csum sumx vcm {{ "%.6g" | format(summing_gm / (2 * 3.141592653589793 * load.summing_gbw_hz)) }}
-esump ysump vcm sumx vcm 0.5
-esumn ysumn vcm sumx vcm -0.5
 {% endmacro %}
 
 {% macro r1(name, from, to) %}

@@ -441,9 +441,14 @@ only the differential mode is excited. The post script combines the two runs
 loop gain. The network loads the outputs as in the modulator. R2 and the x1
 path end on the next integrators' virtual grounds at vcm. The a1 bank ends
 on the summing node, which is the fourth opamp's virtual ground. That opamp
-is drawn as one pole of the network's summing GBW (2 GHz) with 60 dB at DC
-and an ideal output, C4 from the node to its output and R4 from the node to
-vcm. A bank's switches and ties take the corner's code.
+is drawn on each side as one pole of the network's summing GBW (2 GHz) with
+60 dB at DC and an ideal output, C4 from the node to its output and R4 from
+the node to vcm. A bank's switches and ties take the corner's code. Each
+side also holds the node's common mode, which a fully differential summing
+opamp would leave to its capacitors. The loop is excited in its
+differential mode only, and the wakeup bench moved by at most 1.4 ns with a
+fully differential summing opamp, but with it the loop bench's DC point at
+ff_cold failed (Design review, Section 13, V7).
 
 ngspice 45 drops the body temperature coefficient of res_xhigh_po, so each
 strip keeps its 25 C resistance at every corner. The nulling resistors set

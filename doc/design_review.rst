@@ -1116,9 +1116,11 @@ at commit d7a379d. Its findings are listed below.
    * - V7
      - Each side's summing opamp also held the summing node's common mode.
      - low
-     - One fully differential summing opamp, its outputs about vcm. The
+     - Not taken. With one fully differential summing opamp the loop
+       bench's DC point at ff_cold failed source stepping and ran a
+       transient op past 10 minutes, so each side keeps its own. The
        review's wakeup runs moved by at most 1.4 ns with it.
-     - the wakeup and loop rows.
+     - Listed here; the wakeup and loop rows.
    * - V8
      - The calibration's gbw entries were of the crossing, and a gain that
        never falls through 0 dB also fails the dc_gain row.

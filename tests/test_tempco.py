@@ -182,3 +182,11 @@ def test_strips_read_the_kit_resistance(tmp_path, monkeypatch, res, temp):
         assert values[name] == pytest.approx(expected, rel=2e-3), name
         if temp != 27:
             assert abs(flat / expected - 1) > 0.1
+
+
+def test_command_line(tmp_path, monkeypatch, capsys):
+    assert tempco.main(["loop"]) == 2
+    assert tempco.main(["nokit", "build/bench/loop.sp"]) == 2
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert tempco.main(["loop", "build/bench/loop.sp"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err

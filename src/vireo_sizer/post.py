@@ -683,6 +683,11 @@ def figures(bench, folder):
     return values | checked
 
 
+def print_figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
@@ -697,8 +702,7 @@ def main(argv=None):
     except (MeasureError, design.DesignError, network.NetworkError) as error:
         print(f"post {bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(values)
     return 0
 
 

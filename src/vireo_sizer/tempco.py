@@ -246,8 +246,7 @@ def main(argv=None):
     except (TempcoError, MeasureError, kit.KitError, design.DesignError, network.NetworkError) as error:
         print(f"tempco {argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.print_figures(figures)
     return 0
 
 
