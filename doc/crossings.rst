@@ -343,3 +343,10 @@ configuration's name. Nine of the twelve wakeup runs passed signoff's
 30 min time-out on the loaded machine and gave no value. The supply deck
 at ss_cold_high now settles at a physical point (1.185 mA), so the row that
 listed its non-physical point is closed.
+
+With GBW read as the gain-bandwidth product and the opamp resized for it
+(commit ea0eed2), every row holds at the twelve corners: GBW 205.3 MHz at
+ss_hot at least, phase margin 57.4 deg at code15_hot at least, 276.8 and
+281.3 MHz and 61.4 and 79.1 deg at ss_cold_high and ff_cold_high (`signoff
+run signoff/integrator-crossings.toml --only drc,lvs,pex,spec` at commit
+68e23c0). The crossings' GBW row is closed.

@@ -105,7 +105,7 @@ wake-up           the longer of the bias gates' charge from 20 uA and the hold
 ==============
 
 The model was run on cells/opamp/opamp.toml against two runs at commit
-ea0eed2: `signoff run signoff/integrator.toml` (the extracted opamp with
+68e23c0: `signoff run signoff/integrator.toml` (the extracted opamp with
 wire resistance) and `signoff sim signoff/integrator.toml openloop loop
 noise supply wakeup --schematic`. The table of `vireo-sizer size --evaluate
 cells/opamp/opamp.toml --schematic-values ...` gave the figures below, first
@@ -114,10 +114,10 @@ each row's worst corner.
 ================  ==================  ==================  ==================
 row               model               schematic           extracted
 ================  ==================  ==================  ==================
-GBW               228.4 ss_hot        223.9 ss_hot        205.3 ss_hot
-gain at 200 MHz   1.474 code15_hot    1.261 code15_hot    1.041 code15_hot
+GBW               228.1 ss_hot        223.9 ss_hot        205.3 ss_hot
+gain at 200 MHz   1.287 code15_hot    1.261 code15_hot    1.041 code15_hot
 DC gain           60.83 ff_hot_low    60.86 ff_hot_low    60.68 ff_hot_low
-phase margin      38.78 code0_cold    32.62 code0_cold    57.36 code15_hot
+phase margin      29.46 code0_cold    32.62 code0_cold    57.36 code15_hot
 supply current    1.481 ff_hot        1.487 ff_hot        1.401 ff_hot
 input noise       10.92 ss_hot        11.12 code15_hot    11.37 code15_hot
 wake-up           122.2 ss_hot        129.8 ss_hot        152.5 ss_hot
@@ -125,23 +125,26 @@ wake-up           122.2 ss_hot        129.8 ss_hot        152.5 ss_hot
 
 The units are MHz, a ratio, dB, deg, mA, nV/rtHz and ns, and ff_hot_low
 stands for ff_hot_low_supply. GBW is the gain-bandwidth product, \|A\| f at
-10 MHz, in the model as on the benches. The model's error against the
-schematic is listed below, corner by corner.
+10 MHz, in the model as on the benches. As the benches do, the model holds
+the summing node with a one-pole summing opamp through C4, and its loop gain
+takes the opamp's strips at the kit's resistance while its open-loop rows
+take them flat. The model's error against the schematic is listed below,
+corner by corner.
 
 ==================  ========  ========  ========  ========  ========  ========  ========  ========
 corner              GBW       A(200M)   gain      PM        idd       noise     wake-up   CM
                     %         %         dB        deg       %         %         %         mV
 ==================  ========  ========  ========  ========  ========  ========  ========  ========
-tt                  +2.2      +9.9      -0.1      -3.3      +0.5      -1.1      -5.2      -2.6
-ss_hot              +2.0      +10.4     -0.1      +6.5      +0.9      -1.2      -5.9      -2.4
-ff_cold             +2.8      +11.4     -0.0      -6.7      +0.2      -1.2      -4.1      -2.7
-code0_cold          +3.9      +8.8      -0.1      +6.2      +3.0      -1.3      -7.9      -2.3
-code15_hot          +3.1      +16.9     -0.1      -1.3      +0.9      -1.8      -7.0      -2.4
-ss_cold_low         +4.7      +15.1     -0.1      -9.8      +3.0      -1.8      -10.0     -2.3
-ss_hot_low          +2.7      +13.9     -0.1      +1.1      +0.9      -1.5      -7.0      -2.4
-tt_cold_low         +4.0      +14.1     -0.1      -8.9      +2.4      -1.5      -7.2      -2.6
-ff_hot              +2.6      +12.8     -0.0      +5.9      -0.4      -1.0      -4.8      -3.2
-ff_hot_low_supply   +2.6      +11.8     -0.0      +4.8      +0.6      -1.3      -5.4      -3.3
+tt                  +2.1      +3.0      -0.1      -2.2      +0.5      -1.1      -5.2      -2.6
+ss_hot              +1.9      +3.2      -0.1      +0.1      +0.9      -1.2      -5.9      -2.4
+ff_cold             +2.6      +4.0      -0.0      -5.1      +0.2      -1.2      -4.1      -2.7
+code0_cold          +3.8      +5.0      -0.1      -3.2      +3.0      -1.3      -7.9      -2.3
+code15_hot          +2.8      +2.1      -0.1      -4.8      +0.9      -1.8      -7.0      -2.4
+ss_cold_low         +4.5      +6.5      -0.1      -7.9      +3.0      -1.8      -10.0     -2.3
+ss_hot_low          +2.4      +2.4      -0.1      -3.2      +0.9      -1.5      -7.0      -2.4
+tt_cold_low         +3.8      +5.8      -0.1      -6.9      +2.4      -1.5      -7.2      -2.6
+ff_hot              +2.4      +4.8      -0.0      -0.8      -0.4      -1.0      -4.8      -3.2
+ff_hot_low_supply   +2.4      +3.2      -0.0      -1.1      +0.6      -1.3      -5.4      -3.3
 ==================  ========  ========  ========  ========  ========  ========  ========  ========
 
 The extraction's shift, the sign-off against the schematic, is listed below.
@@ -162,15 +165,14 @@ ff_hot              -9.3      -13.0     -0.2      -5.4      -5.8      +2.2      
 ff_hot_low_supply   -9.2      -11.7     -0.2      -6.1      -5.8      +2.2      +18.5     +7.3
 ==================  ========  ========  ========  ========  ========  ========  ========  ========
 
-Against the schematic GBW, DC gain, supply current, noise and wake-up hold
-within the 10% (1 dB) beyond which the cause of a miss must be found, and
-the common mode within 3.3 mV of its 2 mV. The gain at 200 MHz (up to
-+16.9%) and the phase margin (-9.8 to +6.5 deg) do not, for a cause that is
-known. The model draws the summing node as a1 in series with the rest of
-the node to vcm and the opamp's strips flat, while the benches hold the node
-with the summing opamp and the loop bench gives the opamp's strips the
-kit's resistance (Testbench checks and the power-down entry, Section 7).
-Neither is in the model yet (plan:stage:size).
+Against the schematic every row holds within the 10% (1 dB, 2 mV) beyond
+which the cause of a miss must be found, except the phase margin, which the
+model reads 0.8 to 7.9 deg low at nine corners and beyond 3 deg at six
+(worst at ss_cold_low and tt_cold_low), and the common mode (-2.3 to
+-3.3 mV). The margin's cause has not been found. Both the model and the
+schematic put code0_cold far under the extracted opamp (29.5 and 32.6 deg
+against 58.0 deg), because there the cold, longer nulling strip puts its
+zero under the crossing.
 
 Every row misses the sign-off by more than the model misses the schematic,
 and the difference is the extraction's shift. Its causes, found here or in
@@ -179,9 +181,9 @@ the extraction's own study, are listed below.
 * GBW and phase margin. Wire resistance and wiring capacitance (Wire
   resistance in the opamp extraction, Section 2). GBW moves by -8.3 to
   -10.5%. The phase margin moves by -5.4 to -9.7 deg, except at code0_cold
-  (+25.4 deg), where the schematic's flatter gain carries the crossing to
-  1.1 GHz and the margin there is 32.6 deg. The extracted opamp crosses at
-  367 MHz with 58.0 deg.
+  (+25.4 deg), where the schematic's flatter gain carries the loop's
+  crossing far out and the margin there is 32.6 deg. The extracted opamp
+  crosses at 367 MHz with 58.0 deg.
 * Wake-up. The extracted hold-delay node carries wiring beside its MIM
   (49.9 fF beside 295 fF in the rc netlist of the tt wakeup run at commit
   65b20de), and the shift of 17 to 34% follows it.
