@@ -1074,7 +1074,9 @@ at commit d7a379d. Its findings are listed below.
      - The model's loop gain takes the kit's strips, its open-loop rows the
        flat ones, as the benches do.
      - test_the_loop_gain_takes_the_kit_nulling_resistance; the
-       calibration of Opamp sizing models, Section 4.
+       calibration of Opamp sizing models, Section 4. The review's own
+       case, which asks the flat table for the kit's strip, is a listed
+       miss.
    * - V2
      - The model put a1 in series with C4 to ground, 1.123 pF per output at
        code15_hot, where an ngspice AC run of the rendered load read
@@ -1083,7 +1085,8 @@ at commit d7a379d. Its findings are listed below.
      - The model draws the summing node with C4 around a one-pole summing
        opamp and R4.
      - test_summing_node_against_a_hand_calculation,
-       test_a1_load_at_code15_hot_against_the_rendered_load.
+       test_a1_load_at_code15_hot_against_the_rendered_load. The review's
+       own case, which asks a1_series for the held load, is a listed miss.
    * - V3
      - The pending reasons for gbw named 197.7 MHz at code15_hot, and the
        openloop table predated the summing node.
